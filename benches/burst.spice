@@ -8,7 +8,7 @@ Herlume burst of four 30 fC pulses at 1 uA leakage
 .include $ROOT/benches/supply.spice
 
 * four pulses 4 us apart, leakage settled at 1 uA
-xdut in out iref_pin sck sdi upd rst_n sdo vdd 0 herlume
+xdut in out iref_pin sck sdi upd rst_n preset_n sdo vdd 0 herlume
 xapd in 0 apd q=30 tq=20u ileak0=1u ileak1=1u
 xp2 in 0 apd_charge q=30 tq=24u
 xp3 in 0 apd_charge q=30 tq=28u

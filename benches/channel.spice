@@ -8,7 +8,7 @@ Herlume channel, serial load and 20 fC at code 8
 .include $ROOT/benches/supply.spice
 
 * channel with the APD and the next stage
-xdut in out iref_pin sck sdi upd rst_n sdo vdd 0 herlume
+xdut in out iref_pin sck sdi upd rst_n preset_n sdo vdd 0 herlume
 xapd in 0 apd q=20 tq=6u
 cnext out 0 0.5p
 

@@ -8,7 +8,7 @@ Herlume integral nonlinearity, code 0, 2 to 30 fC
 .include $ROOT/benches/supply.spice
 
 * seven charges 8 us apart after code 0 is loaded
-xdut in out iref_pin sck sdi upd rst_n sdo vdd 0 herlume
+xdut in out iref_pin sck sdi upd rst_n preset_n sdo vdd 0 herlume
 xapd in 0 apd q=2 tq=4u
 xq5 in 0 apd_charge q=5 tq=12u
 xq10 in 0 apd_charge q=10 tq=20u

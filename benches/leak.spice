@@ -8,7 +8,7 @@ Herlume leakage step from 0 to 1 uA
 .include $ROOT/benches/supply.spice
 
 * leakage steps at 0.1 ms with a 1 us edge, 5 ms window after it
-xdut in out iref_pin sck sdi upd rst_n sdo vdd 0 herlume
+xdut in out iref_pin sck sdi upd rst_n preset_n sdo vdd 0 herlume
 xapd in 0 apd ileak0=0 ileak1=1u tleak=100u edge=1u
 cnext out 0 0.5p
 

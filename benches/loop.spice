@@ -16,10 +16,9 @@ ecode0 code0 0 unit0 0 {vdd}
 ecode1 code1 0 unit1 0 {vdd}
 ecode2 code2 0 unit2 0 {vdd}
 ecode3 code3 0 unit3 0 {vdd}
-vrst rst_n 0 {vdd}
 
 * probe between the core output (outc) and the rest of the out net
-xdut in out outc iref_pin code0 code1 code2 code3 rst_n vdd 0 herlume_analog
+xdut in out outc iref_pin code0 code1 code2 code3 preset_n vdd 0 herlume_analog
 vinject out outc dc 0 ac 1
 iinject 0 out dc 0 ac 0
 xapd in 0 apd

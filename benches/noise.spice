@@ -12,8 +12,7 @@ vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 {vdd}
-vrst rst_n 0 {vdd}
-xdut in out out iref_pin code0 code1 code2 code3 rst_n vdd 0 herlume_analog
+xdut in out out iref_pin code0 code1 code2 code3 preset_n vdd 0 herlume_analog
 xapd in 0 apd q=1 tq=1u
 cnext out 0 0.5p
 

@@ -8,7 +8,7 @@ Herlume supply power, no input
 .include $ROOT/benches/supply.spice
 
 * idle channel, code 8 loaded at the start and then left alone
-xdut in out iref_pin sck sdi upd rst_n sdo vdd 0 herlume
+xdut in out iref_pin sck sdi upd rst_n preset_n sdo vdd 0 herlume
 xapd in 0 apd
 cnext out 0 0.5p
 

@@ -8,7 +8,7 @@ Herlume rise time, 20 fC at codes 0 and 15
 .include $ROOT/benches/supply.spice
 
 * code 0 loaded at 0.2 us, code 15 at 10 us
-xdut in out iref_pin sck sdi upd rst_n sdo vdd 0 herlume
+xdut in out iref_pin sck sdi upd rst_n preset_n sdo vdd 0 herlume
 xapd in 0 apd q=20 tq=4u
 xsecond in 0 apd_charge q=20 tq=16u
 cnext out 0 0.5p

@@ -9,3 +9,8 @@ csupply vdd 0 100p
 iref vdd iref_pin 10u
 riref vdd iref_pin 100meg
 ciref iref_pin 0 1p
+
+* preset_n high from time zero: the loop is preset only at power-up
+vpreset_unit preset_unit 0 1
+epreset preset_drive 0 preset_unit 0 {vdd}
+rpreset preset_drive preset_n 50

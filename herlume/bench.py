@@ -163,7 +163,7 @@ def burst():
     figure("burst_shift_mv", abs(after - before) * 1e3)
 
 
-# startup: from zero, rst_n released at 20 us; the loop must end on vref
+# startup: from zero, preset_n released at 30 us; the loop must end on vref
 def startup():
     record = read_record(record_path("startup"))
     time, out = vector(record, "time"), vector(record, "v(out)")

@@ -33,7 +33,7 @@ Herlume trim measurement, code {code}, {charge:g} fC
 .include {root}/benches/supply.spice
 
 * channel with the calibrated charge
-xdut in out iref_pin sck sdi upd rst_n sdo vdd 0 herlume
+xdut in out iref_pin sck sdi upd rst_n preset_n sdo vdd 0 herlume
 xapd in 0 apd q={charge:g} tq={pulse:g}
 cnext out 0 0.5p
 
