@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(filter $(CELLS),$(basename $(no
 
 .PHONY: all netlists clean
 
-all: netlists cosim stimuli
+all: netlists cosim stimuli layouts
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,20 @@ build/netlist/%.spice: cells/%.sch
 	  -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$< >$(@D)/$*.log 2>&1
 	@grep -qi '^\.subckt $*' $@ || { cat $(@D)/$*.log; rm -f $@; exit 1; }
 	@! grep -i -e "symbol not found" -e "is missing" $(@D)/$*.log $@
+
+# drawn blocks, each placed and wired by its own KLayout script from IHP's PCells
+DRAWN := csa_core feedback_array reset_fb
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard $(patsubst %,layout/%.py,$(DRAWN))))
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: layouts
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py $(wildcard layout/common.py)
+	@mkdir -p $(@D)
+	klayout -zz -r $< -rd output=$(CURDIR)/$@ >$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; echo "$<: no layout written"; exit 1; }
 
 # Icarus image and the d_cosim subcircuit that runs it
 .PHONY: cosim
