@@ -56,8 +56,9 @@ STIMULI_ARGS_reset := --load 200e-9:8
 STIMULI_ARGS_leak := --load 200e-9:8
 STIMULI_ARGS_power := --load 200e-9:8
 STIMULI_ARGS_burst := --load 200e-9:8
+STIMULI_ARGS_fall := --load 200e-9:8
 
-STIMULI := $(patsubst %,build/stimuli/%.spice,channel rise inl reset leak power burst)
+STIMULI := $(patsubst %,build/stimuli/%.spice,channel rise inl reset leak power burst fall)
 .PHONY: stimuli
 stimuli: $(STIMULI)
 
@@ -81,3 +82,21 @@ test: all
 # the channel bench at the typical corner
 channel: all
 	signoff sim signoff/herlume.toml channel --corner typ
+
+# Records too long for CI, each left in build/records/ with its table
+
+# baseline and trimmed gain over 32 fixed-seed mismatch samples at typ
+.PHONY: mismatch32
+mismatch32: all
+	signoff sim signoff/herlume.toml channel trim --corner typ --samples 32 --out build/records/mismatch32
+
+# the crossings of the specification's ranges, every corner of benches/crossings.toml
+CROSSINGS := ff_hot_low_bcs,ff_hot_low_wcs,ss_bcs_room_low,ss_bcs_hot_low,ff_wcs_room_high,ff_wcs_cold_high
+CROSSING_BENCHES := channel rise trim leak fall startup reset
+.PHONY: crossings
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/records/crossings
+
+# one crossing alone, for example make crossing-ss_bcs_hot_low
+crossing-%: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/records/crossing-$*

@@ -44,8 +44,12 @@ meas tran base find v(f6) at=0.99u
 meas tran top max v(f6) from=1u to=2u
 let per_electron = (top - base) / 6241.5
 
-* output noise, no leakage
+* operating point, which must hold out on vref
 save all
+op
+let offset_clean = v(out) - v(xdut.vref)
+
+* output noise, no leakage
 noise v(f6) iin dec 20 100 1g
 let noise_clean = onoise_total
 
@@ -53,14 +57,29 @@ let noise_clean = onoise_total
 alter ileak75 dc = 75n
 op
 let level = v(in)
+let offset_leak = v(out) - v(xdut.vref)
 alter vshot dc = $&level
 alter rshot = 689.9k
 noise v(f6) iin dec 20 100 1g
 let noise_leak = onoise_total
 
-let enc_e = noise2.noise_clean / tran1.per_electron
-let enc_leak75_e = noise4.noise_leak / tran1.per_electron
-echo "ENC below is an estimate from .noise, weighted by CR-RC2 of 200 ns peaking."
-print enc_e enc_leak75_e
+* Refuse a figure taken on an operating point away from vref, because a
+* failed .op can fall back silently to a dead transient state.
+let offset_clean_mv = 1000 * op1.offset_clean
+let offset_leak_mv = 1000 * op2.offset_leak
+echo "operating point: out - vref = $&offset_clean_mv mV clean, $&offset_leak_mv mV at 75 nA"
+if abs(offset_clean_mv) < 20
+  let enc_e = noise2.noise_clean / tran1.per_electron
+  echo "ENC below is an estimate from .noise, weighted by CR-RC2 of 200 ns peaking."
+  print enc_e
+else
+  echo "error: out is not on vref at the operating point, so no ENC is given without leakage"
+end
+if abs(offset_leak_mv) < 20
+  let enc_leak75_e = noise4.noise_leak / tran1.per_electron
+  print enc_leak75_e
+else
+  echo "error: out is not on vref at the operating point, so no ENC is given at 75 nA"
+end
 .endc
 .end

@@ -147,8 +147,76 @@ def leak():
                                                 final=before) * 1e3)
 
 
+# largest distance from vref at which the leakage loop still holds the baseline
+HOLD_BAND = 20e-3
+
+
+# fall: 1 uA to zero at 0.1 ms, 5 ms window
+def fall():
+    record = read_record(record_path("fall"))
+    time, out = vector(record, "time"), vector(record, "v(out)")
+    before = measure.baseline(time, out, LEAK_STEP, 50e-6)
+    end = LEAK_STEP + LEAK_WINDOW
+    if time[-1] < end:
+        raise RecordError(f"record ends at {time[-1]:g} s, before the window closes at {end:g} s")
+    inside = time <= end
+    figure("recovery_ms", measure.settling_time(time[inside], out[inside], LEAK_STEP, 20e-3,
+                                                final=before) * 1e3)
+
+
+# pulse: 30 fC at 10 us with no leakage and on 1 uA
+PULSE_AT = 10e-6
+PULSE_SHAPE_SPAN = 20e-6
+
+
+def pulse():
+    record = read_record(record_path("pulse"))
+    time = vector(record, "time")
+    quiet, leaky = vector(record, "v(out0)"), vector(record, "v(out1)")
+    for name, out in (("quiet", quiet), ("leaky", leaky)):
+        level = measure.baseline(time, out, PULSE_AT, 2e-6)
+        reference = measure.baseline(time, vector(record, f"v(x{name}.vref)"), PULSE_AT, 2e-6)
+        if abs(level - reference) > HOLD_BAND:
+            raise RecordError(f"the {name} channel sits {(level - reference) * 1e3:.1f} mV from vref "
+                              "before the pulse, so its baseline is not held")
+    figure("height_mv", measure.peak_over_baseline(time, quiet, PULSE_AT, 2e-6) * 1e3)
+    figure("shape_pct", measure.shape_difference_percent(time, quiet, leaky, PULSE_AT,
+                                                         PULSE_AT + PULSE_SHAPE_SPAN, 2e-6))
+    for name, out in (("quiet", quiet), ("leaky", leaky)):
+        level = measure.baseline(time, out, PULSE_AT, 2e-6)
+        figure(f"undershoot_{name}_mv", measure.undershoot(time, out, level, PULSE_AT, time[-1]) * 1e3)
+
+
+# steps: closed-loop gain at each code from an AC run
+TRIM_CODES = 16
+
+
+def read_gains(path):
+    """Gains appended by the steps deck, one line a code, each after its own header."""
+    if not os.path.exists(path):
+        raise RecordError(f"{path}: no such record, the simulation did not write it")
+    gains = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or not fields[0][0].isdigit():
+                continue
+            if len(fields) != 2:
+                raise RecordError(f"{path}: expected frequency and gain, got {line.strip()!r}")
+            gains.append(float(fields[1]))
+    if len(gains) != TRIM_CODES:
+        raise RecordError(f"{path}: {len(gains)} gains, expected {TRIM_CODES}")
+    return gains
+
+
+def steps():
+    steps = measure.trim_steps_percent(read_gains(record_path("steps")))
+    for code, step in enumerate(steps):
+        figure(f"step_{code}_{code + 1}_pct", step)
+    figure("largest_step_pct", float(np.max(steps)))
+
+
 # burst: four 30 fC pulses at 1 uA leakage, judged only with the baseline held
-BURST_HOLD = 20e-3
 
 
 def burst():
@@ -156,7 +224,7 @@ def burst():
     time, out = vector(record, "time"), vector(record, "v(out)")
     before = measure.baseline(time, out, 20e-6, 4e-6)
     reference = measure.baseline(time, vector(record, "v(xdut.xanalog.vref)"), 20e-6, 4e-6)
-    if abs(before - reference) > BURST_HOLD:
+    if abs(before - reference) > HOLD_BAND:
         raise RecordError(f"the leakage loop does not hold 1 uA: out sits {(before - reference) * 1e3:.1f} mV "
                           "from vref before the burst")
     after = float(np.interp(52e-6, time, out))
@@ -180,6 +248,9 @@ BENCHES = {
     "reset": reset,
     "leak": leak,
     "burst": burst,
+    "fall": fall,
+    "pulse": pulse,
+    "steps": steps,
     "startup": startup,
 }
 

@@ -190,3 +190,49 @@ def settling_time(time, value, start, band, final_window=None, final=None):
     t0, t1 = time[last], time[last + 1]
     v0, v1 = value[last], value[last + 1]
     return float(t0 + (t1 - t0) * (edge - v0) / (v1 - v0) - start)
+
+
+def trim_steps_percent(gains):
+    """Step from each code to the next as a percentage of the gain at the higher code.
+
+    `gains` are the channel gains at codes 0, 1, 2 and on. The gain must fall as
+    the code rises, so a step that is not positive is an error.
+    """
+    try:
+        gains = np.asarray(gains, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise WaveformError(f"gains are not numeric: {error}") from None
+    if gains.ndim != 1 or gains.size < 2:
+        raise WaveformError(f"need the gains of two codes or more, got {gains.size}")
+    if not np.all(np.isfinite(gains)) or not np.all(gains > 0):
+        raise WaveformError("gains must be finite and positive")
+    steps = (gains[:-1] / gains[1:] - 1) * 100
+    if not np.all(steps > 0):
+        code = int(np.argmax(steps <= 0))
+        raise WaveformError(f"the gain does not fall from code {code} to code {code + 1}")
+    return steps
+
+
+def undershoot(time, value, level, start, stop):
+    """Largest distance below `level` from `start` to `stop`, zero if none."""
+    time, value = _record(time, value)
+    _check_span(time, start, stop, "undershoot search")
+    inside = (time >= start) & (time <= stop)
+    return float(max(level - np.min(value[inside]), 0.0))
+
+
+def shape_difference_percent(time, reference, other, start, stop, before):
+    """Largest difference of two pulses over their own baselines, against the reference height.
+
+    Each baseline is the mean over `before` seconds ahead of `start`.
+    """
+    time, reference = _record(time, reference)
+    _, other = _record(time, other)
+    _check_span(time, start - before, stop, "shape comparison")
+    reference = reference - baseline(time, reference, start, before)
+    other = other - baseline(time, other, start, before)
+    inside = (time >= start) & (time <= stop)
+    height = float(np.max(reference[inside]))
+    if not height > 0:
+        raise WaveformError("the reference pulse has no positive height")
+    return float(np.max(np.abs(other[inside] - reference[inside])) / height * 100)

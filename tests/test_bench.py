@@ -268,3 +268,85 @@ def test_startup_ends_against_vref(tmp_path, monkeypatch, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["final_error_mv"]) == pytest.approx(3.0, abs=0.01)
     assert float(lines["settle_ms"]) == pytest.approx(0.4 * np.log(0.3 / 5e-3), rel=0.01)
+
+
+# falling leakage step, pulse on leakage and trim steps
+
+def test_fall_recovery(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 5.2e-3, 52001)
+    span = np.clip(time - 100e-6, 0.0, None)
+    out = 0.35 - 0.3 * np.exp(-span / 0.5e-3) * (time > 100e-6)
+    write_record(tmp_path / "fall.txt", ["time", "v(out)", "v(in)"], [[t, v, 0.45] for t, v in zip(time, out)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["fall"]) == 0
+    recovery = float(capsys.readouterr().out.split(" = ")[1])
+    assert recovery == pytest.approx(0.5 * np.log(0.3 / 20e-3), rel=0.01)
+
+
+def test_fall_record_too_short_fails(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 2e-3, 201)
+    write_record(tmp_path / "fall.txt", ["time", "v(out)", "v(in)"], [[t, 0.35, 0.45] for t in time])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["fall"]) == 1
+    assert "before the window closes" in capsys.readouterr().err
+
+
+PULSE_NAMES = ["time", "v(out0)", "v(out1)", "v(xquiet.vref)", "v(xleaky.vref)"]
+
+
+def test_pulse_figures(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 510e-6, 51001)
+    local = np.clip(time - 10e-6, 0.0, None)
+    shape = 0.24 * (1 - np.exp(-local / 2e-9)) * np.exp(-local / 1.25e-6)
+    dip = 0.003 * np.exp(-((time - 100e-6) / 30e-6) ** 2)
+    quiet = 0.35 + shape
+    leaky = 0.36 + 0.99 * shape - dip
+    write_record(tmp_path / "pulse.txt", PULSE_NAMES,
+                 [[t, a, b, 0.352, 0.352] for t, a, b in zip(time, quiet, leaky)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["pulse"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["height_mv"]) == pytest.approx(np.max(shape) * 1e3, rel=1e-3)
+    assert float(lines["shape_pct"]) == pytest.approx(1.0, abs=0.05)
+    assert float(lines["undershoot_quiet_mv"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(lines["undershoot_leaky_mv"]) == pytest.approx(3.0, rel=0.01)
+
+
+def test_pulse_on_a_dead_channel_fails(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 510e-6, 5101)
+    write_record(tmp_path / "pulse.txt", PULSE_NAMES, [[t, 0.35, 0.001, 0.352, 0.352] for t in time])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["pulse"]) == 1
+    assert "leaky channel sits -351.0 mV from vref" in capsys.readouterr().err
+
+
+def write_gains(path, gains):
+    with open(path, "w") as handle:
+        for gain in gains:
+            handle.write(" frequency         gain\n")
+            handle.write(f" 1.0000000000e+06  {gain:.10e}\n")
+
+
+def test_steps_report_the_largest(tmp_path, monkeypatch, capsys):
+    capacitance = 110.0 + 2.0 * np.arange(16)
+    capacitance[5:] += 1.0
+    write_gains(tmp_path / "steps.txt", 1e15 / capacitance)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["steps"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["largest_step_pct"]) == pytest.approx(3.0 / 118.0 * 100, rel=1e-4)
+    assert float(lines["step_4_5_pct"]) == pytest.approx(3.0 / 118.0 * 100, rel=1e-4)
+
+
+def test_steps_with_a_code_missing_fail(tmp_path, monkeypatch, capsys):
+    write_gains(tmp_path / "steps.txt", 1e15 / (110.0 + 2.0 * np.arange(15)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["steps"]) == 1
+    assert "15 gains, expected 16" in capsys.readouterr().err
+
+
+def test_steps_with_a_garbled_line_fail(tmp_path, monkeypatch, capsys):
+    (tmp_path / "steps.txt").write_text(" frequency gain\n 1e6 2e13 7\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["steps"]) == 1
+    assert "expected frequency and gain" in capsys.readouterr().err

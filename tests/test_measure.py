@@ -13,6 +13,9 @@ from herlume.measure import (
     peak_over_baseline,
     rise_time,
     settling_time,
+    shape_difference_percent,
+    trim_steps_percent,
+    undershoot,
 )
 
 
@@ -262,3 +265,65 @@ def test_final_window_longer_than_record_is_rejected():
 def test_bad_inl_data_are_rejected(charges, peaks):
     with pytest.raises(WaveformError):
         inl_percent(charges, peaks)
+
+
+# trim steps
+
+def test_trim_steps_of_a_linear_array():
+    capacitance = 110.0 + 2.0 * np.arange(16)
+    steps = trim_steps_percent(1.0 / capacitance)
+    assert steps[0] == pytest.approx(2.0 / 110.0 * 100, rel=1e-9)
+    assert steps[-1] == pytest.approx(2.0 / 138.0 * 100, rel=1e-9)
+
+
+def test_trim_steps_refuse_a_gain_that_rises():
+    gains = 1.0 / (110.0 + 2.0 * np.arange(16))
+    gains[8], gains[9] = gains[9], gains[8]
+    with pytest.raises(WaveformError, match="code 8 to code 9"):
+        trim_steps_percent(gains)
+
+
+@pytest.mark.parametrize("gains", [[], [1.0], [1.0, float("nan")], [1.0, -0.5], ["high", "low"]])
+def test_trim_steps_refuse_bad_gains(gains):
+    with pytest.raises(WaveformError):
+        trim_steps_percent(gains)
+
+
+# undershoot and pulse shape
+
+def test_undershoot_of_a_dip():
+    time = np.linspace(0.0, 100e-6, 10001)
+    value = 0.35 - 0.004 * np.exp(-((time - 50e-6) / 5e-6) ** 2)
+    assert undershoot(time, value, 0.35, 10e-6, 100e-6) == pytest.approx(0.004, rel=1e-3)
+
+
+def test_undershoot_of_a_rise_is_zero():
+    time = np.linspace(0.0, 100e-6, 1001)
+    assert undershoot(time, 0.35 + 0.01 * time / 100e-6, 0.35, 10e-6, 100e-6) == 0.0
+
+
+def test_undershoot_outside_the_record_fails():
+    time = np.linspace(0.0, 100e-6, 101)
+    with pytest.raises(WaveformError, match="outside"):
+        undershoot(time, np.zeros_like(time), 0.35, 10e-6, 200e-6)
+
+
+def pulse_pair(scale, offset):
+    time = np.linspace(0.0, 40e-6, 40001)
+    local = np.clip(time - 10e-6, 0.0, None)
+    shape = 0.24 * (1 - np.exp(-local / 2e-9)) * np.exp(-local / 1.25e-6)
+    return time, 0.35 + shape, 0.35 + offset + scale * shape
+
+
+@pytest.mark.parametrize("scale, expected", [(0.97, 3.0), (1.03, 3.0), (1.0, 0.0)])
+def test_shape_difference_of_scaled_pulses(scale, expected):
+    time, reference, other = pulse_pair(scale, offset=0.05)
+    found = shape_difference_percent(time, reference, other, 10e-6, 30e-6, 2e-6)
+    assert found == pytest.approx(expected, abs=0.01)
+
+
+def test_shape_difference_without_a_reference_pulse_fails():
+    time = np.linspace(0.0, 40e-6, 401)
+    flat = np.full_like(time, 0.35)
+    with pytest.raises(WaveformError, match="no positive height"):
+        shape_difference_percent(time, flat, flat, 10e-6, 30e-6, 2e-6)
