@@ -35,6 +35,13 @@ build/layout/%.gds: layout/%.py $(wildcard layout/common.py)
 	klayout -zz -r $< -rd output=$(CURDIR)/$@ >$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "$<: no layout written"; exit 1; }
 
+# small layout plots for the documents, committed with this rule as their generator
+.PHONY: plots
+plots: $(patsubst %,doc/layout_%.png,$(DRAWN))
+
+doc/layout_%.png: build/layout/%.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd input=$(CURDIR)/$< -rd output=$(CURDIR)/$@
+
 # Icarus image and the d_cosim subcircuit that runs it
 .PHONY: cosim
 cosim: build/cosim/trim_reg.spice

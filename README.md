@@ -15,6 +15,8 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
             │      │   (Cf trim, CL bank) ◄── code[3:0] ◄── trim_reg ◄── sck sdi upd rst_n
             │      ├── reset_fb ◄─────────────┤  (vgr) ◄─────┘      │
             │      └── leak_comp ◄────────────┘  (out against vref) ◄┘
+                       ▲
+                    preset_n
 ```
 
 | Block | File | Contents |
@@ -39,7 +41,8 @@ The top level `top/herlume.spice` instantiates the leaves. `herlume_analog` hold
 | `sck` | digital in | serial clock, data sampled on its rising edge |
 | `sdi` | digital in | serial data, MSB first |
 | `upd` | digital in | update: the code follows the shift register while high |
-| `rst_n` | digital in | asserted low: register to code 8 and the leakage integrator held at its preset |
+| `rst_n` | digital in | asserted low: register to code 8 |
+| `preset_n` | digital in | asserted low at power-up: the leakage loop's integrator and low-pass held at their preset; release it 20 us or more after `vdd` and `iref` are up |
 | `sdo` | digital out | serial data out for a daisy chain, changes on the falling edge of `sck` |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, ground |
 
