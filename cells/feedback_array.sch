@@ -98,29 +98,27 @@ C {lab_pin.sym} 1540 -900 0 0 {name=l62 sig_type=std_logic lab=off3}
 C {lab_pin.sym} 1580 -870 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -900 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {Base feedback capacitance} 1900 -1200 0 0 0.3 0.3 {}
-T {Four 22.3 fF units and one adjust unit (CB4, 4.6 fF),
-which centres codes 7 to 8 on 8.0 mV/fC at typ in the channel.
-Bottom plate (c1) on in, where its substrate
-parasitic adds to the 4 pF already there.} 1900 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 -950 0 0 {name=CB0 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1950 -980 0 1 {name=l65 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1950 -920 0 1 {name=l66 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 2100 -950 0 0 {name=CB1 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -980 0 1 {name=l67 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2100 -920 0 1 {name=l68 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 2250 -950 0 0 {name=CB2 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 2250 -980 0 1 {name=l69 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2250 -920 0 1 {name=l70 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 2400 -950 0 0 {name=CB3 model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -980 0 1 {name=l71 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2400 -920 0 1 {name=l72 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 2550 -950 0 0 {name=CB4 model=cap_cmim w=1.7u l=1.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2550 -980 0 1 {name=l73 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2550 -920 0 1 {name=l74 sig_type=std_logic lab=in}
+T {Four equal 24.2 fF capacitors, drawn two on each side of the trim
+array. 96.9 fF keeps the step from code 0 to 1 at 1.98% at slow_cold,
+where the finite-gain loss is smallest, and puts 8.0 mV/fC near
+code 6 at typ (a larger trim range centre gives steps of 2% or more).
+Top plate (c0) on in, bottom plate (c1) on out.} 1900 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 -950 0 0 {name=CB0 model=cap_cmim w=3.965u l=3.965u m=1 spiceprefix=X}
+C {lab_pin.sym} 1950 -980 0 1 {name=l65 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1950 -920 0 1 {name=l66 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 2100 -950 0 0 {name=CB1 model=cap_cmim w=3.965u l=3.965u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -980 0 1 {name=l67 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2100 -920 0 1 {name=l68 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 2250 -950 0 0 {name=CB2 model=cap_cmim w=3.965u l=3.965u m=1 spiceprefix=X}
+C {lab_pin.sym} 2250 -980 0 1 {name=l69 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2250 -920 0 1 {name=l70 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 2400 -950 0 0 {name=CB3 model=cap_cmim w=3.965u l=3.965u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -980 0 1 {name=l71 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2400 -920 0 1 {name=l72 sig_type=std_logic lab=out}
 T {Binary trim capacitors} 100 -700 0 0 0.3 0.3 {}
-T {Identical 1.15 um square units of 2.17 fF, just above the
-1.3 um2 MIM minimum area. Bit k has 2^k separate instances.
-Bottom plate (c1) on in.} 100 -660 0 0 0.2 0.2 {}
+T {Identical 1.14 x 1.145 um units of 2.14 fF, the smallest MIM the rules
+allow (1.14 um wide, 1.3 um2). Bit k has 2^k separate instances.
+Top plate (c0) on in, so the in net stays on TopMetal1 above the plates.} 100 -660 0 0 0.2 0.2 {}
 T {Transmission gates use L of 0.5 um, which gives the lowest Ron per gate area
 at slow_cold and no dead band from 0.30 to 0.70 V. One 0.5/1.0 um finger pair
 per unit capacitor keeps Ron Ctrim near 0.08 ns there. The PMOS is twice as
@@ -142,9 +140,9 @@ C {lab_pin.sym} 520 -180 0 1 {name=l83 sig_type=std_logic lab=plate0}
 C {lab_pin.sym} 480 -150 0 0 {name=l84 sig_type=std_logic lab=off0}
 C {lab_pin.sym} 520 -120 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -150 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 -300 0 0 {name=CT0_0 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -330 0 1 {name=l87 sig_type=std_logic lab=plate0}
-C {lab_pin.sym} 700 -270 0 1 {name=l88 sig_type=std_logic lab=in}
+C {sg13g2_pr/cap_cmim.sym} 700 -300 0 0 {name=CT0_0 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -330 0 1 {name=l87 sig_type=std_logic lab=in}
+C {lab_pin.sym} 700 -270 0 1 {name=l88 sig_type=std_logic lab=plate0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MTN1 l=0.5u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l89 sig_type=std_logic lab=out}
 C {lab_pin.sym} 80 100 0 0 {name=l90 sig_type=std_logic lab=on1}
@@ -160,12 +158,12 @@ C {lab_pin.sym} 520 220 0 1 {name=l97 sig_type=std_logic lab=plate1}
 C {lab_pin.sym} 480 250 0 0 {name=l98 sig_type=std_logic lab=off1}
 C {lab_pin.sym} 520 280 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 250 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=CT1_0 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 70 0 1 {name=l101 sig_type=std_logic lab=plate1}
-C {lab_pin.sym} 700 130 0 1 {name=l102 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 830 100 0 0 {name=CT1_1 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 830 70 0 1 {name=l103 sig_type=std_logic lab=plate1}
-C {lab_pin.sym} 830 130 0 1 {name=l104 sig_type=std_logic lab=in}
+C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=CT1_0 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 70 0 1 {name=l101 sig_type=std_logic lab=in}
+C {lab_pin.sym} 700 130 0 1 {name=l102 sig_type=std_logic lab=plate1}
+C {sg13g2_pr/cap_cmim.sym} 830 100 0 0 {name=CT1_1 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 830 70 0 1 {name=l103 sig_type=std_logic lab=in}
+C {lab_pin.sym} 830 130 0 1 {name=l104 sig_type=std_logic lab=plate1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=MTN2 l=0.5u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l105 sig_type=std_logic lab=out}
 C {lab_pin.sym} 80 500 0 0 {name=l106 sig_type=std_logic lab=on2}
@@ -181,18 +179,18 @@ C {lab_pin.sym} 520 620 0 1 {name=l113 sig_type=std_logic lab=plate2}
 C {lab_pin.sym} 480 650 0 0 {name=l114 sig_type=std_logic lab=off2}
 C {lab_pin.sym} 520 680 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 650 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=CT2_0 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 470 0 1 {name=l117 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 700 530 0 1 {name=l118 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 830 500 0 0 {name=CT2_1 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 830 470 0 1 {name=l119 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 830 530 0 1 {name=l120 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 960 500 0 0 {name=CT2_2 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 960 470 0 1 {name=l121 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 960 530 0 1 {name=l122 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 1090 500 0 0 {name=CT2_3 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 1090 470 0 1 {name=l123 sig_type=std_logic lab=plate2}
-C {lab_pin.sym} 1090 530 0 1 {name=l124 sig_type=std_logic lab=in}
+C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=CT2_0 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 470 0 1 {name=l117 sig_type=std_logic lab=in}
+C {lab_pin.sym} 700 530 0 1 {name=l118 sig_type=std_logic lab=plate2}
+C {sg13g2_pr/cap_cmim.sym} 830 500 0 0 {name=CT2_1 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 830 470 0 1 {name=l119 sig_type=std_logic lab=in}
+C {lab_pin.sym} 830 530 0 1 {name=l120 sig_type=std_logic lab=plate2}
+C {sg13g2_pr/cap_cmim.sym} 960 500 0 0 {name=CT2_2 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 470 0 1 {name=l121 sig_type=std_logic lab=in}
+C {lab_pin.sym} 960 530 0 1 {name=l122 sig_type=std_logic lab=plate2}
+C {sg13g2_pr/cap_cmim.sym} 1090 500 0 0 {name=CT2_3 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 1090 470 0 1 {name=l123 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1090 530 0 1 {name=l124 sig_type=std_logic lab=plate2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MTN3 l=0.5u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 870 0 1 {name=l125 sig_type=std_logic lab=out}
 C {lab_pin.sym} 80 900 0 0 {name=l126 sig_type=std_logic lab=on3}
@@ -208,78 +206,68 @@ C {lab_pin.sym} 520 1020 0 1 {name=l133 sig_type=std_logic lab=plate3}
 C {lab_pin.sym} 480 1050 0 0 {name=l134 sig_type=std_logic lab=off3}
 C {lab_pin.sym} 520 1080 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1050 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CT3_0 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 870 0 1 {name=l137 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 700 930 0 1 {name=l138 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 830 900 0 0 {name=CT3_1 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 830 870 0 1 {name=l139 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 830 930 0 1 {name=l140 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 960 900 0 0 {name=CT3_2 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 960 870 0 1 {name=l141 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 960 930 0 1 {name=l142 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 1090 900 0 0 {name=CT3_3 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 1090 870 0 1 {name=l143 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 1090 930 0 1 {name=l144 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 1220 900 0 0 {name=CT3_4 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=l145 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 1220 930 0 1 {name=l146 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 1350 900 0 0 {name=CT3_5 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 1350 870 0 1 {name=l147 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 1350 930 0 1 {name=l148 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 1480 900 0 0 {name=CT3_6 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 1480 870 0 1 {name=l149 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 1480 930 0 1 {name=l150 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 1610 900 0 0 {name=CT3_7 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 1610 870 0 1 {name=l151 sig_type=std_logic lab=plate3}
-C {lab_pin.sym} 1610 930 0 1 {name=l152 sig_type=std_logic lab=in}
+C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CT3_0 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 870 0 1 {name=l137 sig_type=std_logic lab=in}
+C {lab_pin.sym} 700 930 0 1 {name=l138 sig_type=std_logic lab=plate3}
+C {sg13g2_pr/cap_cmim.sym} 830 900 0 0 {name=CT3_1 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 830 870 0 1 {name=l139 sig_type=std_logic lab=in}
+C {lab_pin.sym} 830 930 0 1 {name=l140 sig_type=std_logic lab=plate3}
+C {sg13g2_pr/cap_cmim.sym} 960 900 0 0 {name=CT3_2 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 870 0 1 {name=l141 sig_type=std_logic lab=in}
+C {lab_pin.sym} 960 930 0 1 {name=l142 sig_type=std_logic lab=plate3}
+C {sg13g2_pr/cap_cmim.sym} 1090 900 0 0 {name=CT3_3 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 1090 870 0 1 {name=l143 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1090 930 0 1 {name=l144 sig_type=std_logic lab=plate3}
+C {sg13g2_pr/cap_cmim.sym} 1220 900 0 0 {name=CT3_4 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l145 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1220 930 0 1 {name=l146 sig_type=std_logic lab=plate3}
+C {sg13g2_pr/cap_cmim.sym} 1350 900 0 0 {name=CT3_5 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 1350 870 0 1 {name=l147 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1350 930 0 1 {name=l148 sig_type=std_logic lab=plate3}
+C {sg13g2_pr/cap_cmim.sym} 1480 900 0 0 {name=CT3_6 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 870 0 1 {name=l149 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1480 930 0 1 {name=l150 sig_type=std_logic lab=plate3}
+C {sg13g2_pr/cap_cmim.sym} 1610 900 0 0 {name=CT3_7 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 1610 870 0 1 {name=l151 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1610 930 0 1 {name=l152 sig_type=std_logic lab=plate3}
 T {Output compensation bank} 1900 -700 0 0 0.3 0.3 {}
-T {Fixed 100 fF plus 13, 27, 53 and 107 fF steps, set by the
-phase margin at codes 0 and 15. The switches sit on the vss
-side with full gate drive, so a short channel is enough.
-One 0.5 um finger per 13 fF gives Ron CL of about 0.03 ns.} 1900 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 -400 0 0 {name=CLF model=cap_cmim w=8.115u l=8.115u m=1 spiceprefix=X}
-C {lab_pin.sym} 1950 -430 0 1 {name=l153 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1950 -370 0 1 {name=l154 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2150 -400 0 0 {name=CL0 model=cap_cmim w=2.93u l=2.93u m=1 spiceprefix=X}
-C {lab_pin.sym} 2150 -430 0 1 {name=l155 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2150 -370 0 1 {name=l156 sig_type=std_logic lab=load0}
+T {10, 20, 40 and 80 fF steps with no fixed part. The loop crossover
+follows beta, which rises 33% from code 0 to 15, so the bank adds about
+a third of the output load at code 15 (the on switches add 56 fF more)
+and keeps the crossover and the rise time near their code 0 values.
+The phase margin is near 90 degrees, so no fixed part is needed.
+The switches sit on the vss side with full gate drive, so a short
+channel is enough. One 0.5 um finger per 10 to 13 fF keeps Ron CL
+under 0.03 ns. Bottom plate (c1) on out.} 1900 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2150 -400 0 0 {name=CL0 model=cap_cmim w=2.53u l=2.53u m=1 spiceprefix=X}
+C {lab_pin.sym} 2150 -430 0 1 {name=l155 sig_type=std_logic lab=load0}
+C {lab_pin.sym} 2150 -370 0 1 {name=l156 sig_type=std_logic lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2130 -250 0 0 {name=ML0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2150 -280 0 1 {name=l157 sig_type=std_logic lab=load0}
 C {lab_pin.sym} 2110 -250 0 0 {name=l158 sig_type=std_logic lab=on0}
 C {lab_pin.sym} 2150 -220 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2150 -250 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2400 -400 0 0 {name=CL1 model=cap_cmim w=4.165u l=4.165u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -430 0 1 {name=l161 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2400 -370 0 1 {name=l162 sig_type=std_logic lab=load1}
+C {sg13g2_pr/cap_cmim.sym} 2400 -400 0 0 {name=CL1 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -430 0 1 {name=l161 sig_type=std_logic lab=load1}
+C {lab_pin.sym} 2400 -370 0 1 {name=l162 sig_type=std_logic lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -250 0 0 {name=ML1 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -280 0 1 {name=l163 sig_type=std_logic lab=load1}
 C {lab_pin.sym} 2360 -250 0 0 {name=l164 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 2400 -220 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2400 -250 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2650 -400 0 0 {name=CL2 model=cap_cmim w=5.91u l=5.91u m=1 spiceprefix=X}
-C {lab_pin.sym} 2650 -430 0 1 {name=l167 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2650 -370 0 1 {name=l168 sig_type=std_logic lab=load2}
+C {sg13g2_pr/cap_cmim.sym} 2650 -400 0 0 {name=CL2 model=cap_cmim w=5.11u l=5.11u m=1 spiceprefix=X}
+C {lab_pin.sym} 2650 -430 0 1 {name=l167 sig_type=std_logic lab=load2}
+C {lab_pin.sym} 2650 -370 0 1 {name=l168 sig_type=std_logic lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2630 -250 0 0 {name=ML2 l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2650 -280 0 1 {name=l169 sig_type=std_logic lab=load2}
 C {lab_pin.sym} 2610 -250 0 0 {name=l170 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 2650 -220 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2650 -250 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2900 -400 0 0 {name=CL3 model=cap_cmim w=8.38u l=8.38u m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 -430 0 1 {name=l173 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2900 -370 0 1 {name=l174 sig_type=std_logic lab=load3}
+C {sg13g2_pr/cap_cmim.sym} 2900 -400 0 0 {name=CL3 model=cap_cmim w=7.25u l=7.25u m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 -430 0 1 {name=l173 sig_type=std_logic lab=load3}
+C {lab_pin.sym} 2900 -370 0 1 {name=l174 sig_type=std_logic lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -250 0 0 {name=ML3 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -280 0 1 {name=l175 sig_type=std_logic lab=load3}
 C {lab_pin.sym} 2860 -250 0 0 {name=l176 sig_type=std_logic lab=on3}
 C {lab_pin.sym} 2900 -220 0 1 {name=l177 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2900 -250 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {Wire-load estimates,
-removed when the block is drawn} 1900 100 0 0 0.3 0.3 {}
-C {capa.sym} 1950 250 0 0 {name=CWin m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1950 220 0 1 {name=l179 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1950 280 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {capa.sym} 2150 250 0 0 {name=CWout m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2150 220 0 1 {name=l181 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2150 280 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {capa.sym} 2350 250 0 0 {name=CWfb m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2350 220 0 1 {name=l183 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2350 280 0 1 {name=l184 sig_type=std_logic lab=in}

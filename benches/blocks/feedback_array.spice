@@ -1,7 +1,5 @@
 Feedback array capacitance and switch resistance
 
-.include corner.spice
-.include netlist/feedback_array.spice
 .option num_threads=1
 
 vsupply vdd 0 {vdd}
