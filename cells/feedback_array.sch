@@ -98,23 +98,27 @@ C {lab_pin.sym} 1540 -900 0 0 {name=l62 sig_type=std_logic lab=off3}
 C {lab_pin.sym} 1580 -870 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -900 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {Base feedback capacitance} 1900 -1200 0 0 0.3 0.3 {}
-T {Four equal 24.2 fF capacitors, drawn two on each side of the trim
-array. 96.9 fF keeps the step from code 0 to 1 at 1.98% at slow_cold,
+T {Four equal 23.7 fF capacitors, drawn two on each side of the trim
+array, and one trim-sized unit (CB4) in the array slot opposite bit 0,
+which completes its common-centroid pattern. 96.9 fF keeps the step from code 0 to 1 at 1.98% at slow_cold,
 where the finite-gain loss is smallest, and puts 8.0 mV/fC near
 code 6 at typ (a larger trim range centre gives steps of 2% or more).
 Top plate (c0) on in, bottom plate (c1) on out.} 1900 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 -950 0 0 {name=CB0 model=cap_cmim w=3.965u l=3.965u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1950 -950 0 0 {name=CB0 model=cap_cmim w=3.92u l=3.92u m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 -980 0 1 {name=l65 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1950 -920 0 1 {name=l66 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 2100 -950 0 0 {name=CB1 model=cap_cmim w=3.965u l=3.965u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -950 0 0 {name=CB1 model=cap_cmim w=3.92u l=3.92u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -980 0 1 {name=l67 sig_type=std_logic lab=in}
 C {lab_pin.sym} 2100 -920 0 1 {name=l68 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 2250 -950 0 0 {name=CB2 model=cap_cmim w=3.965u l=3.965u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2250 -950 0 0 {name=CB2 model=cap_cmim w=3.92u l=3.92u m=1 spiceprefix=X}
 C {lab_pin.sym} 2250 -980 0 1 {name=l69 sig_type=std_logic lab=in}
 C {lab_pin.sym} 2250 -920 0 1 {name=l70 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 2400 -950 0 0 {name=CB3 model=cap_cmim w=3.965u l=3.965u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 -950 0 0 {name=CB3 model=cap_cmim w=3.92u l=3.92u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -980 0 1 {name=l71 sig_type=std_logic lab=in}
 C {lab_pin.sym} 2400 -920 0 1 {name=l72 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 2550 -950 0 0 {name=CB4 model=cap_cmim w=1.14u l=1.145u m=1 spiceprefix=X}
+C {lab_pin.sym} 2550 -980 0 1 {name=l73 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2550 -920 0 1 {name=l74 sig_type=std_logic lab=out}
 T {Binary trim capacitors} 100 -700 0 0 0.3 0.3 {}
 T {Identical 1.14 x 1.145 um units of 2.14 fF, the smallest MIM the rules
 allow (1.14 um wide, 1.3 um2). Bit k has 2^k separate instances.
@@ -238,34 +242,35 @@ and keeps the crossover and the rise time near their code 0 values.
 The phase margin is near 90 degrees, so no fixed part is needed.
 The switches sit on the vss side with full gate drive, so a short
 channel is enough. One 0.5 um finger per 10 to 13 fF keeps Ron CL
-under 0.03 ns. Bottom plate (c1) on out.} 1900 -660 0 0 0.2 0.2 {}
+under 0.03 ns. Top plate (c0) on out, so the four tops share one
+TopMetal1 strap and a single way down to the out wiring.} 1900 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2150 -400 0 0 {name=CL0 model=cap_cmim w=2.53u l=2.53u m=1 spiceprefix=X}
-C {lab_pin.sym} 2150 -430 0 1 {name=l155 sig_type=std_logic lab=load0}
-C {lab_pin.sym} 2150 -370 0 1 {name=l156 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2150 -430 0 1 {name=l155 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2150 -370 0 1 {name=l156 sig_type=std_logic lab=load0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2130 -250 0 0 {name=ML0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2150 -280 0 1 {name=l157 sig_type=std_logic lab=load0}
 C {lab_pin.sym} 2110 -250 0 0 {name=l158 sig_type=std_logic lab=on0}
 C {lab_pin.sym} 2150 -220 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2150 -250 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2400 -400 0 0 {name=CL1 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -430 0 1 {name=l161 sig_type=std_logic lab=load1}
-C {lab_pin.sym} 2400 -370 0 1 {name=l162 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2400 -430 0 1 {name=l161 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2400 -370 0 1 {name=l162 sig_type=std_logic lab=load1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -250 0 0 {name=ML1 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -280 0 1 {name=l163 sig_type=std_logic lab=load1}
 C {lab_pin.sym} 2360 -250 0 0 {name=l164 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 2400 -220 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2400 -250 0 1 {name=l166 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2650 -400 0 0 {name=CL2 model=cap_cmim w=5.11u l=5.11u m=1 spiceprefix=X}
-C {lab_pin.sym} 2650 -430 0 1 {name=l167 sig_type=std_logic lab=load2}
-C {lab_pin.sym} 2650 -370 0 1 {name=l168 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2650 -430 0 1 {name=l167 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2650 -370 0 1 {name=l168 sig_type=std_logic lab=load2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2630 -250 0 0 {name=ML2 l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2650 -280 0 1 {name=l169 sig_type=std_logic lab=load2}
 C {lab_pin.sym} 2610 -250 0 0 {name=l170 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 2650 -220 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2650 -250 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2900 -400 0 0 {name=CL3 model=cap_cmim w=7.25u l=7.25u m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 -430 0 1 {name=l173 sig_type=std_logic lab=load3}
-C {lab_pin.sym} 2900 -370 0 1 {name=l174 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2900 -430 0 1 {name=l173 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2900 -370 0 1 {name=l174 sig_type=std_logic lab=load3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -250 0 0 {name=ML3 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -280 0 1 {name=l175 sig_type=std_logic lab=load3}
 C {lab_pin.sym} 2860 -250 0 0 {name=l176 sig_type=std_logic lab=on3}
