@@ -195,7 +195,7 @@ def to_track(bit, net, x, y, side):
     ty = TRACKS[net]
     track_points.setdefault((bit, net), []).append(x)
     if side == "n":
-        box(top, "Metal1", x - 0.1, y - 0.15, x + 0.1, ty + 0.145)
+        box(top, "Metal1", x - 0.15, y - 0.15, x + 0.15, ty + 0.145)
         cut(top, "Via1", x, ty)
         m1_stubs.append((x, y, ty))
     else:
