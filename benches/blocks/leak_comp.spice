@@ -1,82 +1,107 @@
-Leakage loop in the channel at start-up and after a 1 uA leakage step
+Leakage loop block bench
+.option num_threads=1 method=gear reltol=1e-5 trtol=1
+.include $ROOT/benches/supply.spice
 
-.include corner.spice
-.include netlist/bias.spice
-.include netlist/csa_core.spice
-.include netlist/feedback_array.spice
-.include netlist/reset_bias.spice
-.include netlist/reset_fb.spice
-.include netlist/leak_comp.spice
-.option num_threads=1
-.options method=gear reltol=1e-5 trtol=1
-
-* supply ramp, reference current and preset release
-vsupply vdd_source 0 pwl(0 0 10u {vdd})
-rsupply vdd_source vdd 0.5
-csupply vdd 0 100p
-iref vdd iref_pin 10u
-riref vdd iref_pin 100meg
-ciref iref_pin 0 1p
-vpreset preset_source 0 pwl(0 0 20u 0 20.1u {vdd})
-rpreset preset_source preset_n 1k
-
-* trim code 8
+* trim code 8 on sources, the register's static outputs
 vcode3 code3 0 {vdd}
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 
-* channel
+* channel with an ammeter in the loop output
 xbias iref_pin vbp vcp vcn vbn vbc vref ibc irst vdd 0 bias
 xcore in out vbp vcp vcn vbn vbc vdd 0 csa_core
 xfb in out code0 code1 code2 code3 vdd 0 feedback_array
 xrstb irst vref vgr vdd 0 reset_bias
 xrst in out vgr 0 reset_fb
-xleak out vref in ibc preset_n vdd 0 leak_comp
+xleak out vref loop ibc preset_n vdd 0 leak_comp
+vloop loop in 0
 cnext out 0 0.5p
 
-* APD pixel with the leakage step at 2.5 ms
+* APD: 3 pF, leakage on a DC source, a falling step and one 30 fC pulse
 cdet in 0 3p
-ileak in 0 pwl(0 0 2.5m 0 2.501m 1u)
-
-* four 30 fC pulses 4 us apart after the 5 ms window, which must not engage the boost
-iburst in 0 pulse(0 30u 7.55m 0.1n 0.1n 0.9n 4u 4)
+ileak in 0 dc 0
+istep 0 in pulse(0 0 100u 1u 1u 1 2)
+iq in 0 pulse(0 30u 10u 0.1n 0.1n 0.9n 1)
 
 .control
 set num_threads=1
-save out in vref xleak.boost_n
-echo "running start-up and leakage step"
-tran 1u 7.8m 0 0.5u uic
+save out in vref loop xleak.vint xleak.filt vloop#branch
 
-meas tran baseline_v find v(out) at=2.499m
-let err = abs(v(out) - baseline_v)
-meas tran settle_at when err=5m fall=last from=20u to=2.499m
-let settle_ms = (settle_at - 20u)*1000
-meas tran final_v avg v(out) from=7.0m to=7.5m
-let shift_mv = (final_v - baseline_v)*1000
-meas tran peak_v max v(out) from=2.5m to=7.5m
-meas tran peak_at when v(out)=peak_v from=2.5m
-meas tran low_v min v(out) from=2.6m to=7.5m
-let overshoot_pct = 100*(final_v - low_v)/(peak_v - baseline_v)
-meas tran back_at when err=20m fall=last from=2.5m to=7.5m
-let recovery_ms = (back_at - 2.5m)*1000
-meas tran boost_on_at when xleak.boost_n=0.6 fall=1 from=2.5m
-let boost_delay_us = (boost_on_at - 2.5m)*1e6
-meas tran burst_base find v(out) at=7.549m
-meas tran burst_peak max v(out) from=7.55m to=7.566m
-meas tran burst_low min v(out) from=7.55m to=7.8m
-meas tran burst_boost_min min xleak.boost_n from=7.55m to=7.8m
-let burst_peak_mv = (burst_peak - burst_base)*1000
-let burst_undershoot_mv = (burst_base - burst_low)*1000
+* operating point with no leakage
+op
+let base0 = v(out)
+let err0_mv = (v(out) - v(vref))*1000
+let stand_na = vloop#branch*1e9
+let in_vref_mv = (v(in) - v(vref))*1000
+echo "err0_mv = $&err0_mv"
+echo "standing_na = $&stand_na"
+echo "in_minus_vref_mv = $&in_vref_mv"
 
-echo "baseline_v = $&baseline_v"
-echo "settle_ms = $&settle_ms"
-echo "shift_mv = $&shift_mv"
-echo "overshoot_pct = $&overshoot_pct"
-echo "recovery_ms = $&recovery_ms"
-echo "boost_delay_us = $&boost_delay_us"
-echo "burst_peak_mv = $&burst_peak_mv"
-echo "burst_undershoot_mv = $&burst_undershoot_mv"
-echo "burst_boost_n_min_v = $&burst_boost_min"
+* range: 1.5 uA of leakage held
+alter ileak dc = 1.5u
+op
+let err15_mv = (v(out) - v(vref))*1000
+let vint15 = v(xleak.vint)
+echo "err_1u5_mv = $&err15_mv"
+echo "vint_1u5 = $&vint15"
+
+* 30 fC pulse with no leakage
+alter ileak dc = 0
+echo "running the 30 fC pulse with no leakage"
+tran 0.1u 400u 0 0.5u
+set plot_a = $curplot
+
+* 30 fC pulse on 1 uA of leakage
+alter ileak dc = 1u
+echo "running the 30 fC pulse on 1 uA"
+tran 0.1u 400u 0 0.5u
+set plot_b = $curplot
+
+* falling step from 1 uA to 0 at 100 us
+alter @istep[pulse] = [ 0 1u 100u 1u 1u 1 2 ]
+echo "running the falling step"
+tran 1u 5.1m 0 0.5u
+set plot_c = $curplot
+
+setplot $plot_a
+meas tran b0 find v(out) at=9u
+meas tran p0 max v(out) from=10u to=12u
+meas tran low0 min v(out) from=12u to=400u
+let height0 = p0 - b0
+let under0_mv = (b0 - low0)*1000
+set b0v = "$&b0"
+set h0v = "$&height0"
+echo "pulse_height_mv = $&height0"
+echo "undershoot_0_mv = $&under0_mv"
+linearize v(out)
+let shape0 = v(out) - $b0v
+set lin_a = $curplot
+
+setplot $plot_b
+meas tran b1 find v(out) at=9u
+meas tran low1 min v(out) from=12u to=400u
+let undershoot_mv = (b1 - low1)*1000
+echo "undershoot_1u_mv = $&undershoot_mv"
+set b1v = "$&b1"
+linearize v(out)
+let shape1 = v(out) - $b1v
+let diff = shape1 - {$lin_a}.shape0
+let window = (time ge 10u) and (time le 30u)
+let dwin = abs(diff) * window
+let shape_pct = 100*vecmax(dwin)/$h0v
+echo "shape_diff_pct = $&shape_pct"
+
+setplot $plot_c
+meas tran bf find v(out) at=99u
+let errf = abs(v(out) - bf)
+meas tran back_at when errf=20m fall=last from=100u to=5.1m
+let fall_recovery_ms = (back_at - 100u)*1000
+meas tran fall_low min v(out) from=100u to=5.1m
+meas tran end_v avg v(out) from=4.6m to=5.1m
+let fall_end_mv = (end_v - bf)*1000
+echo "fall_recovery_ms = $&fall_recovery_ms"
+echo "fall_end_mv = $&fall_end_mv"
+echo "fall_low_v = $&fall_low"
 .endc
 .end
