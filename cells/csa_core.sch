@@ -31,12 +31,12 @@ C {lab_pin.sym} 500 0 0 0 {name=l109 lab=vbp}
 C {lab_pin.sym} 540 -30 0 1 {name=l110 lab=vdd}
 C {lab_pin.sym} 540 0 0 1 {name=l111 lab=vdd}
 T {fold source 1.65 mA, wide for 0.24 V at 1.08 V supply} 550 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M2 w=300u l=0.3u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M2 w=100u l=0.3u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 30 0 1 {name=l112 lab=out}
 C {lab_pin.sym} 760 0 0 0 {name=l113 lab=vcp}
 C {lab_pin.sym} 800 -30 0 1 {name=l114 lab=fc}
 C {lab_pin.sym} 800 0 0 1 {name=l115 lab=vdd}
-T {low-current cascode 150 uA, wide for gm2 well above gds4 and a low fc, so M4 stays saturated with bcs passives} 810 40 0 0 0.15 0.15 {}
+T {low-current cascode 150 uA, gm/Id 15 sets the fold pole} 810 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5C w=75u l=0.3u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l116 lab=out}
 C {lab_pin.sym} 1020 0 0 0 {name=l117 lab=vbc}
