@@ -37,7 +37,7 @@ build/layout/%.gds: layout/%.py $(wildcard layout/common.py)
 
 # small layout plots for the documents, committed with this rule as their generator
 .PHONY: plots
-plots: $(patsubst %,doc/layout_%.png,$(DRAWN))
+plots: $(patsubst build/layout/%.gds,doc/layout_%.png,$(LAYOUTS))
 
 doc/layout_%.png: build/layout/%.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd input=$(CURDIR)/$< -rd output=$(CURDIR)/$@

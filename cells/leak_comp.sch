@@ -42,22 +42,22 @@ C {lab_pin.sym} 20 230 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=ibc}
 C {lab_pin.sym} 20 290 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 20 260 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MA1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MA1 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 230 0 1 {name=l25 lab=adc}
 C {lab_pin.sym} 280 260 0 0 {name=l26 lab=out}
 C {lab_pin.sym} 320 290 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 320 260 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MA2 w=4.65u l=10u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MA2 w=4.65u l=2u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 580 260 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 620 290 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 620 260 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MB1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MB1 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 230 0 1 {name=l33 lab=stage1}
 C {lab_pin.sym} 880 260 0 0 {name=l34 lab=vref}
 C {lab_pin.sym} 920 290 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 920 260 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MB2 w=4.65u l=10u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MB2 w=4.65u l=2u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=vref}
 C {lab_pin.sym} 1220 290 0 1 {name=l39 lab=tail}

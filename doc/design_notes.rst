@@ -173,11 +173,87 @@ Leakage loop
 Feedback array
 --------------
 
-- The smallest cap_cmim the kit allows is 1.3 um2 (about 2.14 fF), so the
-  2.17 fF unit makes the step from code 0 to code 1 2.03% at typ, against
-  steps below 2%. The other steps are 1.99% or less. Still open.
-- The transmission gates were sized with 3.7 times margin on Ron Ctrim, and
-  their channel capacitance adds about 4 fF per code step at ``out``.
+The figures in this entry are from ``signoff sim`` runs of the steps, trim,
+rise and loop benches in a development run folder, on the schematic unless
+the entry says extracted.
+
+- With the 2.17 fF unit the step from code 0 to 1 was 2.01% at typ and 2.05%
+  at slow_cold. A step below 2% needs the code trimmed at the wcs corners to
+  stay under about 3.5, so the range now sits lower. The unit is the smallest
+  MIM the rules allow (1.14 x 1.145 um, 2.14 fF) and the base is 96.9 fF,
+  sized against slow_cold. The largest step is now 1.94% at typ, 1.98% at
+  slow_cold and 1.92% at fast_cold, and typ trims at code 6.
+- The fixed 100 fF of the CL bank slowed the rise and bought margin that was
+  not needed. It was removed and the bank steps are 10, 20, 40 and 80 fF. The
+  rise at slow MOS with best-case passives, 85 C and 1.08 V fell from 6.47 and
+  6.65 ns to 5.65 and 5.76 ns, with 87 to 90 deg of phase margin.
+- Drawn, each unit carries about 0.25 fF more, because TopMetal1 must be
+  1.64 um wide over a 1.14 um MIM and overhangs the Metal5 plate rim. The
+  extracted array adds 2.14 fF to Cf (budget 2 fF) and makes the step from
+  code 0 to 1 2.24% at typ. Still open: a smaller effective unit, or a unit
+  large enough for the kit's own TopMetal1.
+- The Metal1 stubs over Via1 failed V1.c at 0.2 um and are now 0.3 um wide.
+
+Leakage loop without logic
+--------------------------
+
+The loop was rebuilt with no comparator, timer or switch inside it. Every
+``.op`` of the channel at typ converges by gmin stepping. Figures are from
+``signoff sim`` runs at typ in a development run folder, on the schematic.
+
+- NMOS devices with Vgs = 0 leak 24 pA at typ, 35 pA at slow_hot and 1.5 nA
+  at fast MOS, 85 C and 1.08 V, against about 0.17 nA per OTA mirror side.
+  Every help and preset path now reaches ``stage1`` or the mirror diode
+  through PMOS devices only.
+- After current subtraction the help's excess diode still sat at the triode
+  drop of its sources and put 4 to 12 pA on ``stage1`` at zero error (2 to
+  6 mV of offset at typ). The excess now goes through an NMOS common-gate
+  device that is reverse-biased while dead. The offset is 0.18 mV at typ and
+  1.6 mV at slow_hot.
+- The OTA mirror's diode and output drains differed by 0.15 V, which gave
+  3 mV of offset at typ. A stacked-diode cascode mirror equalises them.
+- Charge on the integrator is conserved at release, so a preset error of
+  ``stage1`` moved ``vint`` by the same amount (75 mV gave 4 nA of wrong loop
+  current). The second stage is switched off during preset and ``stage1`` is
+  preset from a follower replica of M2.
+- The core output comes up 70 to 100 us after ``preset_n`` rises, so the help
+  drove the integrator while ``out`` was still low and left 23 mV that the
+  47 Hz floor could not remove. The low-pass node's preset switch now opens
+  over about 150 us after release.
+- The OTA's split pair had its gates on ``out`` at 10 um length (two of
+  4.65 um in 31 fingers), about 0.3 pF of load, and the rise at slow_hot went
+  from 5.3 to 6.27 ns in ``signoff run signoff/herlume.toml``. The pair is now
+  2 um long: 5.91 ns at slow_hot (``signoff sim ... rise --corner slow_hot``),
+  and the baseline over the 8 mismatch samples at typ stays at 0.335 to
+  0.382 V.
+- Still open at typ: the undershoot after a 30 fC pulse at 1 uA is 8.5 mV
+  (6.8 mV with no leakage, so part of it is the channel's own), the pulse
+  shape at 1 uA differs by 2.47%, the falling step recovers in 2.58 ms, the
+  loop only sources, and the ENC at 75 nA is 700 e-.
+
+Reset return and the chain gate
+-------------------------------
+
+Probe runs at slow_hot (copies of the reset bench deck, schematic) show that
+the chain's gate capacitance couples a pulse onto ``vgr`` (4.7 mV for 2 fC,
+60 mV for 30 fC), which recovers through the PMOS filter within microseconds
+and leaves -1.1% at 8 us. A capacitor on ``vgr`` of 3 to 10 pF brings the
+return to 0.55 to 0.70%, at 8 e- more ENC for 10 pF. A 5 pF cap_cmim in
+``reset_bias`` together with a lower ``irst`` made typ and fast_cold worse
+and was taken back. About -0.6% of the remaining error is the leakage loop's
+integrator following a 2 fC pulse. ``irst`` is 0.12 uA at slow_cold and
+0.52 uA at fast_cold in the channel (not 0.3 uA), because MN6 in ``bias`` is
+0.15 um wide, so the standing current reaches 16 nA at fast_cold against
+15 nA. Still open.
+
+Rise at slow MOS with best-case passives
+----------------------------------------
+
+With bcs rppd, ``vcp`` rises from 0.275 to 0.331 V, the fold source M4
+approaches triode and takes signal current from M2, and M5C is in triode at
+the 0.293 V baseline. A 300 um M2 gave 5.73 ns there but lowered the typ gain
+by 2.3% and took the slow_cold 30 fC return to 1.018%, so it was taken back.
+The rest of the fix belongs to ``vcp`` in ``bias``.
 
 Trim register and its co-simulation view
 ----------------------------------------

@@ -108,3 +108,85 @@ those of ``signoff/herlume.toml``. Figures are schematic figures from
      - major
      - ``sdo`` is retimed on the falling edge of ``sck``.
      - the register's own bench, not built yet (listed in the pending list)
+
+The leakage loop was revised after the first channel, and a review of the
+revision added cases L1 to L11. Each row names the bench and the row of
+``signoff/herlume.toml`` that covers it. Where a row is still open, the
+pending list gives its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A register reset also preset the loop, and the channel bench read its
+       baseline 6 to 22 mV above the settled value.
+     - major
+     - ``preset_n`` is a macro pin of its own. Every bench holds it high, and
+       the start-up bench releases it 20 us after the supply and ``iref``.
+     - channel bench (baseline within 0.8 mV of its operating point at typ),
+       rows startup and startup_level
+   * - L2
+     - The degeneration that gives the range also sets the loop's floor.
+     - major
+     - Two output paths: a small degenerated device for the standing current
+       and a mirror that turns on above about 120 nA. Floor 48 Hz, 1.06 kHz at
+       1 uA (typ).
+     - rows startup, startup_level, baseline_shift
+   * - L3
+     - A clamp cannot be off at 0.6 V and carry 1 uA at 0.85 V at 85 C.
+     - major
+     - Upper clamp with its threshold from a replica at ``vref`` plus a
+       resistor drop; the clamp only has to carry the deficit while the loop
+       acquires.
+     - leak bench, row inl
+   * - L4
+     - The loop's own noise keeps the ENC at 75 nA above 500 e-.
+     - minor
+     - Not met: 700 e- at typ.
+     - row enc_leak75_stretch (pending)
+   * - L5
+     - A falling leakage step leaves the channel dead for tens of ms.
+     - major
+     - Lower clamp from a replica on 0.12 V and help on both signs of the
+       error.
+     - fall bench, row leak_fall_recovery
+   * - L6
+     - A signal pulse engages the large-signal help.
+     - major
+     - The help acts on the error behind a passive 30 us low-pass.
+     - pulse and burst benches, rows pulse_undershoot, pulse_shape and
+       burst_baseline
+   * - L7
+     - The filtered help runs past the baseline after the rising step.
+     - major
+     - Positive threshold near 100 mV, passive RC filter.
+     - row leak_overshoot
+   * - L8
+     - After a falling step the help hands the last 50 mV to the 41 Hz floor.
+     - major
+     - Negative threshold near -25 mV (about -10 mV at 85 C).
+     - fall bench, row leak_fall_recovery
+   * - L9
+     - The filter's state kicks the loop at release.
+     - major
+     - The low-pass node is preset to ``vref`` and its switch opens over
+       about 150 us after ``preset_n`` rises.
+     - rows startup and startup_level
+   * - L10
+     - An offset pair is no dead band.
+     - major
+     - Current subtraction, with the excess taken by a common-gate device that
+       is reverse-biased while dead.
+     - row pulse_undershoot
+   * - L11
+     - A 20% preset misses the 2 ms start-up budget.
+     - minor
+     - Preset from a 100x replica of the small output path; at typ it lands
+       within 0.5 nA of the 10.9 nA standing current.
+     - row startup
