@@ -70,6 +70,11 @@ bias and the loop off, and a tail of 3 um instead of 1.5 um does the same in
 that sample while 0.6 um and 6 um do not. The DC ambiguity described below is
 therefore still the root cause to remove.
 
+The leakage loop has since been rebuilt with no logic inside it (see
+"Leakage loop without logic"), and no bench of ``signoff run
+signoff/herlume.toml`` needs the transient fallback any more. The rest of
+this entry records the cause.
+
 At slow_hot and slow_cold the operating point of the whole channel does not
 converge. Dynamic gmin stepping, true gmin stepping and source stepping all
 fail, the last Newton iterate is not a number, and the transient then starts
@@ -116,7 +121,10 @@ V(in) - vref. Attempts so far, in the reset bench at slow_hot: 14 units at
 0.2 uA gave 13.7% and 4.8% (with an unsettled baseline), 11 units at 0.25 uA
 gave 0.99% and 1.28%, 11 units at 0.3 uA (the design now) give 1.12% and
 1.25%, and 0.35 uA gave 1.05% and 1.16% and was not kept, because every step
-of ``irst`` lowers Rf and raises the parallel noise. Still open.
+of ``irst`` lowers Rf and raises the parallel noise. With the rebuilt
+leakage loop and the lighter CL bank the return is 0.53 and 0.79% at
+slow_hot and 0.62% at worst elsewhere (``.ci/run`` on a clean clone), so the
+rows are met.
 
 Leakage range at slow_cold
 --------------------------
@@ -126,7 +134,10 @@ shift leaves ``leak_gate`` at 0.55 V, the leakage device delivers about
 0.6 uA through its 100 kOhm degeneration, and ``in`` is pulled below ground
 while ``out`` clips at 1.06 V. A wider leakage device (8/1 um) with 25 kOhm
 of degeneration and a smaller level shift was tried, but its 5 ms transient
-did not finish within 5 minutes, so it was not judged. Still open.
+did not finish within 5 minutes, so it was not judged. The rebuilt loop
+drives the output device's gate over the full second-stage swing and holds
+1.5 uA at slow_cold by ``.op``, but it does not acquire a 1 uA step within
+the 5 ms window there. Still open.
 
 Register co-simulation runs once per session
 --------------------------------------------

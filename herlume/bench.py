@@ -131,20 +131,28 @@ LEAK_STEP = 100e-6
 LEAK_WINDOW = 5e-3
 
 
-def leak():
-    record = read_record(record_path("leak"))
+def step_window(name):
+    """Output over the window after a leakage step, and its level before the step."""
+    record = read_record(record_path(name))
     time, out = vector(record, "time"), vector(record, "v(out)")
     before = measure.baseline(time, out, LEAK_STEP, 50e-6)
     end = LEAK_STEP + LEAK_WINDOW
     if time[-1] < end:
         raise RecordError(f"record ends at {time[-1]:g} s, before the window closes at {end:g} s")
-    last = (time >= end - 0.5e-3) & (time <= end)
-    figure("baseline_shift_mv", float(np.max(np.abs(out[last] - before))) * 1e3)
     inside = time <= end
-    figure("overshoot_pct", measure.overshoot_percent(time[inside], out[inside], LEAK_STEP,
-                                                      final_window=0.5e-3))
-    figure("recovery_ms", measure.settling_time(time[inside], out[inside], LEAK_STEP, 20e-3,
-                                                final=before) * 1e3)
+    return time[inside], out[inside], before
+
+
+def recovery(time, out, before):
+    figure("recovery_ms", measure.settling_time(time, out, LEAK_STEP, 20e-3, final=before) * 1e3)
+
+
+def leak():
+    time, out, before = step_window("leak")
+    last = time >= time[-1] - 0.5e-3
+    figure("baseline_shift_mv", float(np.max(np.abs(out[last] - before))) * 1e3)
+    figure("overshoot_pct", measure.overshoot_percent(time, out, LEAK_STEP, final_window=0.5e-3))
+    recovery(time, out, before)
 
 
 # largest distance from vref at which the leakage loop still holds the baseline
@@ -153,15 +161,7 @@ HOLD_BAND = 20e-3
 
 # fall: 1 uA to zero at 0.1 ms, 5 ms window
 def fall():
-    record = read_record(record_path("fall"))
-    time, out = vector(record, "time"), vector(record, "v(out)")
-    before = measure.baseline(time, out, LEAK_STEP, 50e-6)
-    end = LEAK_STEP + LEAK_WINDOW
-    if time[-1] < end:
-        raise RecordError(f"record ends at {time[-1]:g} s, before the window closes at {end:g} s")
-    inside = time <= end
-    figure("recovery_ms", measure.settling_time(time[inside], out[inside], LEAK_STEP, 20e-3,
-                                                final=before) * 1e3)
+    recovery(*step_window("fall"))
 
 
 # pulse: 30 fC at 10 us with no leakage and on 1 uA

@@ -143,11 +143,12 @@ def test_leak_figures(tmp_path, monkeypatch, capsys):
     assert 1.0 < float(lines["recovery_ms"]) < 2.0
 
 
-def test_leak_record_too_short_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("name", ["leak", "fall"])
+def test_step_record_too_short_fails(tmp_path, monkeypatch, capsys, name):
     time = np.linspace(0, 2e-3, 201)
-    write_record(tmp_path / "leak.txt", ["time", "v(out)", "v(in)"], [[t, 0.35, 0.45] for t in time])
+    write_record(tmp_path / f"{name}.txt", ["time", "v(out)", "v(in)"], [[t, 0.35, 0.45] for t in time])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench.main(["leak"]) == 1
+    assert bench.main([name]) == 1
     assert "before the window closes" in capsys.readouterr().err
 
 
@@ -281,14 +282,6 @@ def test_fall_recovery(tmp_path, monkeypatch, capsys):
     assert bench.main(["fall"]) == 0
     recovery = float(capsys.readouterr().out.split(" = ")[1])
     assert recovery == pytest.approx(0.5 * np.log(0.3 / 20e-3), rel=0.01)
-
-
-def test_fall_record_too_short_fails(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 2e-3, 201)
-    write_record(tmp_path / "fall.txt", ["time", "v(out)", "v(in)"], [[t, 0.35, 0.45] for t in time])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench.main(["fall"]) == 1
-    assert "before the window closes" in capsys.readouterr().err
 
 
 PULSE_NAMES = ["time", "v(out0)", "v(out1)", "v(xquiet.vref)", "v(xleaky.vref)"]

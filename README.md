@@ -22,10 +22,10 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 | Block | File | Contents |
 |---|---|---|
 | `csa_core` | `cells/csa_core.sch` | Folded cascode: input NMOS M1 (1.5 mA), input cascode M3, PMOS fold source M4, low-current PMOS cascode M2 (150 uA), cascoded NMOS sink, dominant pole at `out`, bias decoupling |
-| `feedback_array` | `cells/feedback_array.sch` | Base Cf and binary trim capacitors of 2, 4, 8 and 16 fF switched by long-channel transmission gates, CL bank switched by the same code, code inverters |
+| `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of 96.9 fF and binary trim capacitors of 1, 2, 4 and 8 units of 2.14 fF switched by long-channel transmission gates, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch` | 14 triode NMOS units of W 0.15 um, L 10 um in series, about 10 MOhm |
 | `reset_bias` | `cells/reset_bias.sch` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref` |
-| `leak_comp` | `cells/leak_comp.sch` | OTA from `out` against `vref`, cap_cmim integrator, long output device into `in`, large-signal boost, power-on preset, clamp from `out` to `in` |
+| `leak_comp` | `cells/leak_comp.sch` | Split-pair OTA from `out` against `vref`, cap_cmim Miller integrator, two output paths into `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass, power-on preset from `preset_n`; no logic inside the loop |
 | `bias` | `cells/bias.sch` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line |
 | `trim_reg` | `rtl/trim_reg.sv` | 4-bit shift register (MSB first on rising `sck`), update latch transparent while `upd` is high, reset to code 8, `sdo` retimed on falling `sck` |
 
@@ -48,34 +48,42 @@ The top level `top/herlume.spice` instantiates the leaves. `herlume_analog` hold
 
 ## Results
 
-All figures below come from the schematic netlists (no layout is drawn yet), in `signoff run signoff/herlume.toml`, whose runs leave `build/signoff/herlume/spec/values.csv`. Each row names its bench. `signoff/pending` lists every row that is not met yet, with its reason.
+All figures below come from the schematic netlists, in `signoff run signoff/herlume.toml` as `.ci/run` ran it on a clean clone of the commit "Shorten the leakage OTA pair to 2 um for the rise at slow_hot" (2.8 min on 8 cores, 19 CPU-minutes). That run leaves `build/signoff/herlume/spec/values.csv`. The feedback array is drawn (see Layout), but the channel still simulates its schematic. Each row names its bench. `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Gain at code 8, 20 fC | 6.8 to 9.2 mV/fC | 7.87 | 7.25 | 7.45 | 8.51 | `channel` |
+| Gain at code 8, 20 fC | 6.8 to 9.2 mV/fC | 7.75 | 7.15 | 7.35 | 8.38 | `channel` |
 | Code 3 read back after a serial load | 3 | 3 | 3 | 3 | 3 | `channel` |
-| Baseline, no leakage | 0.30 to 0.40 V | 0.372 | 0.381 | 0.375 | 0.362 | `channel` |
-| Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 4.72 | 5.33 | 4.54 | 4.13 | `rise` |
-| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 243 | 236 | 193 | 252 | `noise` |
-| ENC with 75 nA leakage (stretch) | 500 e- or less | 700 | 745 | | 623 | `noise` |
-| Gain error after trim (code chosen) | 2% or less | 0.12 (7) | 0.73 (3) | 0.36 (4) | 0.50 (12) | `trim` |
-| Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.87 | 7.28 | 7.47 | 8.50 | `trim` |
-| INL, code 0, 2 to 30 fC | 1% or less | 0.075 | 0.40 | 0.17 | 0.005 | `inl` |
-| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.41 | 3.6 | not held | 0.09 | `leak` |
-| Overshoot after the leakage step | 20% or less | 12.3 | 8.0 | | 7.5 | `leak` |
-| Recovery to 20 mV after the step | 5 ms or less | 0.31 | 0.54 | | 0.16 | `leak` |
-| Phase margin, code 0 / code 15 | 55 deg or more | 90.7 / 89.3 | 90.7 / 89.2 | 89.5 / 88.3 | 91.2 / 89.7 | `loop` |
-| Start-up settling from zero | 5 ms or less | 0.71 | 1.46 | 1.06 | 0.40 | `startup` |
-| Start-up final level against vref | 5 mV or less | 1.1 | 4.1 | 0.7 | 0.6 | `startup` |
-| Supply power | 4 mW or less | 2.34 | | | | `power` |
-| Return 8 us after 2 fC / 30 fC | 1% or less | 0.45 / 0.30 | 1.12 / 1.25 | 0.25 / 0.79 | 0.43 / 0.26 | `reset` |
-| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 0.06 | 0.85 | not held | 0.001 | `burst` |
+| Baseline, no leakage | 0.30 to 0.40 V | 0.360 | 0.375 | 0.352 | 0.346 | `channel` |
+| Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 5.31 | 5.91 | 5.20 | 4.70 | `rise` |
+| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 270 | 251 | 229 | 288 | `noise` |
+| ENC with 75 nA leakage (stretch) | 500 e- or less | 546 | 1125 | 2646 | 497 | `noise` |
+| Gain error after trim (code chosen) | 2% or less | 0.30 (6) | 0.69 (2) | 0.56 (3) | 0.22 (11) | `trim` |
+| Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.76 | 7.17 | 7.36 | 8.38 | `trim` |
+| Largest trim step, AC at 1 MHz | below 2% | 1.84 | 1.87 | 1.99 | 1.74 | `steps` |
+| INL, code 0, 2 to 30 fC | 1% or less | 0.14 | 0.38 | 0.55 | 0.30 | `inl` |
+| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.018 | 0.038 | not settled | 0.010 | `leak` |
+| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 67.6 | 5.8 | `leak` |
+| Recovery to 20 mV after the step | 5 ms or less | 1.38 | 2.93 | not settled | 0.58 | `leak` |
+| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.64 | 2.11 | not settled | 1.83 | `fall` |
+| Undershoot after 30 fC on 1 uA | 5 mV or less | 8.2 | no figure | no figure | 9.6 | `pulse` |
+| Pulse shape on 1 uA against none, 20 us | 2% or less | 2.48 | no figure | no figure | 2.12 | `pulse` |
+| Phase margin, code 0 / code 15 | 55 deg or more | 91.3 / 89.7 | 91.4 / 89.6 | 90.2 / 88.7 | 91.7 / 90.1 | `loop` |
+| Start-up settling from zero | 5 ms or less | 0.27 | 3.77 | 4.97 | 0.09 | `startup` |
+| Start-up final level against vref | 5 mV or less | 0.37 | 25.1 | 26.4 | 0.06 | `startup` |
+| Supply power | 4 mW or less | 2.35 | | | | `power` |
+| Return 8 us after 2 fC / 30 fC | 1% or less | 0.006 / 0.016 | 0.53 / 0.79 | 0.62 / 0.01 | 0.04 / 0.02 | `reset` |
+| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 3.2 or less | 3.2 | not held | 3.2 or less | `burst` |
 
-Over 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches), samples 1 to 7 give a baseline of 0.363 to 0.391 V and a trimmed gain error of 0.64% or less. In sample 8 the operating-point search lands in a state with the bias and the leakage loop off, so that sample has no valid figure. At slow_cold the leakage loop cannot source 1 uA, so the `leak` and `burst` benches find the output clipped ("not held"). The ENC with 75 nA at slow_cold comes out at 8 e-, which is not a credible figure, and is left out.
+No operating point of any bench needs ngspice's transient fallback, because the leakage loop holds no logic. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.335 to 0.382 V and the trimmed gain error 0.85% or less. `make mismatch32` and `make crossings` give the longer records in `doc/records.rst`. At slow_cold the leakage loop holds 1.5 uA at its operating point but does not acquire a 1 uA step within 5 ms, so the `leak`, `fall` and `burst` benches find the output unsettled there. In the `pulse` bench at the slow corners both channels sit more than 200 mV below `vref` at 10 us, so that bench gives no figure there. The ENC at 75 nA is a stretch row and gates nothing.
+
+## Layout
+
+The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (117.7 x 25.8 um). Its 2 x 8 trim units are point-symmetric inside a ring of 24 dummy units, and the base capacitors stand two on each side. `signoff run signoff/feedback_array.toml` finds it DRC clean and LVS matched and simulates the extracted netlist at the four corners. The extracted array adds 2.1 fF to Cf, and its Cf at code 15 (147.4 fF at the wcs corners) and the time constant of a switched plate (0.61 ns at slow_cold) miss the array's own rows, which are listed as pending. `make plots` redraws `doc/layout_feedback_array.png` from the built layout. The core amplifier and the reset chain are not drawn yet.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus library for d_cosim, xschem, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. The IP is signed off only when the last line of `signoff run` on each configuration in `signoff/` reads SIGNOFF PASS. Until then open items are listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus library for d_cosim, xschem, KLayout, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. The IP is signed off only when the last line of `signoff run` on each configuration in `signoff/` reads SIGNOFF PASS. Until then open items are listed in `signoff/pending`.
 
 Run the channel bench at the typical corner, which prints its figures:
 
