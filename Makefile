@@ -30,7 +30,7 @@ export KLAYOUT_PATH
 .PHONY: layouts
 layouts: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py $(wildcard layout/common.py)
+build/layout/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	klayout -zz -r $< -rd output=$(CURDIR)/$@ >$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "$<: no layout written"; exit 1; }

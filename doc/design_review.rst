@@ -111,7 +111,9 @@ those of ``signoff/herlume.toml``. Figures are schematic figures from
 
 The leakage loop was revised after the first channel, and a review of the
 revision added cases L1 to L11. Each row names the bench and the row of
-``signoff/herlume.toml`` that covers it. Where a row is still open, the
+``signoff/herlume.toml`` that covers it. The figures in the Fix column are
+schematic figures at typ from development runs of the ``leak_comp`` block
+bench and of ``signoff sim`` on the channel bench. Where a row is still open, the
 pending list gives its best figure.
 
 .. list-table::

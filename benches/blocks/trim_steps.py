@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import sys
 
+from herlume import measure
 from herlume.ngspice_tester import NgspiceTester
 from herlume.serial import CODE_MAX
 from herlume.trim import CHARGE_FC, TARGET_MV_FC
@@ -21,9 +22,10 @@ def main() -> int:
         gains.append(gain)
 
     # each step is the gain change to the next code over the lower gain
-    steps = [100 * (gains[code] / gains[code + 1] - 1) for code in range(CODE_MAX)]
-    if min(steps) <= 0:
-        print(f"the gain does not fall with the code: steps {steps}", file=sys.stderr)
+    try:
+        steps = list(measure.trim_steps_percent(gains))
+    except measure.WaveformError as error:
+        print(f"trim steps: {error}", file=sys.stderr)
         return 1
     worst = max(range(CODE_MAX), key=lambda code: steps[code])
 
