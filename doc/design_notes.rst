@@ -297,3 +297,34 @@ The channel bench over 8 mismatch samples at typ gives a baseline sigma of
 Quadrupling the vref mirror (MP4, MP4C) left it unchanged, so the spread comes
 from the reference diode MN0 and the PMOS reference MP0, which every bias line
 shares. Still open.
+
+Reset chain
+-----------
+
+The figures in this entry come from the block bench
+``benches/blocks/reset_fb.spice``. It feeds the chain's gate from
+``reset_bias`` on ``bias``, holds ``out`` at ``vref`` and ``in`` at 0.45 V.
+They are from ``signoff sim signoff/reset_fb.toml chain --schematic`` in a
+development run folder and agree with the extracted chain in ``signoff run
+signoff/reset_fb.toml``, because the extraction adds only capacitance.
+
+- The first layout script asked ``SG13_dev`` for a PCell named
+  ``sg13_lv_nmos`` and KLayout made none. The library's PCell is ``nmos``, and
+  its devices extract as ``sg13_lv_nmos``. ``layout/reset_fb.py`` now asks for
+  ``nmos``, as ``layout/feedback_array.py`` does.
+- The first bench drove ``in`` with ``out`` at ``vref`` and read 7.90 MOhm at
+  typ and 19.55 MOhm at slow_cold. With about 0.1 V across it the chain is
+  close to saturation at the ``in`` end, so that figure rose steeply with
+  V(in), from 15.6 to 35.2 MOhm at slow_cold for ``in`` from 0.43 to 0.49 V
+  (a copy of the bench with ``in`` swept). While Cf discharges, the core holds
+  ``in`` and ``out`` moves, so the return is set by the ``out`` end, whose
+  resistance does not move with V(in). The bench now drives ``out``. The
+  reset bench at slow_cold (``signoff sim signoff/herlume.toml reset``) returns
+  to 0.62% of a 2 fC pulse 8 us after it, which 19.55 MOhm with 125 fF would
+  not allow.
+- Seen from ``out``, Rf is 5.68 MOhm at typ, 8.96 MOhm at slow_hot,
+  8.36 MOhm at slow_cold and 3.49 MOhm at fast_cold, against the window of 10
+  to 13.3 MOhm. The replica sets the chain's overdrive from ``irst``, which is
+  0.31, 0.20, 0.12 and 0.52 uA at these corners because MN6 in ``bias`` is
+  0.15 um wide. At fast_cold the standing current in the bench is 23.0 nA.
+  Still open, and the fix belongs to ``bias``.

@@ -23,7 +23,7 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 |---|---|---|
 | `csa_core` | `cells/csa_core.sch` | Folded cascode: input NMOS M1 (1.5 mA), input cascode M3, PMOS fold source M4, low-current PMOS cascode M2 (150 uA), cascoded NMOS sink, dominant pole at `out`, bias decoupling |
 | `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of 96.9 fF and binary trim capacitors of 1, 2, 4 and 8 units of 2.14 fF switched by long-channel transmission gates, CL bank of 10 to 80 fF switched by the same code, code inverters |
-| `reset_fb` | `cells/reset_fb.sch` | 14 triode NMOS units of W 0.15 um, L 10 um in series, about 10 MOhm |
+| `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
 | `reset_bias` | `cells/reset_bias.sch` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref` |
 | `leak_comp` | `cells/leak_comp.sch` | Split-pair OTA from `out` against `vref`, cap_cmim Miller integrator, two output paths into `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass, power-on preset from `preset_n`; no logic inside the loop |
 | `bias` | `cells/bias.sch` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line |
@@ -79,7 +79,9 @@ No operating point of any bench needs ngspice's transient fallback, because the 
 
 ## Layout
 
-The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (117.7 x 25.8 um). Its 2 x 8 trim units are point-symmetric inside a ring of 24 dummy units, and the base capacitors stand two on each side. `signoff run signoff/feedback_array.toml` finds it DRC clean and LVS matched and simulates the extracted netlist at the four corners. The extracted array adds 2.1 fF to Cf, and its Cf at code 15 (147.4 fF at the wcs corners) and the time constant of a switched plate (0.61 ns at slow_cold) miss the array's own rows, which are listed as pending. `make plots` redraws `doc/layout_feedback_array.png` from the built layout. The core amplifier and the reset chain are not drawn yet.
+The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (117.7 x 25.8 um). Its 2 x 8 trim units are point-symmetric inside a ring of 24 dummy units, and the base capacitors stand two on each side. `signoff run signoff/feedback_array.toml` finds it DRC clean and LVS matched and simulates the extracted netlist at the four corners. The extracted array adds 2.1 fF to Cf, and its Cf at code 15 (147.4 fF at the wcs corners) and the time constant of a switched plate (0.61 ns at slow_cold) miss the array's own rows, which are listed as pending. `make plots` redraws `doc/layout_feedback_array.png` from the built layout.
+
+The reset chain is drawn by `layout/reset_fb.py` (11.9 x 12.9 um). Its 11 units lie in rows 1 um apart and are linked end to end as a serpentine, with `in` at the lower left and `out` at the upper right, and their gates join on a Metal2 spine. `signoff run signoff/reset_fb.toml` finds it DRC clean and LVS matched, and the extraction adds 12.7 fF of wiring, almost all of it from `vgr` to `vss`, and nothing from `out` to `in`. Its row takes Rf seen from `out` with `in` held at 0.45 V. On the extracted chain it is 5.68 MOhm at typ, 8.96 MOhm at slow_hot, 8.36 MOhm at slow_cold and 3.49 MOhm at fast_cold, outside the window of 10 to 13.3 MOhm because `irst` varies over the corners, so the row is pending. `make plots` also redraws `doc/layout_reset_fb.png`. The core amplifier is not drawn yet.
 
 ## Using it
 
