@@ -16,8 +16,13 @@ cnext out 0 0.5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save out xdut.code0 xdut.code1 xdut.code2 xdut.code3
+save out in xdut.xanalog.vref xdut.code0 xdut.code1 xdut.code2 xdut.code3
 tran 1n 6.6u
+
+* input above vref before the pulse
+let in_above_vref = (v(in) - v(xdut.xanalog.vref)) * 1000
+meas tran in_above_vref_mv find in_above_vref at=5.9u
+
 wrdata channel.txt v(out) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3)
 .endc
 .end
