@@ -22,7 +22,7 @@ build/netlist/%.spice: cells/%.sch
 	@! grep -i -e "symbol not found" -e "is missing" $(@D)/$*.log $@
 
 # drawn blocks, each placed and wired by its own KLayout script from IHP's PCells
-DRAWN := csa_core feedback_array reset_fb
+DRAWN := csa_core feedback_array reset_fb reset_bias bias
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard $(patsubst %,layout/%.py,$(DRAWN))))
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_PATH

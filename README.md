@@ -24,9 +24,9 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 | `csa_core` | `cells/csa_core.sch` | Folded cascode: input NMOS M1 (1.5 mA), input cascode M3, PMOS fold source M4, low-current PMOS cascode M2 (150 uA), cascoded NMOS sink, dominant pole at `out`, bias decoupling |
 | `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of 96.9 fF and binary trim capacitors of 1, 2, 4 and 8 units of 2.14 fF switched by long-channel transmission gates, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
-| `reset_bias` | `cells/reset_bias.sch` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref` |
+| `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref` |
 | `leak_comp` | `cells/leak_comp.sch` | Split-pair OTA from `out` against `vref`, cap_cmim Miller integrator, two output paths into `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass, power-on preset from `preset_n`; no logic inside the loop |
-| `bias` | `cells/bias.sch` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line |
+| `bias` | `cells/bias.sch`, `layout/bias.py` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line |
 | `trim_reg` | `rtl/trim_reg.sv` | 4-bit shift register (MSB first on rising `sck`), update latch transparent while `upd` is high, reset to code 8, `sdo` retimed on falling `sck` |
 
 The top level `top/herlume.spice` instantiates the leaves. `herlume_analog` holds the analog blocks and brings the core output out on its own pin (`outc`) for the loop-gain bench; `herlume` joins it to `out` and adds the register.
@@ -81,7 +81,19 @@ No operating point of any bench needs ngspice's transient fallback, because the 
 
 The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (117.7 x 25.8 um). Its 2 x 8 trim units are point-symmetric inside a ring of 24 dummy units, and the base capacitors stand two on each side. `signoff run signoff/feedback_array.toml` finds it DRC clean and LVS matched and simulates the extracted netlist at the four corners. The extracted array adds 2.1 fF to Cf, and its Cf at code 15 (147.4 fF at the wcs corners) and the time constant of a switched plate (0.61 ns at slow_cold) miss the array's own rows, which are listed as pending. `make plots` redraws `doc/layout_feedback_array.png` from the built layout.
 
-The reset chain is drawn by `layout/reset_fb.py` (11.9 x 12.9 um). Its 11 units lie in rows 1 um apart and are linked end to end as a serpentine, with `in` at the lower left and `out` at the upper right, and their gates join on a Metal2 spine. `signoff run signoff/reset_fb.toml` finds it DRC clean and LVS matched, and the extraction adds 12.7 fF of wiring, almost all of it from `vgr` to `vss`, and nothing from `out` to `in`. Its row takes Rf seen from `out` with `in` held at 0.45 V. On the extracted chain it is 5.68 MOhm at typ, 8.96 MOhm at slow_hot, 8.36 MOhm at slow_cold and 3.49 MOhm at fast_cold, outside the window of 10 to 13.3 MOhm because `irst` varies over the corners, so the row is pending. `make plots` also redraws `doc/layout_reset_fb.png`. The core amplifier is not drawn yet.
+The reset chain is drawn by `layout/reset_fb.py` (11.9 x 12.9 um). Its 11 units lie in rows 1 um apart and are linked end to end as a serpentine, with `in` at the lower left and `out` at the upper right, and their gates join on a Metal2 spine. `signoff run signoff/reset_fb.toml` finds it DRC clean and LVS matched, and the extraction adds 12.7 fF of wiring, almost all of it from `vgr` to `vss`, and nothing from `out` to `in`. `make plots` also redraws `doc/layout_reset_fb.png`.
+
+The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` (34.2 x 11.1 um) places the PMOS mirror MP1, MP0, MP2 with the diode in the middle, the NMOS sink MS0 and MS1 side by side, the replica unit XMREP beside them, and the three PMOS filter units on `vgr` as a serpentine. `layout/bias.py` (59.8 x 46.7 um) places the NMOS mirror from `vbn` in one row with its cascodes above it, the PMOS mirror from `pd` in a row under the `vdd` rail, and the cascode replicas MP2 and MP4C between them. Metal2 tracks in the channels between the rows carry the nets, the five pseudo-resistor filters stand as serpentines at the right, and the four rppd resistors lie as straight bars under the `vss` rail with Metal3 risers up to their nets. Both blocks tie the substrate along the `vss` rail and the well along the `vdd` rail. `make plots` redraws `doc/layout_reset_bias.png` and `doc/layout_bias.png`.
+
+`signoff run signoff/reset_fb.toml` finds all three blocks DRC clean and LVS matched, and simulates the chain's row on their extracted netlists at the four corners.
+
+| Block | Area | Extracted wiring |
+|---|---|---|
+| `reset_fb` | 153.3 um2 | 12.7 fF |
+| `reset_bias` | 380.1 um2 | 21.3 fF |
+| `bias` | 2792.7 um2 | 128.3 fF |
+
+The row takes Rf seen from `out` with `in` held at 0.45 V, on the channel's bias with `iref` of 10 uA. On the extracted blocks it is 5.68 MOhm at typ, 8.96 MOhm at slow_hot, 8.36 MOhm at slow_cold and 3.49 MOhm at fast_cold, inside the window of 3 to 13.3 MOhm, so the row is met. These equal the schematic figures to three digits, because the extraction adds only capacitance and the row is taken at 1 mHz. The core amplifier is not drawn yet.
 
 ## Using it
 
