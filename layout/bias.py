@@ -167,7 +167,7 @@ place(mn6, 0.0, 0.0)
 box(top, "Metal1", 0.0, VSS_RAIL[1] - 0.01, 0.3, 0.28)
 to_track("A", "n6", *absolute(0.0, 0.0, mn6_pins, "right"))
 to_track("A", "vbn", *absolute(0.0, 0.0, mn6_pins, "g"))
-x_mn = {"MN6": 0.0}
+mirror_x = {"MN6": 0.0}
 cursor = mn6_pins["right_edge"] + STEP
 N1 = [  # name, width, length, fingers, gate, drain
     ("MN4", 0.5, 1.0, 1, "vbn", "n4"),
@@ -182,9 +182,8 @@ for name, width, length, fingers, gate, drain in N1:
     to_track("A", drain, *absolute(cursor, 0.0, pins, "b"))
     left, right = pins["a_span"]
     box(top, "Metal1", cursor + left, VSS_RAIL[1] - 0.01, cursor + right, -0.4)
-    x_mn[name] = cursor
+    mirror_x[name] = cursor
     cursor += pins["right"] + STEP
-n1_right = cursor - STEP
 
 # NMOS cascodes on vbcd above their mirror devices, with the vbcd and cnd diodes
 N2 = [  # name, width, length, above, gate, source, drain
@@ -196,7 +195,7 @@ N2 = [  # name, width, length, above, gate, source, drain
 ]
 for name, width, length, above, gate, source, drain in N2:
     cell, pins = mos("nmos", width, length)
-    x = x_mn[above]
+    x = mirror_x[above]
     place(cell, x, N2_Y)
     to_track("A", source, *absolute(x, N2_Y, pins, "a"))
     to_track("B", gate, *absolute(x, N2_Y, pins, "g"))
@@ -226,7 +225,7 @@ P2 = [  # name, width, length, source, drain
     ("MP2", 5.0, 0.3, "cpt", "cpd"),
     ("MP4C", 5.0, 0.5, "vr1", "vref"),
 ]
-cursor = x_mn["MN1"] + 2.5
+cursor = mirror_x["MN1"] + 2.5
 for name, width, length, source, drain in P2:
     cell, pins = mos("pmos", width, length)
     place(cell, cursor, P2_TOP, pya.DTrans.M0)
