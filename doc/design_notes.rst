@@ -343,3 +343,17 @@ signoff/reset_fb.toml``, because the extraction adds only capacitance.
   corners because MN6 in ``bias`` is 0.15 um wide. At fast_cold the standing
   current in the bench is 23.0 nA, which stays open under
   ``standing_current``.
+
+Bias and reset bias layouts
+---------------------------
+
+Both failures below were found by the DRC of ``signoff run
+signoff/reset_fb.toml`` on ``layout/reset_bias.py`` and ``layout/bias.py``.
+
+- The three PMOS filter units on ``vgr`` lie in rows 1 um apart, and the pSD
+  that each PCell draws around its unit leaves 0.25 um between rows, which
+  failed pSD.b (0.31 um). One pSD rectangle now covers each stack of PMOS
+  filter units, in ``bias`` too.
+- The ports ``irst`` and ``ibc`` of ``bias`` reach their Metal2 tracks at a
+  single via, and a track of 0.4 by 0.3 um failed M2.d (0.144 um2). Every
+  track is now at least 0.6 um long.
