@@ -110,16 +110,12 @@ C {lab_pin.sym} 1060 410 0 1 {name=l162 lab=n2}
 C {lab_pin.sym} 1020 440 0 0 {name=l163 lab=vbn}
 C {lab_pin.sym} 1060 470 0 1 {name=l164 lab=vss}
 C {lab_pin.sym} 1060 440 0 1 {name=l165 lab=vss}
-C {sg13g2_pr/rppd.sym} 1300 440 0 0 {name=R1 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 410 0 0 {name=l166 lab=vdd}
-C {lab_pin.sym} 1300 470 0 0 {name=l167 lab=cpt}
-T {0.25 V drop, M4 keeps 0.25 V} 1330 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MP2 w=5u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MP2 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l168 lab=cpd}
 C {lab_pin.sym} -20 660 0 0 {name=l169 lab=cpd}
-C {lab_pin.sym} 20 630 0 1 {name=l170 lab=cpt}
+C {lab_pin.sym} 20 630 0 1 {name=l170 lab=vdd}
 C {lab_pin.sym} 20 660 0 1 {name=l171 lab=vdd}
-T {M2 replica, one finger} 30 700 0 0 0.15 0.15 {}
+T {M2 replica at 24 times its current density, so M4 keeps about 0.3 V at every passive corner} 30 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 660 0 0 {name=MFCP1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 630 0 1 {name=l172 lab=cp1}
 C {lab_pin.sym} 240 660 0 0 {name=l173 lab=vdd}
@@ -180,7 +176,7 @@ C {lab_pin.sym} 1280 880 0 0 {name=l211 lab=cpd}
 C {lab_pin.sym} 1320 850 0 1 {name=l212 lab=vr1}
 C {lab_pin.sym} 1320 880 0 1 {name=l213 lab=vdd}
 T {cascode, vref follows rppd only} 1330 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R3 w=0.5u l=54u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R3 w=0.5u l=52.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1070 0 0 {name=l214 lab=vref}
 C {lab_pin.sym} 0 1130 0 0 {name=l215 lab=vss}
 T {vref 0.35 V at typ, 0.33 to 0.37 V over corners} 30 1140 0 0 0.15 0.15 {}

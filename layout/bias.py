@@ -113,7 +113,7 @@ def unit(kind, length, gate_shift=0.0):
 TRACKS = {
     "A": {"n6": 6.6, "n4": 6.6, "n2": 6.6, "vbn": 7.2, "iref": 7.8, "pd": 8.4, "cbb": 9.0, "cnb": 9.6},
     "B": {"irst": 17.3, "ibc": 17.3, "cpd": 17.9, "vbcd": 18.5, "cnd": 19.1, "vref": 19.7},
-    "C": {"cpt": 27.5, "vr1": 28.1, "pd": 28.7, "vbcd": 29.3, "cnd": 29.9},
+    "C": {"vdd": 27.5, "vr1": 28.1, "pd": 28.7, "vbcd": 29.3, "cnd": 29.9},
 }
 TRACK_WIDTH = 0.3
 track_points = {}
@@ -219,10 +219,10 @@ for name, width, length, fingers, drain in P1:
     box(top, "Metal1", cursor + left, P1_TOP + 0.4, cursor + right, VDD_RAIL[0] + 0.01)
     cursor += pins["right"] + STEP
 
-# PMOS cascode replica MP2 on R1 and the vref cascode MP4C, clear of the
+# PMOS cascode replica MP2 from vdd and the vref cascode MP4C, clear of the
 # cascode stubs below them
 P2 = [  # name, width, length, source, drain
-    ("MP2", 5.0, 0.3, "cpt", "cpd"),
+    ("MP2", 1.0, 1.0, "vdd", "cpd"),
     ("MP4C", 5.0, 0.5, "vr1", "vref"),
 ]
 cursor = mirror_x["MN1"] + 2.5
@@ -281,13 +281,11 @@ for kind, x, y, step, channel, net_in, net_out in FILTERS:
         box(top, "pSD", x - 0.18, min(rows) - 0.225, x + pins["right_edge"] + 0.18, max(rows) + 0.525)
 
 # Resistor bank below the vss rail, straight rppd bars laid along x. R5, R2
-# and R3 share a vss strip at their left ends, R1 starts further right so
-# its left end can go to vdd.
+# and R3 share a vss strip at their left ends.
 RESISTORS = [  # name, length, x of the body, y of the body top, far-end net, channel
     ("R5", 14.0, 1.0, -2.6, "cbb", "A"),
     ("R2", 43.0, 1.0, -4.2, "cnb", "A"),
-    ("R3", 54.0, 1.0, -5.8, "vref", "B"),
-    ("R1", 50.0, 2.5, -7.4, "cpt", "C"),
+    ("R3", 52.7, 1.0, -5.8, "vref", "B"),
 ]
 for name, length, x, y, net, channel in RESISTORS:
     place(pcell("rppd", w="0.5u", l=f"{length}u", b=0), x, y, pya.DTrans.R270)
@@ -296,11 +294,13 @@ for name, length, x, y, net, channel in RESISTORS:
     riser(far_x, y - 0.25, TRACKS[channel][net])
     to_riser(channel, net, far_x)
 box(top, "Metal1", 0.52, -5.8 - 0.48, 0.92, VSS_RAIL[0] + 0.01)
-vdd_x = 2.5 - 0.28
+
+# source of MP2 up to the vdd rail
+mp2_x = max(track_points[("C", "vdd")]) + 0.8
 vdd_y = sum(VDD_RAIL) / 2
-via_stack(vdd_x, -7.4 - 0.25)
-via_stack(vdd_x, vdd_y)
-riser(vdd_x, -7.4 - 0.25, vdd_y)
+via_stack(mp2_x, vdd_y)
+riser(mp2_x, TRACKS["C"]["vdd"], vdd_y)
+to_riser("C", "vdd", mp2_x)
 
 # tracks and their ports, a port alone on its track long enough for M2.d
 for (channel, net), points in track_points.items():
