@@ -61,23 +61,11 @@ C {sg13g2_pr/cap_cmim.sym} 520 220 0 0 {name=CDC model=cap_cmim w=36.5u l=36.5u 
 C {lab_pin.sym} 520 190 0 0 {name=l128 lab=vbc}
 C {lab_pin.sym} 520 250 0 0 {name=l129 lab=vss}
 T {2 pF, holds the sink cascode gate} 550 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 780 220 0 0 {name=CDB model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 220 0 0 {name=CDB model=cap_cmim w=57.7u l=57.7u m=2 spiceprefix=X}
 C {lab_pin.sym} 780 190 0 0 {name=l130 lab=vbp}
 C {lab_pin.sym} 780 250 0 0 {name=l131 lab=vdd}
-T {10 pF, with the bias pseudo-resistors it keeps reference noise out of M4} 810 260 0 0 0.15 0.15 {}
+T {10 pF, with the bias pseudo-resistors it keeps reference noise out of M4; two MIMs, as one is at most 5625 um2} 810 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 220 0 0 {name=CDS model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 190 0 0 {name=l132 lab=vbn}
 C {lab_pin.sym} 1040 250 0 0 {name=l133 lab=vss}
 T {5 pF, filters reference noise before M5} 1070 260 0 0 0.15 0.15 {}
-C {capa.sym} 1300 220 0 0 {name=CW1 value=20f}
-C {lab_pin.sym} 1300 190 0 0 {name=l134 lab=fc}
-C {lab_pin.sym} 1300 250 0 0 {name=l135 lab=vss}
-T {wire load estimate, goes when drawn} 1330 260 0 0 0.15 0.15 {}
-C {capa.sym} 0 440 0 0 {name=CW2 value=10f}
-C {lab_pin.sym} 0 410 0 0 {name=l136 lab=out}
-C {lab_pin.sym} 0 470 0 0 {name=l137 lab=vss}
-T {wire load estimate, goes when drawn} 30 480 0 0 0.15 0.15 {}
-C {capa.sym} 260 440 0 0 {name=CW3 value=20f}
-C {lab_pin.sym} 260 410 0 0 {name=l138 lab=in}
-C {lab_pin.sym} 260 470 0 0 {name=l139 lab=vss}
-T {wire load estimate, goes when drawn} 290 480 0 0 0.15 0.15 {}

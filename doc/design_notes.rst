@@ -297,3 +297,49 @@ The channel bench over 8 mismatch samples at typ gives a baseline sigma of
 Quadrupling the vref mirror (MP4, MP4C) left it unchanged, so the spread comes
 from the reference diode MN0 and the PMOS reference MP0, which every bias line
 shares. Still open.
+
+Core amplifier drawn
+--------------------
+
+The figures in this entry come from ``signoff run signoff/csa_core.toml``
+(extracted core, bias from its schematic) and from ``signoff sim`` runs of the
+block bench ``benches/blocks/csa_core.spice`` in a development run folder,
+where the entry says schematic.
+
+- The 10 pF capacitor on ``vbp`` was one MIM of 81.6 um square, and DRC
+  refused it (MIM.g, at most 5625 um2 for one MIM). CDB is now two MIMs of
+  57.7 um square, drawn side by side with their top plates joined on
+  TopMetal1 and written as one instance with m=2. Two separate instances
+  (CDB1 and CDB2) made gmin and source stepping fail at slow_cold in the
+  ``channel``, ``rise``, ``inl``, ``reset`` and ``burst`` benches of
+  ``signoff run signoff/herlume.toml`` on the schematic, although a
+  capacitor changes no DC solution. Most figures through ngspice's transient
+  fallback were unchanged (``channel``: 0.352 V and 7.35 mV/fC), but the
+  burst bench then found the loop holding 1 uA at slow_cold. With m=2 the
+  operating point converges by gmin stepping again, and the burst bench is
+  back to its earlier result.
+- With the extracted core in the channel (``signoff sim`` of the
+  ``channel`` bench at slow_cold with the layout key of csa_core added in a
+  development copy of ``signoff/herlume.toml``), the operating point again
+  needs the transient fallback, and the fallback ends with ``vbp`` at
+  1.0 V and ``out`` at 0.6 mV, because the pseudo-resistor filters of the
+  bias have not charged their decoupling capacitors. ``itl1=1000`` and more
+  gmin and source steps did not help. The operating point of the whole
+  channel at slow_cold sits at the edge of convergence. Still open.
+- The poly bar that ties the gates of M3 (L 0.15 um) ended at the outer gate
+  edges, so its end contacts stood 5 nm outside the poly (Cnt.g). The bar now
+  reaches 0.15 um past the outer gate centres of every device.
+- The first DC servo of the block bench was an unbounded error amplifier of
+  gain 1000 on ``in``, and the operating point converged with ``in`` at
+  -350 V and ``out`` at 0 V. The servo is now bounded by a tanh to 0.1 to
+  0.9 V with a gain of 200, and ``out`` lands within 0.35 mV of its target.
+- The open-loop gain misses the 66 dB budget at every corner. On the
+  extracted core it is 55.0 dB at slow_hot with ``out`` at 0.35 V and
+  43.4 dB with ``out`` at 0.67 V (59.0 and 56.2 dB at typ). At slow_hot and
+  0.35 V the sink cascode M5C sits in triode (Vds 0.12 V against a Vdsat of
+  0.15 V), and the fold node sees only about 1.6 kOhm, so M2 takes less than
+  half of the signal current at DC. At 0.67 V, M2 keeps 0.14 V from ``fc``
+  (0.81 V) to ``out`` and leaves saturation. On the schematic, M2 at 0.5 um
+  (170 um wide) gave 2.1 dB more at 0.35 V and 0.5 dB less at 0.67 V, M4 at
+  1 um (1400 um wide) gave 0.4 dB, and ``vbc`` lowered by 60 mV gave 0.7 dB.
+  None of these was kept. Still open.

@@ -21,7 +21,7 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 
 | Block | File | Contents |
 |---|---|---|
-| `csa_core` | `cells/csa_core.sch` | Folded cascode: input NMOS M1 (1.5 mA), input cascode M3, PMOS fold source M4, low-current PMOS cascode M2 (150 uA), cascoded NMOS sink, dominant pole at `out`, bias decoupling |
+| `csa_core` | `cells/csa_core.sch`, `layout/csa_core.py` | Folded cascode: input NMOS M1 (1.5 mA), input cascode M3, PMOS fold source M4, low-current PMOS cascode M2 (150 uA), cascoded NMOS sink, dominant pole at `out`, bias decoupling |
 | `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of 96.9 fF and binary trim capacitors of 1, 2, 4 and 8 units of 2.14 fF switched by long-channel transmission gates, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch` | 14 triode NMOS units of W 0.15 um, L 10 um in series, about 10 MOhm |
 | `reset_bias` | `cells/reset_bias.sch` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref` |
@@ -79,7 +79,7 @@ No operating point of any bench needs ngspice's transient fallback, because the 
 
 ## Layout
 
-The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (117.7 x 25.8 um). Its 2 x 8 trim units are point-symmetric inside a ring of 24 dummy units, and the base capacitors stand two on each side. `signoff run signoff/feedback_array.toml` finds it DRC clean and LVS matched and simulates the extracted netlist at the four corners. The extracted array adds 2.1 fF to Cf, and its Cf at code 15 (147.4 fF at the wcs corners) and the time constant of a switched plate (0.61 ns at slow_cold) miss the array's own rows, which are listed as pending. `make plots` redraws `doc/layout_feedback_array.png` from the built layout. The core amplifier and the reset chain are not drawn yet.
+The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (117.7 x 25.8 um). Its 2 x 8 trim units are point-symmetric inside a ring of 24 dummy units, and the base capacitors stand two on each side. `signoff run signoff/feedback_array.toml` finds it DRC clean and LVS matched and simulates the extracted netlist at the four corners. The extracted array adds 2.1 fF to Cf, and its Cf at code 15 (147.4 fF at the wcs corners) and the time constant of a switched plate (0.61 ns at slow_cold) miss the array's own rows, which are listed as pending. The core amplifier is drawn by `layout/csa_core.py` (162.7 x 157.0 um, most of it the bias decoupling MIMs, which sit above the devices). The devices stand in three rows in the order of the current, the NMOS row over the `vss` rail and the two halves of the fold source M4 under the `vdd` rail, and `in` leaves M1's gate strap on the left, away from `out` on the right. `signoff run signoff/csa_core.toml` finds it DRC clean and LVS matched, and simulates the extracted core with the bias schematic at the four corners. The extraction adds 477 fF of wiring capacitance in all, 19.7 fF on `in`, none from `out` to `in`, and 116 fF on the fold node `fc`. Its open-loop gain misses the 66 dB budget (see `signoff/pending`). `make plots` redraws `doc/layout_feedback_array.png` and `doc/layout_csa_core.png` from the built layouts. The reset chain is not drawn yet.
 
 ## Using it
 
