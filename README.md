@@ -21,7 +21,7 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 
 | Block | File | Contents |
 |---|---|---|
-| `csa_core` | `cells/csa_core.sch` | Folded cascode: input NMOS M1 (1.5 mA), input cascode M3, PMOS fold source M4, low-current PMOS cascode M2 (150 uA), cascoded NMOS sink, dominant pole at `out`, bias decoupling |
+| `csa_core` | `cells/csa_core.sch`, `layout/csa_core.py` | Folded cascode: input NMOS M1 (1.5 mA), input cascode M3, PMOS fold source M4, low-current PMOS cascode M2 (150 uA), cascoded NMOS sink, dominant pole at `out`, bias decoupling |
 | `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of 96.9 fF and binary trim capacitors of 1, 2, 4 and 8 units of 2.14 fF switched by long-channel transmission gates, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
 | `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref` |
@@ -93,7 +93,9 @@ The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` 
 | `reset_bias` | 380.1 um2 | 21.3 fF |
 | `bias` | 2792.7 um2 | 128.3 fF |
 
-The row takes Rf seen from `out` with `in` held at 0.45 V, on the channel's bias with `iref` of 10 uA. On the extracted blocks it is 5.68 MOhm at typ, 8.96 MOhm at slow_hot, 8.36 MOhm at slow_cold and 3.49 MOhm at fast_cold, inside the window of 3 to 13.3 MOhm, so the row is met. These equal the schematic figures to three digits, because the extraction adds only capacitance and the row is taken at 1 mHz. The core amplifier is not drawn yet.
+The row takes Rf seen from `out` with `in` held at 0.45 V, on the channel's bias with `iref` of 10 uA. On the extracted blocks it is 5.68 MOhm at typ, 8.96 MOhm at slow_hot, 8.36 MOhm at slow_cold and 3.49 MOhm at fast_cold, inside the window of 3 to 13.3 MOhm, so the row is met. These equal the schematic figures to three digits, because the extraction adds only capacitance and the row is taken at 1 mHz.
+
+The core amplifier is drawn by `layout/csa_core.py` (162.7 x 157.0 um, most of it the bias decoupling MIMs, which sit above the devices). The devices stand in three rows in the order of the current, the NMOS row over the `vss` rail and the two halves of the fold source M4 under the `vdd` rail, and `in` leaves M1's gate strap on the left, away from `out` on the right. `signoff run signoff/csa_core.toml` finds it DRC clean and LVS matched and simulates the extracted core at the four corners. The extraction adds 477 fF of wiring capacitance in all, 19.7 fF on `in`, none from `out` to `in`, and 116 fF on the fold node `fc`. Its open-loop gain misses the 66 dB budget (see `signoff/pending`). `make plots` redraws `doc/layout_csa_core.png`.
 
 ## Using it
 
