@@ -1,5 +1,5 @@
 Herlume burst of four 30 fC pulses at 1 uA leakage
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 method=gear reltol=3e-4
 .include $ROOT/top/herlume.spice
 .include $ROOT/benches/apd.spice
 .include $ROOT/build/stimuli/burst.spice

@@ -1,5 +1,5 @@
 Herlume leakage step from 1 uA to zero
-.option num_threads=1 method=gear reltol=1e-5 trtol=1
+.option num_threads=1 method=gear reltol=3e-4 trtol=1
 .include $ROOT/top/herlume.spice
 .include $ROOT/benches/apd.spice
 .include $ROOT/build/stimuli/fall.spice

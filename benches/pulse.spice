@@ -1,5 +1,5 @@
 Herlume 30 fC pulse with no leakage and on 1 uA
-.option num_threads=1 method=gear reltol=1e-5 trtol=1
+.option num_threads=1 method=gear reltol=3e-4 trtol=1
 .include $ROOT/top/herlume.spice
 .include $ROOT/benches/apd.spice
 

@@ -222,7 +222,7 @@ C {lab_pin.sym} 920 2080 0 1 {name=l158 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2080 0 0 {name=MDS w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2050 0 1 {name=l159 lab=pdel}
 C {lab_pin.sym} 1180 2080 0 0 {name=l160 lab=nref}
-C {lab_pin.sym} 1220 2110 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 1220 2110 0 1 {name=l161 lab=pdel1}
 C {lab_pin.sym} 1220 2080 0 1 {name=l162 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 2080 0 0 {name=CD model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 2050 0 0 {name=l163 lab=pdel}
@@ -429,3 +429,18 @@ C {lab_pin.sym} 0 3930 0 0 {name=l318 lab=vss}
 C {capa.sym} 300 3900 0 0 {name=CW2 value=5f}
 C {lab_pin.sym} 300 3870 0 0 {name=l319 lab=vint}
 C {lab_pin.sym} 300 3930 0 0 {name=l320 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4100 0 0 {name=MDS2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4070 0 1 {name=l901 lab=pdel1}
+C {lab_pin.sym} 1180 4100 0 0 {name=l902 lab=nref}
+C {lab_pin.sym} 1220 4130 0 1 {name=l903 lab=pdel2}
+C {lab_pin.sym} 1220 4100 0 1 {name=l904 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4100 0 0 {name=MDS3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 4070 0 1 {name=l905 lab=pdel2}
+C {lab_pin.sym} 1480 4100 0 0 {name=l906 lab=nref}
+C {lab_pin.sym} 1520 4130 0 1 {name=l907 lab=pdel3}
+C {lab_pin.sym} 1520 4100 0 1 {name=l908 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4100 0 0 {name=MDS4 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 4070 0 1 {name=l909 lab=pdel3}
+C {lab_pin.sym} 1780 4100 0 0 {name=l910 lab=nref}
+C {lab_pin.sym} 1820 4130 0 1 {name=l911 lab=vss}
+C {lab_pin.sym} 1820 4100 0 1 {name=l912 lab=vss}
