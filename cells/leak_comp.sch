@@ -75,86 +75,80 @@ C {lab_pin.sym} 580 970 0 1 {name=l68 sig_type=std_logic lab=out}
 C {lab_pin.sym} 120 1200 0 1 {name=l69 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 80 1230 0 0 {name=l70 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2140 900 0 0 {name=l71 sig_type=std_logic lab=preset_n}
-C {lab_pin.sym} 2180 1030 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2140 1030 0 0 {name=l73 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 2180 1060 0 1 {name=l74 sig_type=std_logic lab=pdel1}
-C {lab_pin.sym} 2180 1100 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2180 1130 0 1 {name=l76 sig_type=std_logic lab=pdel2}
-C {lab_pin.sym} 2180 1170 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2180 1200 0 1 {name=l78 sig_type=std_logic lab=pdel3}
-C {lab_pin.sym} 2720 1830 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 2100 0 1 {name=l80 sig_type=std_logic lab=mfe}
-C {lab_pin.sym} 2680 2130 0 0 {name=l81 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 2820 2030 0 0 {name=l82 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 2720 2030 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2680 2030 0 0 {name=l84 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 2620 930 0 1 {name=l85 sig_type=std_logic lab=ha}
-C {lab_pin.sym} 2580 900 0 0 {name=l86 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 2820 930 0 1 {name=l87 sig_type=std_logic lab=hb}
-C {lab_pin.sym} 2620 1030 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 1060 0 1 {name=l89 sig_type=std_logic lab=hda}
-C {lab_pin.sym} 2580 1030 0 0 {name=l90 sig_type=std_logic lab=filt}
-C {lab_pin.sym} 2820 1030 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2820 1060 0 1 {name=l92 sig_type=std_logic lab=hdb}
-C {lab_pin.sym} 2780 1030 0 0 {name=l93 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1320 1830 0 1 {name=l94 sig_type=std_logic lab=hnd}
-C {lab_pin.sym} 1160 1830 0 1 {name=l95 sig_type=std_logic lab=hn}
-C {lab_pin.sym} 1120 1800 0 0 {name=l96 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 980 2130 0 0 {name=l97 sig_type=std_logic lab=hda}
-C {lab_pin.sym} 1460 1830 0 1 {name=l98 sig_type=std_logic lab=adc}
-C {lab_pin.sym} 980 1800 0 0 {name=l99 sig_type=std_logic lab=pbh}
-C {lab_pin.sym} 1160 2000 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 2000 0 0 {name=l101 sig_type=std_logic lab=vb2}
-C {lab_pin.sym} 2920 930 0 0 {name=l102 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 3100 930 0 1 {name=l103 sig_type=std_logic lab=pbh}
-C {lab_pin.sym} 420 1830 0 1 {name=l104 sig_type=std_logic lab=hpd}
-C {lab_pin.sym} 260 1830 0 1 {name=l105 sig_type=std_logic lab=hp}
-C {lab_pin.sym} 220 1800 0 0 {name=l106 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 80 2130 0 0 {name=l107 sig_type=std_logic lab=hdb}
-C {lab_pin.sym} 560 1830 0 1 {name=l108 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 80 1800 0 0 {name=l109 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 260 2000 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 2000 0 0 {name=l111 sig_type=std_logic lab=vb2}
-C {lab_pin.sym} 2920 1230 0 0 {name=l112 sig_type=std_logic lab=hda}
-C {lab_pin.sym} 3060 1230 0 0 {name=l113 sig_type=std_logic lab=hdb}
-C {lab_pin.sym} 580 300 0 1 {name=l114 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 540 330 0 0 {name=l115 sig_type=std_logic lab=preset_n}
-C {lab_pin.sym} 1920 30 0 1 {name=l116 sig_type=std_logic lab=ml2}
-C {lab_pin.sym} 1880 0 0 0 {name=l117 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 2480 1800 0 0 {name=l118 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 1920 110 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1880 110 0 0 {name=l120 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1100 300 0 0 {name=l121 sig_type=std_logic lab=ad}
-C {lab_pin.sym} 1100 260 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 300 0 1 {name=l123 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1300 260 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2960 300 0 1 {name=l125 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2920 330 0 0 {name=l126 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 260 300 0 1 {name=l127 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 2600 180 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2600 210 0 1 {name=l129 sig_type=std_logic lab=in}
-C {lab_pin.sym} 2560 180 0 0 {name=l130 sig_type=std_logic lab=vint}
-C {lab_pin.sym} 2600 150 0 1 {name=l131 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 2800 180 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2800 150 0 1 {name=l133 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 1900 2130 0 1 {name=l134 sig_type=std_logic lab=pse}
-C {lab_pin.sym} 1860 2160 0 0 {name=l135 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 2000 1200 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2000 1230 0 1 {name=l137 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1900 2080 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1860 2080 0 0 {name=l139 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 2080 1980 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2080 2010 0 1 {name=l141 sig_type=std_logic lab=vint}
-C {lab_pin.sym} 2040 1980 0 0 {name=l142 sig_type=std_logic lab=preset_n}
-C {lab_pin.sym} 2980 1900 0 1 {name=l143 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2980 1870 0 1 {name=l144 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 2940 1900 0 0 {name=l145 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1180 0 0 0 {name=l146 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 2960 0 0 1 {name=l147 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 400 30 0 1 {name=l148 sig_type=std_logic lab=vb2}
-C {lab_pin.sym} 400 200 0 1 {name=l149 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 230 0 1 {name=l150 sig_type=std_logic lab=vbm}
-C {lab_pin.sym} 1700 1000 0 1 {name=l151 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2140 1100 0 0 {name=l72 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2720 1830 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 2100 0 1 {name=l74 sig_type=std_logic lab=mfe}
+C {lab_pin.sym} 2680 2130 0 0 {name=l75 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 2820 2030 0 0 {name=l76 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2720 2030 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 2030 0 0 {name=l78 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2620 930 0 1 {name=l79 sig_type=std_logic lab=ha}
+C {lab_pin.sym} 2580 900 0 0 {name=l80 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 2820 930 0 1 {name=l81 sig_type=std_logic lab=hb}
+C {lab_pin.sym} 2620 1030 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 1060 0 1 {name=l83 sig_type=std_logic lab=hda}
+C {lab_pin.sym} 2580 1030 0 0 {name=l84 sig_type=std_logic lab=filt}
+C {lab_pin.sym} 2820 1030 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 1060 0 1 {name=l86 sig_type=std_logic lab=hdb}
+C {lab_pin.sym} 2780 1030 0 0 {name=l87 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1320 1830 0 1 {name=l88 sig_type=std_logic lab=hnd}
+C {lab_pin.sym} 1160 1830 0 1 {name=l89 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 1120 1800 0 0 {name=l90 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 980 2130 0 0 {name=l91 sig_type=std_logic lab=hda}
+C {lab_pin.sym} 1460 1830 0 1 {name=l92 sig_type=std_logic lab=adc}
+C {lab_pin.sym} 980 1800 0 0 {name=l93 sig_type=std_logic lab=pbh}
+C {lab_pin.sym} 1160 2000 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 2000 0 0 {name=l95 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} 2920 930 0 0 {name=l96 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 3100 930 0 1 {name=l97 sig_type=std_logic lab=pbh}
+C {lab_pin.sym} 420 1830 0 1 {name=l98 sig_type=std_logic lab=hpd}
+C {lab_pin.sym} 260 1830 0 1 {name=l99 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 220 1800 0 0 {name=l100 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 80 2130 0 0 {name=l101 sig_type=std_logic lab=hdb}
+C {lab_pin.sym} 560 1830 0 1 {name=l102 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 80 1800 0 0 {name=l103 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 260 2000 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2000 0 0 {name=l105 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} 2920 1230 0 0 {name=l106 sig_type=std_logic lab=hda}
+C {lab_pin.sym} 3060 1230 0 0 {name=l107 sig_type=std_logic lab=hdb}
+C {lab_pin.sym} 580 300 0 1 {name=l108 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 540 330 0 0 {name=l109 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 1920 30 0 1 {name=l110 sig_type=std_logic lab=ml2}
+C {lab_pin.sym} 1880 0 0 0 {name=l111 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 2480 1800 0 0 {name=l112 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 1920 110 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1880 110 0 0 {name=l114 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 1100 300 0 0 {name=l115 sig_type=std_logic lab=ad}
+C {lab_pin.sym} 1100 260 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 300 0 1 {name=l117 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1300 260 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 300 0 1 {name=l119 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2920 330 0 0 {name=l120 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 260 300 0 1 {name=l121 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2600 180 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2600 210 0 1 {name=l123 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2560 180 0 0 {name=l124 sig_type=std_logic lab=vint}
+C {lab_pin.sym} 2600 150 0 1 {name=l125 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 2800 180 0 1 {name=l126 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2800 150 0 1 {name=l127 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 1900 2130 0 1 {name=l128 sig_type=std_logic lab=pse}
+C {lab_pin.sym} 1860 2160 0 0 {name=l129 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 2000 1200 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 1230 0 1 {name=l131 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1900 2080 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1860 2080 0 0 {name=l133 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2080 1980 0 1 {name=l134 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 2010 0 1 {name=l135 sig_type=std_logic lab=vint}
+C {lab_pin.sym} 2040 1980 0 0 {name=l136 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 2980 1900 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2980 1870 0 1 {name=l138 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 2940 1900 0 0 {name=l139 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 1180 0 0 0 {name=l140 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 2960 0 0 1 {name=l141 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 400 30 0 1 {name=l142 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} 400 200 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 230 0 1 {name=l144 sig_type=std_logic lab=vbm}
+C {lab_pin.sym} 1700 1000 0 1 {name=l145 sig_type=std_logic lab=out}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=out}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=vref}
 C {iopin.sym} 3520 400 0 0 {name=p3 lab=in}
@@ -206,11 +200,8 @@ C {sg13g2_pr/rppd.sym} 1700 1030 0 0 {name=RF w=0.5u l=288u model=rppd body=vss 
 C {sg13g2_pr/cap_cmim.sym} 1840 1190 0 0 {name=CF model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1200 0 0 {name=MPF w=0.3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 900 2 1 {name=MDC w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1030 0 0 {name=MDS w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1100 0 0 {name=MDS2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1170 0 0 {name=MDS3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1240 0 0 {name=MDS4 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2320 1190 0 0 {name=CD model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1100 0 0 {name=MDS w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2320 1190 0 0 {name=CD model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 900 2 1 {name=MH0A w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 900 2 1 {name=MH0B w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2700 960 0 0 {name=RD w=0.5u l=77u model=rppd body=vss spiceprefix=X b=9 m=1}
@@ -427,15 +418,7 @@ N 1700 1130 1840 1130 {}
 N 1840 1130 1840 1160 {}
 N 1840 1130 2000 1130 {}
 N 2000 1130 2000 1170 {}
-N 2180 930 2180 1000 {}
-N 2180 1060 2180 1070 {}
-N 2180 1130 2180 1140 {}
-N 2180 1200 2180 1210 {}
-N 2140 1030 2120 1030 {}
-N 2120 1030 2120 1240 {}
-N 2120 1240 2140 1240 {}
-N 2140 1100 2120 1100 {}
-N 2140 1170 2120 1170 {}
+N 2180 930 2180 1070 {}
 N 2180 960 2320 960 {}
 N 2320 960 2320 1160 {}
 N 2180 960 2060 960 {}
@@ -444,8 +427,8 @@ N 1960 960 1960 1200 {}
 N 1840 1220 1840 1360 {}
 N 2180 870 2180 820 {}
 N 2180 900 2180 870 {}
-N 2180 1270 2180 1360 {}
-N 2180 1240 2180 1270 {}
+N 2180 1130 2180 1360 {}
+N 2180 1100 2180 1130 {}
 N 2320 1220 2320 1360 {}
 N 1640 820 2400 820 {}
 N 1640 1360 2400 1360 {}
@@ -642,8 +625,8 @@ T {3 MOhm} 1795 1014 0 0 0.25 0.25 {}
 T {10 pF, 30 us with RF} 1935 1174 0 0 0.25 0.25 {}
 T {0.3/2 filt to vref} 2075 1174 0 0 0.25 0.25 {}
 T {0.3/1 sets pdel in preset} 2255 874 0 0 0.25 0.25 {}
-T {4 x 0.15/10 slow release} 2255 1004 0 0 0.25 0.25 {}
-T {2 pF} 2415 1174 0 0 0.25 0.25 {}
+T {0.15/10 slow discharge} 2255 1074 0 0 0.25 0.25 {}
+T {8 pF, release after the core} 2415 1174 0 0 0.25 0.25 {}
 T {Help low-pass (30 us) and its preset} 1620 740 0 0 0.5 0.5 {}
 T {2/2} 2695 874 0 0 0.25 0.25 {}
 T {2/2 tail halves} 2895 874 0 0 0.25 0.25 {}

@@ -71,9 +71,10 @@ that sample while 0.6 um and 6 um do not. The DC ambiguity described below is
 therefore still the root cause to remove.
 
 The leakage loop has since been rebuilt with no logic inside it (see
-"Leakage loop without logic"), and no bench of ``signoff run
-signoff/herlume.toml`` needs the transient fallback any more. The rest of
-this entry records the cause.
+"Leakage loop without logic"). The benches that start from ``.op`` still
+needed the transient fallback at slow_cold until their tolerance was relaxed
+(see "Operating point at slow_cold"). The rest of this entry records the
+cause.
 
 At slow_hot and slow_cold the operating point of the whole channel does not
 converge. Dynamic gmin stepping, true gmin stepping and source stepping all
@@ -136,8 +137,91 @@ while ``out`` clips at 1.06 V. A wider leakage device (8/1 um) with 25 kOhm
 of degeneration and a smaller level shift was tried, but its 5 ms transient
 did not finish within 5 minutes, so it was not judged. The rebuilt loop
 drives the output device's gate over the full second-stage swing and holds
-1.5 uA at slow_cold by ``.op``, but it does not acquire a 1 uA step within
-the 5 ms window there. Still open.
+1.5 uA at slow_cold by ``.op``. Its apparent failure to acquire a 1 uA step
+within 5 ms there came from a failed operating point, described in the next
+entry, and not from the loop. With the operating point found, the step
+recovers in 2.74 ms at slow_cold.
+
+Operating point at slow_cold
+----------------------------
+
+At slow_cold the ``.op`` of the whole channel failed in the ``leak``,
+``fall``, ``burst`` and ``pulse`` benches (dynamic gmin, true gmin and source
+stepping all fail), and so did the ``pulse`` bench at slow_hot. ngspice then
+took its transient operating point, which after its 10 us ramp leaves the
+bias filters unsettled, ``in`` at the supply and ``out`` near 0 V. Every
+bench started from that state, so ``out`` sat 314 to 347 mV below ``vref``
+before the leakage step, and the pulse bench found both channels more than
+200 mV low. From that state and with no leakage the channel reaches its
+baseline by itself in about 2.5 ms, so the circuit has one solution.
+
+The failure depends on the solver tolerance and the temperature, not on one
+part of ``leak_comp``. The ``.op`` converges at 0 C and fails at -20 C. It
+converges at slow_cold with ``reltol`` of 1e-4 (3e-4 for ``burst``, which
+holds 1 uA), and with 100 GOhm from every internal node of ``leak_comp`` to
+``vss``, but not with any one group of those resistors removed. The nodes of
+``leak_comp`` that carry only femtoamperes at -40 C are therefore too weakly
+defined for Newton to meet ``reltol`` of 1e-5. Removing any one group of
+devices (help, lower clamp, preset) also left the ``.op`` failing. Tried
+without success: ``gmin`` of 1e-15, ``gminsteps``, ``srcsteps`` and
+``gminfactor``, ``itl1`` up to 5000, ``pivtol`` and ``pivrel``, KLU,
+``rshunt`` of 1e12 and 1e11 (1e10 converged but loads the nanoampere nodes),
+and ``.nodeset`` on ``in``, ``out``, ``vint`` and ``filt``.
+
+The benches that start from ``.op`` (``leak``, ``fall``, ``burst``,
+``pulse``) now run with ``reltol=3e-4``. None of them needs the transient
+fallback at any corner, and none stopped with 'timestep too small'. Figures
+from ``signoff sim`` at each corner, schematic:
+
+=========================  ======  ========  =========  =========
+Figure                     typ     slow_hot  slow_cold  fast_cold
+=========================  ======  ========  =========  =========
+Leakage step recovery, ms  1.38    2.93      2.74       0.58
+Overshoot, %               0.0     0.0       2.3        5.8
+Falling step recovery, ms  2.64    2.11      2.34       1.83
+Burst baseline, mV         2.26    3.23      2.52       1.83
+=========================  ======  ========  =========  =========
+
+Start-up level at the slow corners
+----------------------------------
+
+At slow_hot the start-up bench ended 25.1 mV above ``vref`` at 6 ms, and
+26.4 mV at slow_cold. Probe copies of the start-up deck show that the core
+output comes up 200 to 400 us after ``preset_n`` rises, while the low-pass
+node ``filt`` was released after about 150 us. The negative help therefore
+acted on the still-low output and raised ``vint`` by 66 mV, so the loop
+current fell from 12.6 to 3.3 nA against a standing current of about 6.9 nA.
+The remaining positive error lies inside the help's dead band, and the
+linear loop at 3 to 4 nA removed only a few millivolts by 6 ms.
+
+The low-pass is now released about four times later, after the core is up.
+A first try discharged ``pdel`` through a stack of four 0.15/10 um devices.
+Its inner nodes carry no current at -40 C, and in ``signoff run
+signoff/herlume.toml`` the ``channel``, ``rise``, ``inl``, ``reset`` and
+``pulse`` benches then needed the transient fallback at slow_cold. The
+single discharge device MDS is kept, and CD is 8 pF (73 x 73 um) instead of
+2 pF. The ``signoff sim`` start-up figures are now 0.004 mV at typ, 4.19 mV
+at slow_hot, 7.21 mV at slow_cold and 0.06 mV at fast_cold, with settling in
+3.57 ms or less. At slow_cold the benches that start from ``.op`` find it
+directly again.
+
+slow_cold is still open. There the preset gives 9.4 nA against about 9.9 nA,
+but the loop current drops to about 7.5 nA within 30 us of the release, and
+``in`` is still rising at 6 ms. A complementary NMOS beside the preset
+switch MPV (2/1 um) made it worse (8.1 mV instead of 6.6 mV in a probe copy)
+and was not kept. A replica of (V(in) - vref)/Rf was not built, because
+``leak_comp`` sees neither ``vgr`` nor ``irst``, and ``ibc`` does not track
+``irst`` over the corners.
+
+Pulse on leakage at the slow corners
+------------------------------------
+
+With the operating point found, the pulse bench gives figures at every
+corner. The undershoot after 30 fC on 1 uA is 8.58 mV at typ, 6.38 mV at
+slow_hot, 15.8 mV at slow_cold and 10.7 mV at fast_cold, and with no leakage
+it is 6.92, 4.94, 14.0 and 8.94 mV, so most of it is the channel's own
+response and not the leakage loop. The pulse shape differs by 2.48, 3.13,
+3.02 and 2.14%. Still open.
 
 Register co-simulation runs once per session
 --------------------------------------------

@@ -62,20 +62,20 @@ All figures below come from the schematic netlists, in `signoff run signoff/herl
 | Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.76 | 7.17 | 7.36 | 8.38 | `trim` |
 | Largest trim step, AC at 1 MHz | below 2% | 1.84 | 1.87 | 1.99 | 1.74 | `steps` |
 | INL, code 0, 2 to 30 fC | 1% or less | 0.14 | 0.38 | 0.55 | 0.30 | `inl` |
-| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.018 | 0.038 | not settled | 0.010 | `leak` |
-| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 67.6 | 5.8 | `leak` |
-| Recovery to 20 mV after the step | 5 ms or less | 1.38 | 2.93 | not settled | 0.58 | `leak` |
-| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.64 | 2.11 | not settled | 1.83 | `fall` |
-| Undershoot after 30 fC on 1 uA | 5 mV or less | 8.2 | no figure | no figure | 9.6 | `pulse` |
-| Pulse shape on 1 uA against none, 20 us | 2% or less | 2.48 | no figure | no figure | 2.12 | `pulse` |
+| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.018 | 0.038 | 0.013 | 0.010 | `leak` |
+| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 2.3 | 5.8 | `leak` |
+| Recovery to 20 mV after the step | 5 ms or less | 1.38 | 2.93 | 2.74 | 0.58 | `leak` |
+| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.64 | 2.11 | 2.34 | 1.83 | `fall` |
+| Undershoot after 30 fC on 1 uA | 5 mV or less | 8.58 | 6.38 | 15.8 | 10.7 | `pulse` |
+| Pulse shape on 1 uA against none, 20 us | 2% or less | 2.48 | 3.13 | 3.02 | 2.14 | `pulse` |
 | Phase margin, code 0 / code 15 | 55 deg or more | 91.3 / 89.7 | 91.4 / 89.6 | 90.2 / 88.7 | 91.7 / 90.1 | `loop` |
-| Start-up settling from zero | 5 ms or less | 0.27 | 3.77 | 4.97 | 0.09 | `startup` |
-| Start-up final level against vref | 5 mV or less | 0.37 | 25.1 | 26.4 | 0.06 | `startup` |
+| Start-up settling from zero | 5 ms or less | 0.30 | 0.95 | 3.57 | 0.09 | `startup` |
+| Start-up final level against vref | 5 mV or less | 0.004 | 4.19 | 7.21 | 0.06 | `startup` |
 | Supply power | 4 mW or less | 2.35 | | | | `power` |
 | Return 8 us after 2 fC / 30 fC | 1% or less | 0.006 / 0.016 | 0.53 / 0.79 | 0.62 / 0.01 | 0.04 / 0.02 | `reset` |
-| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 3.2 or less | 3.2 | not held | 3.2 or less | `burst` |
+| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.26 | 3.23 | 2.52 | 1.83 | `burst` |
 
-No operating point of any bench needs ngspice's transient fallback, because the leakage loop holds no logic. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.335 to 0.382 V and the trimmed gain error 0.85% or less. `make mismatch32` and `make crossings` give the longer records in `doc/records.rst`. At slow_cold the leakage loop holds 1.5 uA at its operating point but does not acquire a 1 uA step within 5 ms, so the `leak`, `fall` and `burst` benches find the output unsettled there. In the `pulse` bench at the slow corners both channels sit more than 200 mV below `vref` at 10 us, so that bench gives no figure there. The ENC at 75 nA is a stretch row and gates nothing.
+The rows of the `leak`, `fall`, `burst`, `pulse` and `startup` benches come instead from `signoff sim signoff/herlume.toml BENCH --corner CORNER --samples 0` on the schematic, in a development run folder. The start-up rows and the slow_cold rows are from the commit that gave `pdel` its 8 pF. The other corners of `leak`, `fall`, `burst` and `pulse` are from the commit before it, whose `leak_comp` differs only in the start-up delay, and the slow_cold runs gave the same figures on both. The benches that start from `.op` run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5 and ngspice's transient fallback left the channel far from its baseline (see the design notes). No bench then needs the transient fallback. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.335 to 0.382 V and the trimmed gain error 0.85% or less. `make mismatch32` and `make crossings` give the longer records in `doc/records.rst`. The ENC at 75 nA is a stretch row and gates nothing.
 
 ## Layout
 
