@@ -205,13 +205,19 @@ at slow_hot, 7.21 mV at slow_cold and 0.06 mV at fast_cold, with settling in
 3.57 ms or less. At slow_cold the benches that start from ``.op`` find it
 directly again.
 
-slow_cold is still open. There the preset gives 9.4 nA against about 9.9 nA,
-but the loop current drops to about 7.5 nA within 30 us of the release, and
+slow_cold is still open. There the loop current has reached 9.4 nA at the
+release, while MPV is still settling the preset, against about 9.9 nA
+standing. It drops to about 7.5 nA within 30 us of the release, and
 ``in`` is still rising at 6 ms. A complementary NMOS beside the preset
 switch MPV (2/1 um) made it worse (8.1 mV instead of 6.6 mV in a probe copy)
-and was not kept. A replica of (V(in) - vref)/Rf was not built, because
-``leak_comp`` sees neither ``vgr`` nor ``irst``, and ``ibc`` does not track
-``irst`` over the corners.
+and was not kept. A wider and longer MPV (8/2 um, two fingers) settles the
+preset before the release, and shows that the fixed preset itself is off:
+it gives 8.0 nA at slow_cold and 9.8 nA at slow_hot against standing
+currents of about 9.9 and 6.9 nA, and the release lowers it by another
+1.4 nA. The start-up level then became 10.1 mV at slow_cold and 5.7 mV at
+slow_hot (probe copies), so MPV stays 2/1 um. A replica of
+(V(in) - vref)/Rf was not built, because ``leak_comp`` sees neither ``vgr``
+nor ``irst``, and ``ibc`` does not track ``irst`` over the corners.
 
 Pulse on leakage at the slow corners
 ------------------------------------
