@@ -493,3 +493,45 @@ where the entry says schematic.
   (170 um wide) gave 2.1 dB more at 0.35 V and 0.5 dB less at 0.67 V, M4 at
   1 um (1400 um wide) gave 0.4 dB, and ``vbc`` lowered by 60 mV gave 0.7 dB.
   None of these was kept. Still open.
+
+Fold source headroom and the cascode gate
+-----------------------------------------
+
+The figures in this entry come from ``signoff sim`` runs of the rise and
+channel benches in a development run folder, with the drawn feedback array
+extracted and the other blocks from their schematics.
+
+- With the drawn array the rise at slow_hot was 6.27 ns. The fold node sat
+  0.24 to 0.28 V under the supply, set by a drop of 10 uA across the rppd
+  resistor R1 above the M2 replica, so M4 (L 0.5 um) ran with a gds of
+  0.54 mS at slow_hot and 0.81 mS with slow MOS and best-case passives, and
+  only 70 to 77% of the M1 signal current reached M2. With best-case
+  passives R1 drops less, which is why the rise there was 25% slower than
+  with worst-case ones.
+- vcp now comes from a long PMOS diode (1/1 um at 10 uA, 24 times the
+  current density of M2) from the supply, so M4 keeps the difference of the
+  two overdrives, about 0.3 V, whatever the passives. The rise at slow_hot
+  fell to 5.88 ns and at slow MOS with best-case passives, 85 C and 1.08 V
+  from 7.67 to 6.99 ns. The cascode of the vref branch takes the same gate,
+  so vref rose by 9 mV, and R3 is now 52.7 um instead of 54 um.
+- A fold source of 1400/1 um instead of 700/0.5 um took the rise at
+  slow_hot to 5.71 ns with the diode, and 250 um for M1 to 5.67 ns, but the
+  wider M1 leaves V(in) - vref at 47 mV. Neither is kept, because the drawn
+  core would have to be redrawn.
+
+Extracted core at slow_cold
+---------------------------
+
+With the extracted ``csa_core`` the channel bench at slow_cold finds no
+operating point by ``.op``: dynamic and true gmin stepping and source
+stepping fail, and the transient fallback ends with ``out`` at 0.6 mV, ``in``
+at the supply and ``vbp`` at 1.0 V, because the bias filters have not
+charged. The start-up bench, which ramps from zero over 6 ms, settles on the
+live operating point there (7.5 mV from vref), so that point exists. In a
+reduced deck (the channel with fixed code inputs) a temperature sweep from
+27 C follows the live point down to -37 C and falls to the dead one at
+-38 C. The extracted core holds the same devices as the schematic, split
+into single fingers, and adds only capacitance. ``klu``, ``abstol``,
+``pivrel``, ``gmin``, ``itl1`` and ``itl6`` did not help, and ``rshunt`` of
+1 GOhm converges to a wrong point because the loop runs at nanoamperes. The
+cause is not found, so the channel rows still use the core's schematic.
