@@ -531,7 +531,12 @@ live operating point there (7.5 mV from vref), so that point exists. In a
 reduced deck (the channel with fixed code inputs) a temperature sweep from
 27 C follows the live point down to -37 C and falls to the dead one at
 -38 C. The extracted core holds the same devices as the schematic, split
-into single fingers, and adds only capacitance. ``klu``, ``abstol``,
-``pivrel``, ``gmin``, ``itl1`` and ``itl6`` did not help, and ``rshunt`` of
-1 GOhm converges to a wrong point because the loop runs at nanoamperes. The
-cause is not found, so the channel rows still use the core's schematic.
+into single fingers, and adds only capacitance. The split alone is enough:
+the schematic core with only M1 split into its 40 fingers, or only M4 into
+its 140, fails the same way, with no parasitic capacitance and with the
+junction areas left to the model, while splitting M2, M3, M5 and M5C does
+not. A relative tolerance of 3e-4 recovers the split M1 but not the whole
+extracted core, and 1e-3 does not either. ``klu``, ``abstol``, ``pivrel``,
+``gmin``, ``itl1`` and ``itl6`` did not help, and ``rshunt`` of 1 GOhm
+converges to a wrong point because the loop runs at nanoamperes. The
+channel rows therefore still use the core's schematic.

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work began, and a second review of the
 plan added cases C1 to C5. Each row gives the failing case, its severity, the
 fix or the reason for none, and the run that covers it. Rows and benches are
-those of ``signoff/herlume.toml``. Figures are schematic figures from
-``signoff run signoff/herlume.toml``, except where a block bench is named.
+those of ``signoff/herlume.toml``. Rows are judged by ``signoff run
+signoff/herlume.toml``, which simulates the drawn feedback array, reset chain
+and bias blocks from their extracted layouts and the core and the leakage
+loop from their schematics, except where a block bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +180,8 @@ pending list gives its best figure.
      - The filter's state kicks the loop at release.
      - major
      - The low-pass node is preset to ``vref`` and its switch opens over
-       about 150 us after ``preset_n`` rises.
+       about 600 us after ``preset_n`` rises (8 pF on its release node), once
+       the core output is up.
      - rows startup and startup_level
    * - L10
      - An offset pair is no dead band.

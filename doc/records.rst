@@ -1,11 +1,10 @@
 Records outside CI
 ==================
 
-These runs are too long for CI. Each is a make target, and every figure
+These runs are too long for CI. Each is a make target. The mismatch record
 below comes from the schematic netlists of commit "Shorten the leakage OTA
-pair to 2 um for the rise at slow_hot" (the feedback array is drawn, but the
-channel still simulates its schematic). No operating point in either run
-needed ngspice's transient fallback.
+pair to 2 um for the rise at slow_hot", and no operating point in it needed
+ngspice's transient fallback. It has not been run again since.
 
 Mismatch, 32 samples
 --------------------
@@ -54,9 +53,13 @@ Crossings
 reset benches at the six corners of ``benches/crossings.toml``. The MOS
 corner, supply, temperature and passive corner of each are in that file
 (ff, ss: MOS corner; bcs, wcs: resistors and capacitors together).
-``make crossing-NAME`` runs one of them. "not settled" means the output was
-still more than 20 mV from its level before the step at the end of the 5 ms
-window, so the bench gave no figure.
+``make crossing-NAME`` runs one of them. The run below is from commit "Run
+the channel on the drawn array, reset chain and bias; keep the core on its
+schematic while its extracted .op fails at slow_cold", with the feedback
+array, reset chain, reset bias and bias extracted and the core and the
+leakage loop from their schematics, as in ``signoff/herlume.toml``. "not
+settled" means the output was still more than 20 mV from its level before
+the step at the end of the 5 ms window, so the bench gave no figure.
 
 .. list-table::
    :header-rows: 1
@@ -64,6 +67,7 @@ window, so the bench gave no figure.
    * - Crossing
      - Gain, code 8 (mV/fC)
      - Baseline (V)
+     - V(in) - vref (mV)
      - Rise (ns)
      - Trim code, error
      - Leak step recovery (ms)
@@ -71,64 +75,74 @@ window, so the bench gave no figure.
      - Start-up (ms), final error (mV)
      - Reset return 2 / 30 fC (%)
    * - ff, 85 C, 1.08 V, bcs
-     - 8.06
-     - 0.336
-     - **6.63**
-     - 9, 0.73%
+     - 8.01
+     - 0.340
+     - **13**
+     - **6.30**
+     - 8, 0.15%
      - not settled
      - not settled
-     - 3.48, **6.2**
-     - 0.009 / 0.011
+     - 3.53, 0.29
+     - 0.006 / 0.008
    * - ff, 85 C, 1.08 V, wcs
-     - 7.02
-     - 0.338
-     - 5.22
-     - 1, 0.75%
+     - 6.87
+     - 0.339
+     - **-60**
+     - 5.37
+     - **0**, 0.12%
      - not settled
      - not settled
-     - 0.64, **73.3**
-     - 0.004 / 0.005
+     - 0.91, **68.4**
+     - 0.003 / 0.005
    * - ss, 27 C, 1.08 V, bcs
-     - 8.41
-     - **0.288**
-     - **6.97**
-     - 11, 0.50%
-     - 1.76
-     - 1.10
-     - **5.25**, **23.0**
-     - 0.86 / 0.63
+     - 8.34
+     - **0.297**
+     - 178
+     - **6.61**
+     - 10, 0.62%
+     - 1.79
+     - 1.08
+     - **5.24**, **23.6**
+     - 0.70 / 0.47
    * - ss, 85 C, 1.08 V, bcs
-     - 8.15
-     - **0.296**
-     - **7.77**
-     - 9, 0.48%
-     - not settled
-     - not settled
-     - **5.23**, **44.1**
-     - 0.006 / 0.13
+     - 8.20
+     - 0.310
+     - 146
+     - **7.01**
+     - 9, 0.79%
+     - 2.02
+     - 1.30
+     - 4.92, **25.1**
+     - 0.085 / 0.22
    * - ff, 27 C, 1.32 V, wcs
-     - 7.17
+     - 7.00
      - 0.379
-     - 4.18
-     - 2, 0.31%
+     - **-52**
+     - 4.45
+     - 1, 0.19%
      - not settled
      - not settled
-     - 1.21, **69.0**
+     - 2.04, **58.8**
      - 0.003 / 0.004
    * - ff, -40 C, 1.32 V, wcs
-     - 7.20
-     - **0.414**
-     - 3.72
-     - 2, 0.14%
-     - not settled
-     - not settled
-     - 3.56, **23.7**
-     - 0.002 / 0.002
+     - 7.00
+     - **0.413**
+     - **-2.8**
+     - 4.06
+     - 1, 0.15%
+     - 1.74
+     - 4.53
+     - 3.83, **12.3**
+     - 0.002 / 0.003
 
 Bold figures miss a limit of the specification or of the project's own rows.
-The misses are listed in ``signoff/pending`` under ``crossings``: the rise at
-slow MOS with best-case passives (6.97 and 7.77 ns), the baseline below 0.30 V
-there and above 0.40 V at fast MOS, cold, with worst-case passives, the
-leakage loop that does not acquire 1 uA or return after the falling step
-within 5 ms at five of the six crossings, and the start-up level. Every
-crossing trims inside the code range with at least one code to spare.
+The misses are listed in ``signoff/pending`` under ``crossings``. Compared
+with the run before the fold source got its diode-set cascode gate, the rise
+at slow MOS with best-case passives fell from 6.97 and 7.77 ns to 6.61 and
+7.01 ns, the baseline there rose from 0.288 and 0.296 V to 0.297 and
+0.310 V, and the leakage loop now acquires 1 uA and returns after the
+falling step at three crossings instead of one. At the three fast-MOS
+crossings where it does not, V(in) is at or below vref, so the reset chain
+carries no standing current out of ``in`` and a loop that only sources
+cannot regulate. With worst-case passives at 85 C and 1.08 V the trim ends
+at code 0, with no code to spare.
