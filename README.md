@@ -116,7 +116,9 @@ Run the tests, pytest first and then `signoff run` on every configuration in `si
 make test
 ```
 
-`make` builds the netlists under `build/netlist/`, the register's Icarus image and its d_cosim view under `build/cosim/`, and the tester pin sources of the benches under `build/stimuli/`.
+`make` builds the netlists under `build/netlist/`, the register's Icarus image and its d_cosim view under `build/cosim/`, the tester pin sources of the benches under `build/stimuli/`, and the drawn layouts under `build/layout/`.
+
+On a clean clone with an empty HOME, `.ci/run` (which calls `make test`) took 4.6 min on 8 cores and 27 CPU-minutes, and ended SIGNOFF OPEN for `csa_core`, `feedback_array` and `herlume` and SIGNOFF PASS for `reset_fb`.
 
 ## Trim procedure
 
