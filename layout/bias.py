@@ -1,47 +1,16 @@
 # Bias block layout
 
+import os
+import sys
+
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import canvas
+from canvas import box, cut, label, layer, layout, pcell, place
+
 OUTPUT = globals().get("output", "bias.gds")
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("bias")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-}
-PIN_LAYERS = {"Metal1": 8, "Metal2": 10}
-layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-VIA = 0.19
-
-
-def box(cell, name, x1, y1, x2, y2):
-    cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cut(cell, name, x, y, size=VIA):
-    box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(name, metal, x1, y1, x2, y2):
-    number = PIN_LAYERS[metal]
-    top.shapes(layout.layer(number, 2)).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(name, (x1 + x2) / 2, (y1 + y2) / 2))
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"PCell {name} was not made")
-    return cell
-
-
-def place(cell, x, y, trans=pya.DTrans.R0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(trans, pya.DVector(x, y))))
+top = canvas.start("bias")
 
 
 # MOS devices: the origin is the lower left corner of the active area
@@ -212,7 +181,7 @@ P1 = [  # name, width, length, fingers, drain
 cursor = 0.0
 for name, width, length, fingers, drain in P1:
     cell, pins = mos("pmos", width, length, fingers)
-    place(cell, cursor, P1_TOP, pya.DTrans.M0)
+    place(cell, cursor, P1_TOP, mirror=True)
     to_track("C", "pd", *absolute(cursor, P1_TOP, pins, "g", mirror=True))
     to_track("C", drain, *absolute(cursor, P1_TOP, pins, "b", mirror=True))
     left, right = pins["a_span"]
@@ -228,7 +197,7 @@ P2 = [  # name, width, length, source, drain
 cursor = mirror_x["MN1"] + 2.5
 for name, width, length, source, drain in P2:
     cell, pins = mos("pmos", width, length)
-    place(cell, cursor, P2_TOP, pya.DTrans.M0)
+    place(cell, cursor, P2_TOP, mirror=True)
     to_track("B", "cpd", *absolute(cursor, P2_TOP, pins, "g", mirror=True))
     to_track("B", drain, *absolute(cursor, P2_TOP, pins, "b", mirror=True))
     to_track("C", source, *absolute(cursor, P2_TOP, pins, "a", mirror=True))
@@ -288,7 +257,7 @@ RESISTORS = [  # name, length, x of the body, y of the body top, far-end net, ch
     ("R3", 52.7, 1.0, -5.8, "vref", "B"),
 ]
 for name, length, x, y, net, channel in RESISTORS:
-    place(pcell("rppd", w="0.5u", l=f"{length}u", b=0), x, y, pya.DTrans.R270)
+    place(pcell("rppd", w="0.5u", l=f"{length}u", b=0), x, y, trans=pya.DTrans.R270)
     far_x = x + length + 0.28
     via_stack(far_x, y - 0.25)
     riser(far_x, y - 0.25, TRACKS[channel][net])

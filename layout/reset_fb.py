@@ -1,47 +1,14 @@
 # Reset chain layout
 
-import pya
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import canvas
+from canvas import box, cut, label, layout, pcell, place
 
 OUTPUT = globals().get("output", "reset_fb.gds")
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("reset_fb")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-}
-PIN_LAYERS = {"Metal1": 8, "Metal2": 10}
-layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-VIA = 0.19
-
-
-def box(cell, name, x1, y1, x2, y2):
-    cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cut(cell, name, x, y, size=VIA):
-    box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(name, metal, x1, y1, x2, y2):
-    number = PIN_LAYERS[metal]
-    top.shapes(layout.layer(number, 2)).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(name, (x1 + x2) / 2, (y1 + y2) / 2))
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"PCell {name} was not made")
-    return cell
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+top = canvas.start("reset_fb")
 
 
 # Eleven triode units of 0.15/10 um make Rf, with L at the end of the model's
