@@ -7,54 +7,10 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import canvas
-from canvas import box, cut, label, layer, layout, pcell, place
+from canvas import box, cut, devices, label, layer, layout, mos, pcell, place
 
 OUTPUT = globals().get("output", "bias.gds")
 top = canvas.start("bias")
-
-
-# MOS devices: the origin is the lower left corner of the active area
-devices = {}
-
-
-def mos(kind, width, length, fingers=1):
-    """One sg13_lv device with its fingers tied: even stripes to a bar below,
-    odd stripes to a bar above, gates to a contact pad at the upper left."""
-    key = (kind, width, length, fingers)
-    if key in devices:
-        return devices[key]
-    cell = layout.create_cell(f"{kind}_w{width}_l{length}_ng{fingers}")
-    device = pcell(kind, w=f"{width}u", l=f"{length}u", ng=fingers)
-    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
-    finger = width / fingers
-    stripes = sorted({(round(s.bbox().left * layout.dbu, 3), round(s.bbox().right * layout.dbu, 3))
-                      for s in device.shapes(layer["Metal1"]).each()})
-    gate_right = max(s.bbox().right for s in device.shapes(layer["GatPoly"]).each()) * layout.dbu
-    if len(stripes) != fingers + 1:
-        raise RuntimeError(f"{cell.name}: {len(stripes)} stripes for {fingers} fingers")
-
-    # source and drain bars
-    even, odd = stripes[0::2], stripes[1::2]
-    for left, right in even:
-        box(cell, "Metal1", left, -0.7, right, 0.0)
-    for left, right in odd:
-        box(cell, "Metal1", left, finger, right, finger + 1.0)
-    box(cell, "Metal1", even[0][0] - 0.07, -0.7, even[-1][1] + 0.07, -0.4)
-    box(cell, "Metal1", odd[0][0] - 0.07, finger + 0.7, odd[-1][1] + 0.07, finger + 1.0)
-
-    # gate bar and contact
-    box(cell, "GatPoly", -0.6, finger + 0.1, gate_right, finger + 0.45)
-    cut(cell, "Cont", -0.425, finger + 0.275, 0.16)
-    box(cell, "Metal1", -0.6, finger + 0.1, -0.25, finger + 0.45)
-    pins = {
-        "a": ((even[0][0] + even[0][1]) / 2, -0.55),
-        "b": ((odd[0][0] + odd[-1][1]) / 2, finger + 0.85),
-        "g": (-0.425, finger + 0.275),
-        "a_span": (even[0][0] - 0.07, even[-1][1] + 0.07),
-        "right": stripes[-1][1] + 0.07,
-    }
-    devices[key] = (cell, pins)
-    return cell, pins
 
 
 def unit(kind, length, gate_shift=0.0):
@@ -166,7 +122,7 @@ for name, width, length, above, gate, source, drain in N2:
     cell, pins = mos("nmos", width, length)
     x = mirror_x[above]
     place(cell, x, N2_Y)
-    to_track("A", source, *absolute(x, N2_Y, pins, "a"))
+    to_track("A", source, *absolute(x, N2_Y, pins, "a_first"))
     to_track("B", gate, *absolute(x, N2_Y, pins, "g"))
     to_track("B", drain, *absolute(x, N2_Y, pins, "b"))
 
@@ -200,7 +156,7 @@ for name, width, length, source, drain in P2:
     place(cell, cursor, P2_TOP, mirror=True)
     to_track("B", "cpd", *absolute(cursor, P2_TOP, pins, "g", mirror=True))
     to_track("B", drain, *absolute(cursor, P2_TOP, pins, "b", mirror=True))
-    to_track("C", source, *absolute(cursor, P2_TOP, pins, "a", mirror=True))
+    to_track("C", source, *absolute(cursor, P2_TOP, pins, "a_first", mirror=True))
     cursor += pins["right"] + STEP
 
 # links between the channels

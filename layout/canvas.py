@@ -49,3 +49,48 @@ def place(cell, x, y, mirror=False, trans=None):
     if trans is None:
         trans = pya.DTrans.M0 if mirror else pya.DTrans.R0
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(trans, pya.DVector(x, y))))
+
+
+# MOS devices: the origin is the lower left corner of the active area
+devices = {}
+
+
+def mos(kind, width, length, fingers=1):
+    """One sg13_lv device with its fingers tied: even stripes to a bar below,
+    odd stripes to a bar above, gates to a contact pad at the upper left."""
+    key = (kind, width, length, fingers)
+    if key in devices:
+        return devices[key]
+    cell = layout.create_cell(f"{kind}_w{width}_l{length}_ng{fingers}")
+    device = pcell(kind, w=f"{width}u", l=f"{length}u", ng=fingers)
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    finger = width / fingers
+    stripes = sorted({(round(s.bbox().left * layout.dbu, 3), round(s.bbox().right * layout.dbu, 3))
+                      for s in device.shapes(layer["Metal1"]).each()})
+    gate_right = max(s.bbox().right for s in device.shapes(layer["GatPoly"]).each()) * layout.dbu
+    if len(stripes) != fingers + 1:
+        raise RuntimeError(f"{cell.name}: {len(stripes)} stripes for {fingers} fingers")
+
+    # source and drain bars
+    even, odd = stripes[0::2], stripes[1::2]
+    for left, right in even:
+        box(cell, "Metal1", left, -0.7, right, 0.0)
+    for left, right in odd:
+        box(cell, "Metal1", left, finger, right, finger + 1.0)
+    box(cell, "Metal1", even[0][0] - 0.07, -0.7, even[-1][1] + 0.07, -0.4)
+    box(cell, "Metal1", odd[0][0] - 0.07, finger + 0.7, odd[-1][1] + 0.07, finger + 1.0)
+
+    # gate bar and contact
+    box(cell, "GatPoly", -0.6, finger + 0.1, gate_right, finger + 0.45)
+    cut(cell, "Cont", -0.425, finger + 0.275, 0.16)
+    box(cell, "Metal1", -0.6, finger + 0.1, -0.25, finger + 0.45)
+    terminals = {
+        "a": [((left + right) / 2, -0.55) for left, right in even],
+        "b": ((odd[0][0] + odd[-1][1]) / 2, finger + 0.85),
+        "g": (-0.425, finger + 0.275),
+        "a_span": (even[0][0] - 0.07, even[-1][1] + 0.07),
+        "right": stripes[-1][1] + 0.07,
+    }
+    terminals["a_first"] = terminals["a"][0]
+    devices[key] = (cell, terminals)
+    return cell, terminals
