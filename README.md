@@ -118,7 +118,7 @@ make test
 
 `make` builds the netlists under `build/netlist/`, the register's Icarus image and its d_cosim view under `build/cosim/`, the tester pin sources of the benches under `build/stimuli/`, and the drawn layouts under `build/layout/`.
 
-On a clean clone with an empty HOME, `.ci/run` (which calls `make test`) took 4.6 min on 8 cores and 27 CPU-minutes, and ended SIGNOFF OPEN for `csa_core`, `feedback_array` and `herlume` and SIGNOFF PASS for `reset_fb`.
+On a clean clone of commit "Record the crossings on the drawn blocks, the finger split that loses the core's operating point, and the results of the extracted run" with an empty HOME, `.ci/run` (which calls `make test`) took 4.6 min on 8 cores and 27 CPU-minutes, and ended SIGNOFF OPEN for `csa_core`, `feedback_array` and `herlume` and SIGNOFF PASS for `reset_fb`.
 
 ## Trim procedure
 
