@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import canvas
-from canvas import box, cut, devices, label, layer, layout, mos, pcell, place
+from canvas import box, check_stubs, cut, devices, finish, label, layer, layout, mos, pcell, place, tap_pairs
 
 OUTPUT = globals().get("output", "bias.gds")
 top = canvas.start("bias")
@@ -240,23 +240,12 @@ for channel, net in (("A", "iref"), ("A", "vbn"), ("B", "irst"), ("B", "ibc"), (
 # supply rails with their taps
 box(top, "Metal1", LEFT_EDGE, VSS_RAIL[0], RIGHT_EDGE, VSS_RAIL[1])
 box(top, "Metal1", LEFT_EDGE, VDD_RAIL[0], RIGHT_EDGE, VDD_RAIL[1])
-ptap = pcell("ptap1", w="1u", l="0.78u")
-ntap = pcell("ntap1", w="1u", l="0.78u")
-x = LEFT_EDGE + 0.5
-while x + 1.0 < RIGHT_EDGE:
-    place(ptap, x, VSS_RAIL[0] - 0.09)
-    place(ntap, x, VDD_RAIL[0] - 0.09)
-    x += 8.0
+tap_pairs(LEFT_EDGE, RIGHT_EDGE, VSS_RAIL, VDD_RAIL)
 box(top, "NWell", LEFT_EDGE - 0.5, P2_TOP - 5.45, RIGHT_EDGE + 0.3, VDD_RAIL[1] + 0.4)
 label("vss", "Metal1", LEFT_EDGE, VSS_RAIL[0], LEFT_EDGE + 1.0, VSS_RAIL[1])
 label("vdd", "Metal1", LEFT_EDGE, VDD_RAIL[0], LEFT_EDGE + 1.0, VDD_RAIL[1])
 
 # keep the hand-placed stubs apart
-for i, (x1, a1, b1) in enumerate(stubs):
-    for x2, a2, b2 in stubs[i + 1:]:
-        if abs(x1 - x2) < 0.48 and a1 < b2 + 0.18 and a2 < b1 + 0.18:
-            raise RuntimeError(f"Metal1 stubs at x {x1:.3f} and {x2:.3f} collide")
+check_stubs(stubs, 0.48, 0.18)
 
-top.flatten(True)
-layout.write(OUTPUT)
-print(f"bias: wrote {OUTPUT}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+finish(OUTPUT)

@@ -45,6 +45,31 @@ def pcell(name, **params):
     return cell
 
 
+def tap_pairs(left, right, vss_rail, vdd_rail):
+    """Substrate and well taps in pairs every 8 um under the Metal1 rails."""
+    ptap = pcell("ptap1", w="1u", l="0.78u")
+    ntap = pcell("ntap1", w="1u", l="0.78u")
+    x = left + 0.5
+    while x + 1.0 < right:
+        place(ptap, x, vss_rail[0] - 0.09)
+        place(ntap, x, vdd_rail[0] - 0.09)
+        x += 8.0
+
+
+def check_stubs(stubs, spacing, overlap):
+    """Stop on two vertical Metal1 stubs closer than the given spacing."""
+    for i, (x1, a1, b1) in enumerate(stubs):
+        for x2, a2, b2 in stubs[i + 1:]:
+            if abs(x1 - x2) < spacing and a1 < b2 + overlap and a2 < b1 + overlap:
+                raise RuntimeError(f"Metal1 stubs at x {x1:.3f} and {x2:.3f} collide")
+
+
+def finish(output):
+    top.flatten(True)
+    layout.write(output)
+    print(f"{top.name}: wrote {output}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+
+
 def place(cell, x, y, mirror=False, trans=None):
     if trans is None:
         trans = pya.DTrans.M0 if mirror else pya.DTrans.R0

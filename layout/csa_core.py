@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import canvas
-from canvas import box, cut, label, layer, layout, pcell, place
+from canvas import box, cut, finish, label, layer, layout, pcell, place
 
 OUTPUT = globals().get("output", "csa_core.gds")
 top = canvas.start("csa_core")
@@ -292,6 +292,4 @@ cut(top, "Via4", TRUNK_VDD, ROW1 - 1.1)
 label("vss", "Metal2", RAIL_LEFT, VSS[0], RAIL_LEFT + 1.0, VSS[1])
 label("vdd", "Metal2", RAIL_RIGHT - 1.0, VDD[0], RAIL_RIGHT, VDD[1])
 
-top.flatten(True)
-layout.write(OUTPUT)
-print(f"csa_core: wrote {OUTPUT}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+finish(OUTPUT)

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import canvas
-from canvas import box, cut, label, layer, layout, mos, pcell, place
+from canvas import box, cut, finish, label, layout, mos, pcell, place, tap_pairs
 
 OUTPUT = globals().get("output", "feedback_array.gds")
 top = canvas.start("feedback_array")
@@ -243,13 +243,7 @@ for y in ((LINE_A[0] + LINE_A[1]) / 2, line_y(2, "out")):
 # supply rails with their taps
 box(top, "Metal1", ring_right + 0.5, VSS_RAIL[0], switch_right, VSS_RAIL[1])
 box(top, "Metal1", X0, VDD_RAIL[0], switch_right, VDD_RAIL[1])
-ptap = pcell("ptap1", w="1u", l="0.78u")
-ntap = pcell("ntap1", w="1u", l="0.78u")
-x = X0 + 0.5
-while x + 1.0 < switch_right:
-    place(ptap, x, VSS_RAIL[0] - 0.09)
-    place(ntap, x, VDD_RAIL[0] - 0.09)
-    x += 8.0
+tap_pairs(X0, switch_right, VSS_RAIL, VDD_RAIL)
 box(top, "NWell", X0 - 0.5, P_TOP - 1.45, switch_right + 0.3, VDD_RAIL[1] + 0.4)
 label("vss", "Metal1", switch_right - 1.0, VSS_RAIL[0], switch_right, VSS_RAIL[1])
 label("vdd", "Metal1", switch_right - 1.0, VDD_RAIL[0], switch_right, VDD_RAIL[1])
@@ -295,6 +289,4 @@ for stubs, name in ((m1_stubs, "Metal1"), (m3_stubs, "Metal3")):
             if abs(x1 - x2) < 0.6 and a1 < b2 + 0.3 and a2 < b1 + 0.3:
                 raise RuntimeError(f"{name} stubs at x {x1:.3f} and {x2:.3f} collide")
 
-top.flatten(True)
-layout.write(OUTPUT)
-print(f"feedback_array: wrote {OUTPUT}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+finish(OUTPUT)

@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import canvas
-from canvas import box, cut, label, layer, layout, pcell, place
+from canvas import box, check_stubs, cut, finish, label, layer, layout, pcell, place, tap_pairs
 
 OUTPUT = globals().get("output", "reset_bias.gds")
 top = canvas.start("reset_bias")
@@ -151,23 +151,12 @@ for net in ("irst", "vref"):
 LEFT_EDGE = -1.0
 box(top, "Metal1", LEFT_EDGE, VSS_RAIL[0], right_edge, VSS_RAIL[1])
 box(top, "Metal1", LEFT_EDGE, VDD_RAIL[0], right_edge, VDD_RAIL[1])
-ptap = pcell("ptap1", w="1u", l="0.78u")
-ntap = pcell("ntap1", w="1u", l="0.78u")
-x = LEFT_EDGE + 0.5
-while x + 1.0 < right_edge:
-    place(ptap, x, VSS_RAIL[0] - 0.09)
-    place(ntap, x, VDD_RAIL[0] - 0.09)
-    x += 8.0
+tap_pairs(LEFT_EDGE, right_edge, VSS_RAIL, VDD_RAIL)
 box(top, "NWell", LEFT_EDGE - 0.5, FILTER_Y - 0.6, right_edge + 0.3, VDD_RAIL[1] + 0.4)
 label("vss", "Metal1", LEFT_EDGE, VSS_RAIL[0], LEFT_EDGE + 1.0, VSS_RAIL[1])
 label("vdd", "Metal1", LEFT_EDGE, VDD_RAIL[0], LEFT_EDGE + 1.0, VDD_RAIL[1])
 
 # keep the hand-placed stubs apart
-for i, (x1, a1, b1) in enumerate(stubs):
-    for x2, a2, b2 in stubs[i + 1:]:
-        if abs(x1 - x2) < 0.6 and a1 < b2 + 0.3 and a2 < b1 + 0.3:
-            raise RuntimeError(f"Metal1 stubs at x {x1:.3f} and {x2:.3f} collide")
+check_stubs(stubs, 0.6, 0.3)
 
-top.flatten(True)
-layout.write(OUTPUT)
-print(f"reset_bias: wrote {OUTPUT}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+finish(OUTPUT)

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import canvas
-from canvas import box, cut, label, layout, pcell, place
+from canvas import box, cut, finish, label, layout, pcell, place
 
 OUTPUT = globals().get("output", "reset_fb.gds")
 top = canvas.start("reset_fb")
@@ -62,6 +62,4 @@ tap_x, tap_y = 8.0, -1.4
 place(tap, tap_x, tap_y)
 label("vss", "Metal1", tap_x + 0.08, tap_y + 0.14, tap_x + 0.92, tap_y + 0.64)
 
-top.flatten(True)
-layout.write(OUTPUT)
-print(f"reset_fb: wrote {OUTPUT}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+finish(OUTPUT)
