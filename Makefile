@@ -97,6 +97,12 @@ channel: all
 mismatch32: all
 	signoff sim signoff/herlume.toml channel trim --corner typ --samples 32 --out build/records/mismatch32
 
+# every channel row on the extracted core, at the four corners and over mismatch
+EXTRACTED_BENCHES := channel rise noise trim inl leak loop power startup reset burst fall pulse steps
+.PHONY: extracted
+extracted: all
+	signoff sim signoff/herlume.toml $(EXTRACTED_BENCHES) -D core_layout=build/layout/csa_core.gds --out build/records/extracted
+
 # the crossings of the specification's ranges, every corner of benches/crossings.toml
 CROSSINGS := ff_hot_low_bcs,ff_hot_low_wcs,ss_bcs_room_low,ss_bcs_hot_low,ff_wcs_room_high,ff_wcs_cold_high
 CROSSING_BENCHES := channel rise trim leak fall startup reset

@@ -204,3 +204,21 @@ C {lab_pin.sym} 1020 1100 0 0 {name=l229 lab=vbn}
 C {lab_pin.sym} 1060 1130 0 1 {name=l230 lab=vss}
 C {lab_pin.sym} 1060 1100 0 1 {name=l231 lab=vss}
 T {one thirty-third of a unit, 0.3 uA} 1070 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MFPN1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l400 lab=pd}
+C {lab_pin.sym} -20 1320 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 20 1350 0 1 {name=l402 lab=fpn1}
+C {lab_pin.sym} 20 1320 0 1 {name=l403 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=MFPN2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1290 0 1 {name=l404 lab=fpn1}
+C {lab_pin.sym} 240 1320 0 0 {name=l405 lab=vdd}
+C {lab_pin.sym} 280 1350 0 1 {name=l406 lab=fpn2}
+C {lab_pin.sym} 280 1320 0 1 {name=l407 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=MFPN3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1290 0 1 {name=l408 lab=fpn2}
+C {lab_pin.sym} 500 1320 0 0 {name=l409 lab=vdd}
+C {lab_pin.sym} 540 1350 0 1 {name=l410 lab=vbp}
+C {lab_pin.sym} 540 1320 0 1 {name=l411 lab=vss}
+T {NMOS stack beside MFP1 to MFP3, gates on vdd} 30 1360 0 0 0.15 0.15 {}
+T {PMOS stack alone: weak inversion at slow_cold,} 290 1360 0 0 0.15 0.15 {}
+T {M4 gate leakage lifted vbp 25 mV above pd} 550 1360 0 0 0.15 0.15 {}

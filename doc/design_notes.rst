@@ -538,5 +538,39 @@ junction areas left to the model, while splitting M2, M3, M5 and M5C does
 not. A relative tolerance of 3e-4 recovers the split M1 but not the whole
 extracted core, and 1e-3 does not either. ``klu``, ``abstol``, ``pivrel``,
 ``gmin``, ``itl1`` and ``itl6`` did not help, and ``rshunt`` of 1 GOhm
-converges to a wrong point because the loop runs at nanoamperes. The
-channel rows therefore still use the core's schematic.
+converges to a wrong point because the loop runs at nanoamperes.
+
+Two causes have since been found in reduced decks (the channel with fixed
+code inputs and no register, run at slow_cold in a development folder, and
+judged by whether ``.op`` needs the transient fallback). The dead state is
+not an operating point: started from it, Newton iteration ends on the live
+point. It is what the fallback's short ramp leaves while the bias filters,
+tens of megohms into 10 pF, are still charging.
+
+The first cause was the filter from ``pd`` to ``vbp``. Its three PMOS
+pseudo-resistors take their gates from ``vss``, so at slow_cold, with
+``vbp`` near 0.5 V, they sit in weak inversion, and the gate leakage of M4
+(350 um2) lifted ``vbp`` 25 mV above ``pd`` and cut the fold current. Three
+NMOS units with their gates on ``vdd`` now stand beside them, in
+``cells/bias.sch`` and ``layout/bias.py``. The lift is 0.4 mV, the fold
+current is back, and V(in) - vref at slow_cold rose from 147 to 169 mV. With
+this change the reduced deck found its operating point by ``.op`` at nine
+corners and crossings, on the schematic and on the extracted core alike.
+
+The second cause is the dead-band help of ``leak_comp``. In the channel bench
+itself, with the register's co-simulation and the APD model, and in the
+reduced deck with the extracted bias, the ``.op`` still falls back at
+slow_cold in five of eight runs at relative tolerances from 9e-5 to 2e-4.
+Dynamic gmin stepping stops near 2e-11 S, on a branch with the integrator
+at the bottom rail. With the help outputs MHPO and MHNO removed, all eight
+runs converge, and each output removed alone leaves one and three of eight
+falling back. In the dead band ``hpd`` and ``hnd`` carry no current and sit
+at 550 and 6.5 GOhm. Keep-alive sinks of 15 nA and 5 nA on those nodes make
+all eight runs converge too, but move the baseline by 26 mV, because the
+first stage's output branch runs below 1 nA and the mirrored keep-alive
+currents do not cancel there. That fix is not taken yet.
+
+The extracted core also makes every bench at one corner 2 to 5 times slower
+(2 to 5 minutes), because each finger is a device of its own. The channel
+configuration keeps the core's schematic, and ``make extracted`` records the
+whole channel on the extracted core outside CI (``doc/records.rst``).

@@ -7,7 +7,9 @@ fix or the reason for none, and the run that covers it. Rows and benches are
 those of ``signoff/herlume.toml``. Rows are judged by ``signoff run
 signoff/herlume.toml``, which simulates the drawn feedback array, reset chain
 and bias blocks from their extracted layouts and the core and the leakage
-loop from their schematics, except where a block bench is named.
+loop from their schematics, except where a block bench is named. ``make
+extracted`` repeats every channel row on the extracted core
+(``doc/records.rst``).
 
 .. list-table::
    :header-rows: 1

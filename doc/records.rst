@@ -146,3 +146,118 @@ crossings where it does not, V(in) is at or below vref, so the reset chain
 carries no standing current out of ``in`` and a loop that only sources
 cannot regulate. With worst-case passives at 85 C and 1.08 V the trim ends
 at code 0, with no code to spare.
+
+Channel on the extracted core
+-----------------------------
+
+``make extracted`` runs every channel bench at the four corners, and the
+mismatch rows over 8 fixed-seed samples at typ, with the core amplifier taken
+from its extracted layout as well (``signoff sim signoff/herlume.toml ...
+-D core_layout=build/layout/csa_core.gds``). The feedback array, the reset
+chain, the reset bias and the bias are extracted too, and the leakage loop is
+simulated from its schematic. The run below was made on commit "Give vbp a
+conducting filter path at slow_cold and record the channel on the extracted
+core" and took 12.8 min on 8 cores (91 CPU-minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Gain at code 8 (mV/fC)
+     - 6.8 to 9.2
+     - 7.61
+     - 6.99
+     - 7.16
+     - 8.20
+   * - Baseline (V)
+     - 0.30 to 0.40
+     - 0.361
+     - 0.376
+     - 0.343
+     - 0.343
+   * - V(in) - vref (mV)
+     - 50 or more
+     - 77.0
+     - 86.3
+     - 169.0
+     - 76.6
+   * - Rise time (ns)
+     - 6 or less
+     - 5.30
+     - 5.82
+     - 4.98
+     - 4.83
+   * - ENC (e-)
+     - 350 or less
+     - 277
+     - 258
+     - 247
+     - 295
+   * - Gain error after trim (%)
+     - 2 or less
+     - 0.35
+     - 0.14
+     - 0.49
+     - 0.59
+   * - INL (%)
+     - 1 or less
+     - 0.15
+     - 0.72
+     - 0.56
+     - 0.28
+   * - Phase margin, code 0 / 15 (deg)
+     - 55 or more
+     - 91.0 / 88.9
+     - 91.1 / 88.8
+     - 90.6 / 88.6
+     - 91.6 / 89.7
+   * - Start-up settling (ms) / level (mV)
+     - 5 / 5
+     - 0.08 / 0.15
+     - 1.22 / 2.40
+     - 4.00 / **7.60**
+     - 0.42 / 0.07
+   * - Leakage step: shift (mV) / recovery (ms)
+     - 20 / 5
+     - 0.017 / 1.38
+     - 0.044 / 2.90
+     - 0.011 / 2.67
+     - 0.008 / 0.57
+   * - Undershoot after 30 fC on 1 uA (mV)
+     - 5 or less
+     - **8.94**
+     - **7.05**
+     - **20.2**
+     - **11.3**
+   * - Pulse shape on 1 uA (%)
+     - 2 or less
+     - **3.39**
+     - **4.32**
+     - **4.60**
+     - **2.90**
+   * - Largest trim step (%)
+     - below 2
+     - **2.15**
+     - **2.16**
+     - **2.30**
+     - **2.05**
+   * - Return after 2 fC / 30 fC (%)
+     - 1 or less
+     - 0.001 / 0.006
+     - 0.62 / 0.90
+     - 0.93 / 0.22
+     - 0.04 / 0.02
+
+The power at typ is 2.48 mW, the burst baseline 1.8 to 3.5 mV and the
+recovery after the falling step 1.8 to 2.6 ms. Over the mismatch samples the
+baseline is 0.352 to 0.378 V and the trimmed gain error 0.50% or less.
+Every row meets or misses as on the schematic core, except that the pulse
+shape moves from 2.2 to 3.2% to 2.9 to 4.6%. At slow_cold the ``channel``,
+``rise``, ``inl`` and ``reset`` benches reach their operating point only
+through ngspice's transient fallback (it then lands on the live point, with
+the figures above). The design notes give the cause.

@@ -177,6 +177,9 @@ FILTERS = [  # kind, x, y of the first row, row step, channel, input, output
     ("n", STACK_X + 12.5, 15.0, -1.0, "B", "cpd", "vcp"),
     ("p", STACK_X + 1.0, 31.5, 1.0, "C", "pd", "vbp"),
     ("p", STACK_X + 13.5, 31.5, 1.0, "C", "cnd", "vcn"),
+    # NMOS stack beside the pd to vbp one, so that vbp keeps a conducting
+    # path to pd at slow_cold; its output joins vbp over Metal3
+    ("n", STACK_X + 12.5, 3.5, -1.0, "A", "pd", "vbp_n"),
 ]
 for kind, x, y, step, channel, net_in, net_out in FILTERS:
     cell, pins = (nfilter, nfilter_pins) if kind == "n" else (pfilter, pfilter_pins)
@@ -194,8 +197,12 @@ for kind, x, y, step, channel, net_in, net_out in FILTERS:
     box(top, "Metal1", right_end - 0.1, out_y + 0.02, right_end + 0.8, out_y + 0.28)
     if net_out == "vbn":
         to_track(channel, net_out, right_end + 0.65, out_y + 0.15)
+    elif net_out == "vbp_n":
+        vbp_n_end = (right_end + 0.65, out_y + 0.15)
     else:
         label(net_out, "Metal1", right_end + 0.4, out_y + 0.02, right_end + 0.8, out_y + 0.28)
+        if net_out == "vbp":
+            vbp_end = (right_end + 0.6, out_y + 0.15)
 
     # gate spine to the rail that holds the stack fully on
     spine_x = x + pins["g"][0]
@@ -204,6 +211,12 @@ for kind, x, y, step, channel, net_in, net_out in FILTERS:
     else:
         box(top, "Metal1", spine_x - 0.18, VSS_RAIL[1] - 0.01, spine_x + 0.18, max(rows) + 0.66)
         box(top, "pSD", x - 0.18, min(rows) - 0.225, x + pins["right_edge"] + 0.18, max(rows) + 0.525)
+
+# the NMOS stack's output up to the vbp end of the PMOS stack on Metal3
+via_stack(*vbp_n_end)
+via_stack(*vbp_end)
+riser(vbp_n_end[0], vbp_n_end[1], vbp_end[1])
+box(top, "Metal3", vbp_end[0] - 0.15, vbp_end[1] - 0.15, vbp_n_end[0] + 0.15, vbp_end[1] + 0.15)
 
 # Resistor bank below the vss rail, straight rppd bars laid along x. R5, R2
 # and R3 share a vss strip at their left ends.

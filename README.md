@@ -26,7 +26,7 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 | `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
 | `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref` |
 | `leak_comp` | `cells/leak_comp.sch` | Split-pair OTA from `out` against `vref`, cap_cmim Miller integrator, two output paths into `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass, power-on preset from `preset_n`; no logic inside the loop |
-| `bias` | `cells/bias.sch`, `layout/bias.py` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line |
+| `bias` | `cells/bias.sch`, `layout/bias.py` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line, the `vbp` filter with NMOS and PMOS stacks side by side |
 | `trim_reg` | `rtl/trim_reg.sv` | 4-bit shift register (MSB first on rising `sck`), update latch transparent while `upd` is high, reset to code 8, `sdo` retimed on falling `sck` |
 
 The top level `top/herlume.spice` instantiates the leaves. `herlume_analog` holds the analog blocks and brings the core output out on its own pin (`outc`) for the loop-gain bench; `herlume` joins it to `out` and adds the register.
@@ -48,35 +48,35 @@ The top level `top/herlume.spice` instantiates the leaves. `herlume_analog` hold
 
 ## Results
 
-The figures below come from `signoff run signoff/herlume.toml` on commit "Run the channel on the drawn array, reset chain and bias; keep the core on its schematic while its extracted .op fails at slow_cold" (3.8 min on 8 cores, 25 CPU-minutes, including the planted fault and its clean copy). The feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts. The core amplifier is drawn, but the channel simulates its schematic, because with the extracted core the operating point at slow_cold is not found (see `signoff/pending` and the design notes). The leakage loop is not drawn. signoff therefore reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
+The figures below come from `signoff run signoff/herlume.toml` on commit "Give vbp a conducting filter path at slow_cold and record the channel on the extracted core" (4.3 min on 8 cores, 30 CPU-minutes, including the planted fault and its clean copy). The feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts. The core amplifier is drawn, but the channel configuration simulates its schematic, because on the extracted core every bench at one corner takes 2 to 5 minutes and four benches still need ngspice's transient fallback for their operating point (see `make extracted` below and `signoff/pending`). The leakage loop is not drawn. signoff therefore reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Gain at code 8, 20 fC | 6.8 to 9.2 mV/fC | 7.62 | 7.01 | 7.16 | 8.20 | `channel` |
+| Gain at code 8, 20 fC | 6.8 to 9.2 mV/fC | 7.62 | 7.02 | 7.17 | 8.20 | `channel` |
 | Code 3 read back after a serial load | 3 | 3 | 3 | 3 | 3 | `channel` |
 | Baseline, no leakage | 0.30 to 0.40 V | 0.361 | 0.376 | 0.343 | 0.343 | `channel` |
-| V(in) - vref, no leakage | 50 mV or more | 73.1 | 77.2 | 147.0 | 74.2 | `channel` |
-| Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 5.32 | 5.89 | 5.54 | 4.81 | `rise` |
-| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 269 | 250 | 230 | 288 | `noise` |
-| ENC with 75 nA leakage (stretch) | 500 e- or less | 547 | 1130 | 2668 | 496 | `noise` |
-| Gain error after trim (code chosen) | 2% or less | 0.45 (5) | 0.10 (1) | 0.52 (2) | 0.60 (9) | `trim` |
-| Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.62 | 7.03 | 7.18 | 8.20 | `trim` |
-| Largest trim step, AC at 1 MHz | below 2% | **2.15** | **2.16** | **2.28** | **2.05** | `steps` |
-| INL, code 0, 2 to 30 fC | 1% or less | 0.15 | 0.70 | 0.54 | 0.30 | `inl` |
-| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.017 | 0.029 | 0.013 | 0.008 | `leak` |
-| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 2.3 | 5.8 | `leak` |
-| Recovery to 20 mV after the step | 5 ms or less | 1.38 | 2.93 | 2.70 | 0.57 | `leak` |
-| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.63 | 2.10 | 2.37 | 1.83 | `fall` |
-| Undershoot after 30 fC on 1 uA | 5 mV or less | **7.96** | **5.97** | **16.3** | **10.3** | `pulse` |
-| Pulse shape on 1 uA against none, 20 us | 2% or less | **2.48** | **3.13** | **3.13** | **2.16** | `pulse` |
-| Phase margin, code 0 / code 15 | 55 deg or more | 91.0 / 89.0 | 91.1 / 88.9 | 90.7 / 88.8 | 91.7 / 89.8 | `loop` |
-| Start-up settling from zero | 5 ms or less | 0.29 | 0.95 | 3.72 | 0.59 | `startup` |
-| Start-up final level against vref | 5 mV or less | 0.15 | 4.26 | **7.61** | 0.08 | `startup` |
-| Supply power | 4 mW or less | 2.38 | | | | `power` |
-| Return 8 us after 2 fC / 30 fC | 1% or less | 0.002 / 0.010 | 0.59 / 0.85 | 0.60 / 0.15 | 0.04 / 0.02 | `reset` |
-| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.30 | 3.28 | 2.55 | 1.87 | `burst` |
+| V(in) - vref, no leakage | 50 mV or more | 76.8 | 86.2 | 169.0 | 76.4 | `channel` |
+| Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 5.25 | 5.73 | 4.92 | 4.78 | `rise` |
+| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 276 | 257 | 246 | 294 | `noise` |
+| ENC with 75 nA leakage (stretch) | 500 e- or less | 560 | 1187 | 2764 | 499 | `noise` |
+| Gain error after trim (code chosen) | 2% or less | 0.46 (5) | 0.16 (1) | 0.62 (2) | 0.60 (9) | `trim` |
+| Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.62 | **7.04** | 7.19 | 8.20 | `trim` |
+| Largest trim step, AC at 1 MHz | below 2% | **2.16** | **2.16** | **2.30** | **2.06** | `steps` |
+| INL, code 0, 2 to 30 fC | 1% or less | 0.15 | 0.68 | 0.57 | 0.29 | `inl` |
+| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.016 | 0.045 | 0.009 | 0.008 | `leak` |
+| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 2.2 | 5.8 | `leak` |
+| Recovery to 20 mV after the step | 5 ms or less | 1.38 | 2.90 | 2.67 | 0.57 | `leak` |
+| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.59 | 2.05 | 2.34 | 1.82 | `fall` |
+| Undershoot after 30 fC on 1 uA | 5 mV or less | **8.22** | **6.41** | **19.2** | **10.5** | `pulse` |
+| Pulse shape on 1 uA against none, 20 us | 2% or less | **2.49** | **3.16** | **3.23** | **2.16** | `pulse` |
+| Phase margin, code 0 / code 15 | 55 deg or more | 91.0 / 89.0 | 91.2 / 88.9 | 90.7 / 88.7 | 91.7 / 89.8 | `loop` |
+| Start-up settling from zero | 5 ms or less | 0.08 | 1.12 | 4.05 | 0.47 | `startup` |
+| Start-up final level against vref | 5 mV or less | 0.19 | 2.30 | **7.93** | 0.07 | `startup` |
+| Supply power | 4 mW or less | 2.48 | | | | `power` |
+| Return 8 us after 2 fC / 30 fC | 1% or less | 0.004 / 0.011 | 0.61 / 0.89 | 0.94 / 0.24 | 0.04 / 0.02 | `reset` |
+| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.30 | 3.28 | 2.49 | 1.87 | `burst` |
 
-Bold figures miss their limit. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.341 to 0.388 V and the trimmed gain error 0.77% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5 (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32` and `make crossings` give the longer records in `doc/records.rst`. The ENC at 75 nA is a stretch row and gates nothing.
+Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.341 to 0.387 V and the trimmed gain error 0.75% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5 (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
 
 ## Layout
 
@@ -84,7 +84,7 @@ The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (117
 
 The reset chain is drawn by `layout/reset_fb.py` (11.9 x 12.9 um). Its 11 units lie in rows 1 um apart and are linked end to end as a serpentine, with `in` at the lower left and `out` at the upper right, and their gates join on a Metal2 spine. `signoff run signoff/reset_fb.toml` finds it DRC clean and LVS matched, and the extraction adds 12.7 fF of wiring, almost all of it from `vgr` to `vss`, and nothing from `out` to `in`. `make plots` also redraws `doc/layout_reset_fb.png`.
 
-The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` (34.2 x 11.1 um) places the PMOS mirror MP1, MP0, MP2 with the diode in the middle, the NMOS sink MS0 and MS1 side by side, the replica unit XMREP beside them, and the three PMOS filter units on `vgr` as a serpentine. `layout/bias.py` places the NMOS mirror from `vbn` in one row with its cascodes above it, the PMOS mirror from `pd` in a row under the `vdd` rail, and the cascode replica MP2 (a long diode from `vdd` that sets `vcp`) and the `vref` cascode MP4C between them. Metal2 tracks in the channels between the rows carry the nets, the five pseudo-resistor filters stand as serpentines at the right, and the three rppd resistors lie as straight bars under the `vss` rail with Metal3 risers up to their nets. Both blocks tie the substrate along the `vss` rail and the well along the `vdd` rail. `make plots` redraws `doc/layout_reset_bias.png` and `doc/layout_bias.png`.
+The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` (34.2 x 11.1 um) places the PMOS mirror MP1, MP0, MP2 with the diode in the middle, the NMOS sink MS0 and MS1 side by side, the replica unit XMREP beside them, and the three PMOS filter units on `vgr` as a serpentine. `layout/bias.py` places the NMOS mirror from `vbn` in one row with its cascodes above it, the PMOS mirror from `pd` in a row under the `vdd` rail, and the cascode replica MP2 (a long diode from `vdd` that sets `vcp`) and the `vref` cascode MP4C between them. Metal2 tracks in the channels between the rows carry the nets, the pseudo-resistor filters stand as serpentines at the right (the line from `pd` to `vbp` has an NMOS stack beside its PMOS one, joined over Metal3), and the three rppd resistors lie as straight bars under the `vss` rail with Metal3 risers up to their nets. Both blocks tie the substrate along the `vss` rail and the well along the `vdd` rail. `make plots` redraws `doc/layout_reset_bias.png` and `doc/layout_bias.png`.
 
 `signoff run signoff/reset_fb.toml` finds all three blocks DRC clean and LVS matched, and simulates the chain's row on their extracted netlists at the four corners.
 
@@ -92,13 +92,13 @@ The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` 
 |---|---|---|
 | `reset_fb` | 153.3 um2 | 12.7 fF |
 | `reset_bias` | 380.1 um2 | 21.3 fF |
-| `bias` | 2697.0 um2 | 115.1 fF |
+| `bias` | 2697.0 um2 | 124.4 fF |
 
 The row takes Rf seen from `out` with `in` held at 0.45 V, on the channel's bias with `iref` of 10 uA. On the extracted blocks it is 5.68 MOhm at typ, 8.96 MOhm at slow_hot, 8.36 MOhm at slow_cold and 3.49 MOhm at fast_cold, inside the window of 3 to 13.3 MOhm, so the row is met. These equal the schematic figures to three digits, because the extraction adds only capacitance and the row is taken at 1 mHz.
 
 The core amplifier is drawn by `layout/csa_core.py` (162.7 x 157.0 um, most of it the bias decoupling MIMs, which sit above the devices). The devices stand in three rows in the order of the current, the NMOS row over the `vss` rail and the two halves of the fold source M4 under the `vdd` rail, and `in` leaves M1's gate strap on the left, away from `out` on the right. `signoff run signoff/csa_core.toml` finds it DRC clean and LVS matched and simulates the extracted core at the four corners. The extraction adds 477 fF of wiring capacitance in all, 19.7 fF on `in`, none from `out` to `in`, and 116 fF on the fold node `fc`. Its open-loop gain misses the 66 dB budget (see `signoff/pending`). `make plots` redraws `doc/layout_csa_core.png`.
 
-The channel configuration `signoff/herlume.toml` gives the drawn feedback array, reset chain, reset bias and bias their layouts, so signoff extracts them and every channel row simulates their extracted netlists. The core amplifier keeps its schematic there, because with its extracted netlist the channel's operating point at slow_cold is not found (see `signoff/pending`).
+The channel configuration `signoff/herlume.toml` gives the drawn feedback array, reset chain, reset bias and bias their layouts, so signoff extracts them and every channel row simulates their extracted netlists. The core amplifier keeps its schematic there. `make extracted` runs every channel bench on the extracted core as well (`-D core_layout=build/layout/csa_core.gds`), and its result is recorded in `doc/records.rst`.
 
 ## Using it
 
