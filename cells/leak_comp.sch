@@ -669,3 +669,17 @@ T {8/1 x4 on in preset} 2795 2104 0 0 0.25 0.25 {}
 T {0.5/2 keeps v1p biased} 2935 2004 0 0 0.25 0.25 {}
 T {0.3/2 v1p to stage1} 3055 1874 0 0 0.25 0.25 {}
 T {Preset of stage1 from a follower replica of M2} 2420 1640 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1800 2 1 {name=MHPK w=0.15u l=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 700 1720 780 1720 {}
+N 780 1770 780 1720 {}
+N 780 1800 780 1770 {}
+C {lab_pin.sym} 740 1800 0 0 {name=l146 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 780 1830 0 1 {name=l147 sig_type=std_logic lab=hpd}
+T {0.15/30, 5 nA from ibc keeps hpd defined} 795 1774 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 1800 2 1 {name=MHNK w=0.15u l=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1600 1720 1680 1720 {}
+N 1680 1770 1680 1720 {}
+N 1680 1800 1680 1770 {}
+C {lab_pin.sym} 1640 1800 0 0 {name=l148 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 1680 1830 0 1 {name=l149 sig_type=std_logic lab=hnd}
+T {0.15/30, 5 nA from ibc keeps hnd defined} 1695 1774 0 0 0.25 0.25 {}

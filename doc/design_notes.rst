@@ -557,20 +557,32 @@ current is back, and V(in) - vref at slow_cold rose from 147 to 169 mV. With
 this change the reduced deck found its operating point by ``.op`` at nine
 corners and crossings, on the schematic and on the extracted core alike.
 
-The second cause is the dead-band help of ``leak_comp``. In the channel bench
-itself, with the register's co-simulation and the APD model, and in the
-reduced deck with the extracted bias, the ``.op`` still falls back at
+The second cause was the dead-band help of ``leak_comp``. In the channel
+bench itself, with the register's co-simulation and the APD model, and in the
+reduced deck with the extracted bias, the ``.op`` still fell back at
 slow_cold in five of eight runs at relative tolerances from 9e-5 to 2e-4.
-Dynamic gmin stepping stops near 2e-11 S, on a branch with the integrator
+Dynamic gmin stepping stopped near 2e-11 S, on a branch with the integrator
 at the bottom rail. With the help outputs MHPO and MHNO removed, all eight
-runs converge, and each output removed alone leaves one and three of eight
-falling back. In the dead band ``hpd`` and ``hnd`` carry no current and sit
-at 550 and 6.5 GOhm. Keep-alive sinks of 15 nA and 5 nA on those nodes make
-all eight runs converge too, but move the baseline by 26 mV, because the
-first stage's output branch runs below 1 nA and the mirrored keep-alive
-currents do not cancel there. That fix is not taken yet.
+runs converged. In the dead band the mirror diodes ``hpd`` and ``hnd``
+carried no current and sat at 550 and 6.5 GOhm. Keep-alive sinks of 15 nA
+and 5 nA on those nodes also made all eight converge, but moved the baseline
+by 26 mV, because the first stage's output branch runs below 1 nA and the
+mirrored keep-alive currents reached it. PMOS pull-ups of 0.15/40 um with
+their gates on ``vss`` converged with no shift, but as resistors of several
+megohms they take a help current of the order of 100 nA (an estimate from
+their on-resistance) before the diodes turn on, and the falling step then
+did not recover within 5 ms at slow_hot and slow_cold. MHPK and MHNK now
+feed 5 nA each from ``ibc`` into ``hpd`` and ``hnd``. The diodes stay off in
+the dead band, each node rests near ``vdd`` at about 5 MOhm (the feed's
+current over the thermal voltage), and the help starts 5 nA later. All eight
+reduced runs converge, and every bench of ``make extracted`` finds its
+operating point by ``.op`` at every corner. The falling-step recovery at typ
+went from 2.59 to 2.96 ms and the start-up level at slow_hot from 2.30 to
+3.14 mV.
 
-The extracted core also makes every bench at one corner 2 to 5 times slower
-(2 to 5 minutes), because each finger is a device of its own. The channel
+The extracted core makes every bench slower, because each finger is a device
+of its own. The channel bench at typ, run alone, takes 20 s on the schematic
+core and 53 s on the extracted one, and in a whole run on 8 cores the benches
+take 1 to 5.5 minutes each, against the 60 s budget. The channel
 configuration keeps the core's schematic, and ``make extracted`` records the
 whole channel on the extracted core outside CI (``doc/records.rst``).

@@ -155,9 +155,11 @@ mismatch rows over 8 fixed-seed samples at typ, with the core amplifier taken
 from its extracted layout as well (``signoff sim signoff/herlume.toml ...
 -D core_layout=build/layout/csa_core.gds``). The feedback array, the reset
 chain, the reset bias and the bias are extracted too, and the leakage loop is
-simulated from its schematic. The run below was made on commit "Give vbp a
-conducting filter path at slow_cold and record the channel on the extracted
-core" and took 12.8 min on 8 cores (91 CPU-minutes).
+simulated from its schematic. The run below was made on commit "Feed the help
+mirror diodes of the leakage loop in the dead band, so the extracted channel
+finds its operating point by .op" and took 11.7 min on 8 cores (88
+CPU-minutes). Every bench found its operating point by ``.op``, with no
+transient fallback.
 
 .. list-table::
    :header-rows: 1
@@ -219,15 +221,21 @@ core" and took 12.8 min on 8 cores (91 CPU-minutes).
    * - Start-up settling (ms) / level (mV)
      - 5 / 5
      - 0.08 / 0.15
-     - 1.22 / 2.40
-     - 4.00 / **7.60**
+     - 1.14 / 3.31
+     - 3.97 / **7.42**
      - 0.42 / 0.07
-   * - Leakage step: shift (mV) / recovery (ms)
-     - 20 / 5
-     - 0.017 / 1.38
-     - 0.044 / 2.90
-     - 0.011 / 2.67
-     - 0.008 / 0.57
+   * - Leakage step: shift (mV) / overshoot (%) / recovery (ms)
+     - 20 / 20 / 5
+     - 0.016 / 0.0 / 1.38
+     - 0.056 / 0.0 / 2.91
+     - 0.009 / 3.1 / 2.68
+     - 0.009 / 7.1 / 0.57
+   * - Recovery after the falling step (ms)
+     - 5 or less
+     - 2.96
+     - 2.22
+     - 2.35
+     - 1.93
    * - Undershoot after 30 fC on 1 uA (mV)
      - 5 or less
      - **8.94**
@@ -237,8 +245,8 @@ core" and took 12.8 min on 8 cores (91 CPU-minutes).
    * - Pulse shape on 1 uA (%)
      - 2 or less
      - **3.39**
-     - **4.32**
-     - **4.60**
+     - **4.31**
+     - **4.61**
      - **2.90**
    * - Largest trim step (%)
      - below 2
@@ -248,16 +256,19 @@ core" and took 12.8 min on 8 cores (91 CPU-minutes).
      - **2.05**
    * - Return after 2 fC / 30 fC (%)
      - 1 or less
-     - 0.001 / 0.006
-     - 0.62 / 0.90
+     - 0.008 / 0.006
+     - 0.61 / 0.90
      - 0.93 / 0.22
-     - 0.04 / 0.02
+     - 0.05 / 0.02
+   * - Burst baseline (mV)
+     - 15 or less
+     - 2.28
+     - 3.49
+     - 2.58
+     - 1.83
 
-The power at typ is 2.48 mW, the burst baseline 1.8 to 3.5 mV and the
-recovery after the falling step 1.8 to 2.6 ms. Over the mismatch samples the
-baseline is 0.352 to 0.378 V and the trimmed gain error 0.50% or less.
-Every row meets or misses as on the schematic core, except that the pulse
-shape moves from 2.2 to 3.2% to 2.9 to 4.6%. At slow_cold the ``channel``,
-``rise``, ``inl`` and ``reset`` benches reach their operating point only
-through ngspice's transient fallback (it then lands on the live point, with
-the figures above). The design notes give the cause.
+The power at typ is 2.48 mW. Over the mismatch samples the baseline is 0.352
+to 0.378 V and the trimmed gain error 0.50% or less. Every row meets or
+misses as on the schematic core. The pulse shape is the row that moves most,
+from 2.2 to 3.2% on the schematic core to 2.9 to 4.6%, and the undershoot
+after a 30 fC pulse rises by 0.6 to 1.0 mV.

@@ -25,7 +25,7 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 | `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of 96.9 fF and binary trim capacitors of 1, 2, 4 and 8 units of 2.14 fF switched by long-channel transmission gates, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
 | `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref` |
-| `leak_comp` | `cells/leak_comp.sch` | Split-pair OTA from `out` against `vref`, cap_cmim Miller integrator, two output paths into `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass, power-on preset from `preset_n`; no logic inside the loop |
+| `leak_comp` | `cells/leak_comp.sch` | Split-pair OTA from `out` against `vref`, cap_cmim Miller integrator, two output paths into `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass with 5 nA keeping its mirror diodes defined, power-on preset from `preset_n`; no logic inside the loop |
 | `bias` | `cells/bias.sch`, `layout/bias.py` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line, the `vbp` filter with NMOS and PMOS stacks side by side |
 | `trim_reg` | `rtl/trim_reg.sv` | 4-bit shift register (MSB first on rising `sck`), update latch transparent while `upd` is high, reset to code 8, `sdo` retimed on falling `sck` |
 
@@ -48,7 +48,7 @@ The top level `top/herlume.spice` instantiates the leaves. `herlume_analog` hold
 
 ## Results
 
-The figures below come from `signoff run signoff/herlume.toml` on commit "Give vbp a conducting filter path at slow_cold and record the channel on the extracted core" (4.3 min on 8 cores, 30 CPU-minutes, including the planted fault and its clean copy). The feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts. The core amplifier is drawn, but the channel configuration simulates its schematic, because on the extracted core every bench at one corner takes 2 to 5 minutes and four benches still need ngspice's transient fallback for their operating point (see `make extracted` below and `signoff/pending`). The leakage loop is not drawn. signoff therefore reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
+The figures below come from `signoff run signoff/herlume.toml` on commit "Feed the help mirror diodes of the leakage loop in the dead band, so the extracted channel finds its operating point by .op" (4.6 min on 8 cores, 31 CPU-minutes, including the planted fault and its clean copy). The feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts. The core amplifier is drawn, but the channel configuration simulates its schematic, because on the extracted core the benches take 1 to 5.5 minutes each, against the 60 s budget (see `make extracted` below and `signoff/pending`). The leakage loop is not drawn. signoff therefore reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -63,20 +63,20 @@ The figures below come from `signoff run signoff/herlume.toml` on commit "Give v
 | Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.62 | **7.04** | 7.19 | 8.20 | `trim` |
 | Largest trim step, AC at 1 MHz | below 2% | **2.16** | **2.16** | **2.30** | **2.06** | `steps` |
 | INL, code 0, 2 to 30 fC | 1% or less | 0.15 | 0.68 | 0.57 | 0.29 | `inl` |
-| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.016 | 0.045 | 0.009 | 0.008 | `leak` |
-| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 2.2 | 5.8 | `leak` |
-| Recovery to 20 mV after the step | 5 ms or less | 1.38 | 2.90 | 2.67 | 0.57 | `leak` |
-| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.59 | 2.05 | 2.34 | 1.82 | `fall` |
-| Undershoot after 30 fC on 1 uA | 5 mV or less | **8.22** | **6.41** | **19.2** | **10.5** | `pulse` |
-| Pulse shape on 1 uA against none, 20 us | 2% or less | **2.49** | **3.16** | **3.23** | **2.16** | `pulse` |
+| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.017 | 0.055 | 0.009 | 0.008 | `leak` |
+| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 3.2 | 7.1 | `leak` |
+| Recovery to 20 mV after the step | 5 ms or less | 1.39 | 2.91 | 2.68 | 0.57 | `leak` |
+| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.96 | 2.22 | 2.35 | 1.93 | `fall` |
+| Undershoot after 30 fC on 1 uA | 5 mV or less | **8.21** | **6.41** | **19.2** | **10.5** | `pulse` |
+| Pulse shape on 1 uA against none, 20 us | 2% or less | **2.49** | **3.14** | **3.23** | **2.17** | `pulse` |
 | Phase margin, code 0 / code 15 | 55 deg or more | 91.0 / 89.0 | 91.2 / 88.9 | 90.7 / 88.7 | 91.7 / 89.8 | `loop` |
-| Start-up settling from zero | 5 ms or less | 0.08 | 1.12 | 4.05 | 0.47 | `startup` |
-| Start-up final level against vref | 5 mV or less | 0.19 | 2.30 | **7.93** | 0.07 | `startup` |
+| Start-up settling from zero | 5 ms or less | 0.08 | 1.02 | 4.02 | 0.47 | `startup` |
+| Start-up final level against vref | 5 mV or less | 0.19 | 3.14 | **7.75** | 0.07 | `startup` |
 | Supply power | 4 mW or less | 2.48 | | | | `power` |
-| Return 8 us after 2 fC / 30 fC | 1% or less | 0.004 / 0.011 | 0.61 / 0.89 | 0.94 / 0.24 | 0.04 / 0.02 | `reset` |
+| Return 8 us after 2 fC / 30 fC | 1% or less | 0.003 / 0.011 | 0.60 / 0.89 | 0.94 / 0.24 | 0.04 / 0.02 | `reset` |
 | Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.30 | 3.28 | 2.49 | 1.87 | `burst` |
 
-Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.341 to 0.387 V and the trimmed gain error 0.75% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5 (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
+Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.336 to 0.387 V and the trimmed gain error 0.75% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5 (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
 
 ## Layout
 
