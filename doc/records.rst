@@ -1,17 +1,20 @@
 Records outside CI
 ==================
 
-These runs are too long for CI. Each is a make target. The mismatch record
-below comes from the schematic netlists of commit "Shorten the leakage OTA
-pair to 2 um for the rise at slow_hot", and no operating point in it needed
-ngspice's transient fallback. It has not been run again since.
+These runs are too long for CI. Each is a make target.
 
 Mismatch, 32 samples
 --------------------
 
 ``make mismatch32`` runs the channel and trim benches at typ over 32
 fixed-seed mismatch samples (``signoff sim signoff/herlume.toml channel trim
---corner typ --samples 32``).
+--corner typ --samples 32``). The run below is from commit "Feed the help
+mirror diodes of the leakage loop in the dead band, so the extracted channel
+finds its operating point by .op", with the feedback array, reset chain,
+reset bias and bias extracted and the core and the leakage loop from their
+schematics, as in ``signoff/herlume.toml``. It took 4.0 min on 8 cores (28
+CPU-minutes), and no operating point in it needed ngspice's transient
+fallback.
 
 .. list-table::
    :header-rows: 1
@@ -23,28 +26,31 @@ fixed-seed mismatch samples (``signoff sim signoff/herlume.toml channel trim
      - Sigma
    * - Baseline
      - 0.30 to 0.40 V
-     - 0.335 V
-     - 0.392 V (sample 14)
-     - 14.5 mV
+     - 0.336 V (sample 3)
+     - **0.403 V** (sample 24)
+     - 14.6 mV
    * - Gain at code 8 before trim
      - reported
-     - 7.71 mV/fC
-     - 7.86 mV/fC
-     - 0.45% of the mean
+     - 7.58 mV/fC
+     - 7.65 mV/fC
+     - 0.24% of the mean
    * - Gain error after trim
      - 2% or less
-     - 0.009%
-     - 0.85% (sample 7)
+     - 0.014% (sample 20)
+     - 0.82% (sample 17)
      - 
    * - Code chosen
      -
-     - 6
-     - 7
+     - 5
+     - 5
      -
 
-Every sample meets both rows. The baseline sigma of 14.5 mV is above the 8 mV
-that the plan allows for every error besides rppd, as the design notes
-record.
+The trimmed gain meets its row in every sample. The baseline of sample 24
+is 2.5 mV above the row's limit, so the baseline row misses over 32 samples
+while it is met over the 8 samples of ``signoff run``. The baseline sigma of
+14.6 mV is above the 8 mV that the plan allows for every error besides rppd,
+as the design notes record. The miss is listed in ``signoff/pending`` under
+``baseline_spread``.
 
 Crossings
 ---------
@@ -53,13 +59,15 @@ Crossings
 reset benches at the six corners of ``benches/crossings.toml``. The MOS
 corner, supply, temperature and passive corner of each are in that file
 (ff, ss: MOS corner; bcs, wcs: resistors and capacitors together).
-``make crossing-NAME`` runs one of them. The run below is from commit "Run
-the channel on the drawn array, reset chain and bias; keep the core on its
-schematic while its extracted .op fails at slow_cold", with the feedback
+``make crossing-NAME`` runs one of them. The run below is from commit "Feed
+the help mirror diodes of the leakage loop in the dead band, so the
+extracted channel finds its operating point by .op", with the feedback
 array, reset chain, reset bias and bias extracted and the core and the
-leakage loop from their schematics, as in ``signoff/herlume.toml``. "not
-settled" means the output was still more than 20 mV from its level before
-the step at the end of the 5 ms window, so the bench gave no figure.
+leakage loop from their schematics, as in ``signoff/herlume.toml``. It took
+3.2 min on 8 cores (23 CPU-minutes), and no operating point in it needed
+ngspice's transient fallback. "not settled" means the output was still more
+than 20 mV from its level before the step at the end of the 5 ms window, so
+the bench gave no figure.
 
 .. list-table::
    :header-rows: 1
@@ -76,76 +84,77 @@ the step at the end of the 5 ms window, so the bench gave no figure.
      - Reset return 2 / 30 fC (%)
    * - ff, 85 C, 1.08 V, bcs
      - 8.01
-     - 0.340
-     - **13**
-     - **6.30**
+     - 0.350
+     - **24**
+     - **6.07**
      - 8, 0.15%
      - not settled
      - not settled
-     - 3.53, 0.29
-     - 0.006 / 0.008
+     - 3.96, **8.29**
+     - 0.009 / 0.010
    * - ff, 85 C, 1.08 V, wcs
-     - 6.87
-     - 0.339
-     - **-60**
-     - 5.37
-     - **0**, 0.12%
+     - 6.88
+     - 0.349
+     - **-49**
+     - 5.18
+     - **0**, 0.29%
      - not settled
      - not settled
-     - 0.91, **68.4**
-     - 0.003 / 0.005
+     - 1.32, **58.7**
+     - 0.006 / 0.007
    * - ss, 27 C, 1.08 V, bcs
      - 8.34
      - **0.297**
-     - 178
-     - **6.61**
+     - 191
+     - **6.29**
      - 10, 0.62%
-     - 1.79
-     - 1.08
-     - **5.24**, **23.6**
-     - 0.70 / 0.47
+     - 1.74
+     - 1.04
+     - 4.99, **12.8**
+     - 0.88 / 0.64
    * - ss, 85 C, 1.08 V, bcs
      - 8.20
      - 0.310
-     - 146
-     - **7.01**
-     - 9, 0.79%
+     - 155
+     - **6.83**
+     - 9, 0.77%
      - 2.02
-     - 1.30
-     - 4.92, **25.1**
-     - 0.085 / 0.22
+     - 1.34
+     - 4.97, **25.1**
+     - 0.046 / 0.18
    * - ff, 27 C, 1.32 V, wcs
-     - 7.00
-     - 0.379
-     - **-52**
-     - 4.45
-     - 1, 0.19%
+     - 7.01
+     - 0.383
+     - **-48**
+     - 4.39
+     - 1, 0.24%
      - not settled
      - not settled
-     - 2.04, **58.8**
-     - 0.003 / 0.004
+     - 2.86, **55.4**
+     - 0.005 / 0.005
    * - ff, -40 C, 1.32 V, wcs
      - 7.00
-     - **0.413**
-     - **-2.8**
-     - 4.06
-     - 1, 0.15%
-     - 1.74
-     - 4.53
-     - 3.83, **12.3**
-     - 0.002 / 0.003
+     - **0.415**
+     - **-0.6**
+     - 4.03
+     - 1, 0.16%
+     - 1.72
+     - 4.55
+     - 3.89, **11.3**
+     - 0.003 / 0.004
 
 Bold figures miss a limit of the specification or of the project's own rows.
 The misses are listed in ``signoff/pending`` under ``crossings``. Compared
-with the run before the fold source got its diode-set cascode gate, the rise
-at slow MOS with best-case passives fell from 6.97 and 7.77 ns to 6.61 and
-7.01 ns, the baseline there rose from 0.288 and 0.296 V to 0.297 and
-0.310 V, and the leakage loop now acquires 1 uA and returns after the
-falling step at three crossings instead of one. At the three fast-MOS
-crossings where it does not, V(in) is at or below vref, so the reset chain
-carries no standing current out of ``in`` and a loop that only sources
-cannot regulate. With worst-case passives at 85 C and 1.08 V the trim ends
-at code 0, with no code to spare.
+with the previous run, made before ``vbp`` got its NMOS filter stack and the
+help mirror diodes their 5 nA feed, the rise at slow MOS with best-case
+passives fell from 6.61 and 7.01 ns to 6.29 and 6.83 ns and at fast MOS,
+85 C and best-case passives from 6.30 to 6.07 ns, because the fold source
+now gets its full current. The leakage loop still does not acquire 1 uA or
+return after the falling step at three fast-MOS crossings, where V(in) is
+24 mV above vref or below it, so the reset chain carries little or no
+standing current out of ``in`` and a loop that only sources cannot
+regulate. With worst-case passives at 85 C and 1.08 V the trim ends at
+code 0, with no code to spare.
 
 Channel on the extracted core
 -----------------------------
