@@ -586,3 +586,16 @@ core and 53 s on the extracted one, and in a whole run on 8 cores the benches
 take 1 to 5.5 minutes each, against the 60 s budget. The channel
 configuration keeps the core's schematic, and ``make extracted`` records the
 whole channel on the extracted core outside CI (``doc/records.rst``).
+
+Servo of the open-loop bench
+----------------------------
+
+After the bias change above, the core's block bench
+(``benches/blocks/csa_core.spice``, ``signoff run signoff/csa_core.toml``)
+reached its first operating point at typ only through ngspice's transient
+fallback. Its DC servo, a tanh error amplifier of gain 200 on ``in``, made
+the loop through the core too stiff for gmin stepping: three of six runs at
+other tolerances fell back at typ. With a gain of 40 none of 24 runs (four
+corners, six tolerance settings) fell back, ``out`` sits within 2 mV of its
+target, and the gain figures moved by 0.12 dB or less.
+

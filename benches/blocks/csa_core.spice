@@ -10,12 +10,13 @@ xcore in out vbp vcp vcn vbn vbc vdd 0 csa_core
 cnext out 0 0.5p
 cload out 0 0.1p
 
-* DC servo on in: a bounded error amplifier of gain 200 behind a huge inductor
-* holds out within a millivolt of vtarget, and the AC drive reaches in through
-* a huge capacitor. The bound keeps in near its working level during the
+* DC servo on in: a bounded error amplifier of gain 40 behind a huge inductor
+* holds out within 2 mV of vtarget, and the AC drive reaches in through a huge
+* capacitor. The bound keeps in near its working level during the
 * operating-point search, which otherwise settles with in far below ground.
+* A gain of 200 left the .op at typ to ngspice's transient fallback.
 vtarget target 0 0.35
-bservo servo 0 v = 0.5 + 0.4*tanh(500*(v(out) - v(target)))
+bservo servo 0 v = 0.5 + 0.4*tanh(100*(v(out) - v(target)))
 lservo servo in 1e9
 cdrive drive in 1
 vdrive drive 0 dc 0 ac 1
