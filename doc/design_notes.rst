@@ -2,10 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the channel was designed, with its cause
-and the fix. Every figure is a schematic figure. It comes from the project
-bench that the entry names (``benches/`` or ``benches/blocks/``), run at the
-corner named, either in a development run folder or, where the entry says
-so, in ``signoff run signoff/herlume.toml``.
+and the fix. A figure comes from the project bench that the entry names
+(``benches/`` or ``benches/blocks/``), run at the corner named, either in a
+development run folder or, where the entry says so, in ``signoff run``. It is
+a schematic figure unless the entry says that drawn blocks were extracted.
 
 Open-loop gain of 44 dB
 -----------------------
@@ -553,8 +553,10 @@ pseudo-resistors take their gates from ``vss``, so at slow_cold, with
 (350 um2) lifted ``vbp`` 25 mV above ``pd`` and cut the fold current. Three
 NMOS units with their gates on ``vdd`` now stand beside them, in
 ``cells/bias.sch`` and ``layout/bias.py``. The lift is 0.4 mV, the fold
-current is back, and V(in) - vref at slow_cold rose from 147 to 169 mV. With
-this change the reduced deck found its operating point by ``.op`` at nine
+current is back (reduced deck, schematic bias), and V(in) - vref at
+slow_cold rose from 147 to 169 mV (``signoff run signoff/herlume.toml``,
+array, reset chain and bias extracted, core schematic). With this change the
+reduced deck found its operating point by ``.op`` at nine
 corners and crossings, on the schematic and on the extracted core alike.
 
 The second cause was the dead-band help of ``leak_comp``. In the channel
@@ -571,18 +573,20 @@ mirrored keep-alive currents reached it. PMOS pull-ups of 0.15/40 um with
 their gates on ``vss`` converged with no shift, but as resistors of several
 megohms they take a help current of the order of 100 nA (an estimate from
 their on-resistance) before the diodes turn on, and the falling step then
-did not recover within 5 ms at slow_hot and slow_cold. MHPK and MHNK now
+did not recover within 5 ms at slow_hot and slow_cold (``signoff run
+signoff/herlume.toml``). MHPK and MHNK now
 feed 5 nA each from ``ibc`` into ``hpd`` and ``hnd``. The diodes stay off in
 the dead band, each node rests near ``vdd`` at about 5 MOhm (the feed's
 current over the thermal voltage), and the help starts 5 nA later. All eight
 reduced runs converge, and every bench of ``make extracted`` finds its
-operating point by ``.op`` at every corner. The falling-step recovery at typ
-went from 2.59 to 2.96 ms and the start-up level at slow_hot from 2.30 to
-3.14 mV.
+operating point by ``.op`` at every corner. In ``signoff run
+signoff/herlume.toml`` (array, reset chain and bias extracted, core
+schematic) the falling-step recovery at typ went from 2.59 to 2.96 ms and the
+start-up level at slow_hot from 2.30 to 3.14 mV.
 
 The extracted core makes every bench slower, because each finger is a device
-of its own. The channel bench at typ, run alone, takes 20 s on the schematic
-core and 53 s on the extracted one, and in a whole run on 8 cores the benches
+of its own. The channel bench at typ, run alone by ``signoff sim``, takes 20 s
+on the schematic core and 53 s on the extracted one, and in a whole run on 8 cores the benches
 take 1 to 5.5 minutes each, against the 60 s budget. The channel
 configuration keeps the core's schematic, and ``make extracted`` records the
 whole channel on the extracted core outside CI (``doc/records.rst``).
@@ -594,8 +598,9 @@ After the bias change above, the core's block bench
 (``benches/blocks/csa_core.spice``, ``signoff run signoff/csa_core.toml``)
 reached its first operating point at typ only through ngspice's transient
 fallback. Its DC servo, a tanh error amplifier of gain 200 on ``in``, made
-the loop through the core too stiff for gmin stepping: three of six runs at
-other tolerances fell back at typ. With a gain of 40 none of 24 runs (four
+the loop through the core too stiff for gmin stepping: three of six runs
+(the bench's own settings and five altered solver settings) fell back at
+typ, on the extracted core and bias. With a gain of 40 none of 24 runs (four
 corners, six tolerance settings) fell back, ``out`` sits within 2 mV of its
 target, and the gain figures moved by 0.12 dB or less.
 
