@@ -4,62 +4,100 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -400 0 0 {name=p1 lab=irst}
-C {ipin.sym} -600 -370 0 0 {name=p2 lab=vref}
-C {opin.sym} -600 -340 0 0 {name=p3 lab=vgr}
-C {iopin.sym} -600 -310 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -600 -280 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP0 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l100 lab=irst}
-C {lab_pin.sym} -20 0 0 0 {name=l101 lab=irst}
-C {lab_pin.sym} 20 -30 0 1 {name=l102 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l103 lab=vdd}
-T {takes irst, long for matching} 30 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP1 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 30 0 1 {name=l104 lab=gd}
-C {lab_pin.sym} 240 0 0 0 {name=l105 lab=irst}
-C {lab_pin.sym} 280 -30 0 1 {name=l106 lab=vdd}
-C {lab_pin.sym} 280 0 0 1 {name=l107 lab=vdd}
-T {feeds the replica} 290 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP2 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 30 0 1 {name=l108 lab=sd}
-C {lab_pin.sym} 500 0 0 0 {name=l109 lab=irst}
-C {lab_pin.sym} 540 -30 0 1 {name=l110 lab=vdd}
-C {lab_pin.sym} 540 0 0 1 {name=l111 lab=vdd}
-T {feeds the sink mirror} 550 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MREP w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l112 lab=gd}
-C {lab_pin.sym} 760 0 0 0 {name=l113 lab=gd}
-C {lab_pin.sym} 800 30 0 1 {name=l114 lab=vref}
-C {lab_pin.sym} 800 0 0 1 {name=l115 lab=vss}
-T {replica of one reset unit, source at vref} 810 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MS0 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l116 lab=sd}
-C {lab_pin.sym} 1020 0 0 0 {name=l117 lab=sd}
-C {lab_pin.sym} 1060 30 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} 1060 0 0 1 {name=l119 lab=vss}
-T {sink mirror input} 1070 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MS1 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l120 lab=vref}
-C {lab_pin.sym} 1280 0 0 0 {name=l121 lab=sd}
-C {lab_pin.sym} 1320 30 0 1 {name=l122 lab=vss}
-C {lab_pin.sym} 1320 0 0 1 {name=l123 lab=vss}
-T {takes irst back out of vref} 1330 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MFG1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 250 0 1 {name=l124 lab=g1}
-C {lab_pin.sym} -20 220 0 0 {name=l125 lab=vss}
-C {lab_pin.sym} 20 190 0 1 {name=l126 lab=gd}
-C {lab_pin.sym} 20 220 0 1 {name=l127 lab=vdd}
-T {three PMOS pseudo-resistors filter vgr, fully on near vdd} 30 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MFG2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 250 0 1 {name=l128 lab=g2}
-C {lab_pin.sym} 240 220 0 0 {name=l129 lab=vss}
-C {lab_pin.sym} 280 190 0 1 {name=l130 lab=g1}
-C {lab_pin.sym} 280 220 0 1 {name=l131 lab=vdd}
-T {no capacitor on vgr, so the chain gates float at high frequency} 290 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=MFG3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 250 0 1 {name=l132 lab=vgr}
-C {lab_pin.sym} 500 220 0 0 {name=l133 lab=vss}
-C {lab_pin.sym} 540 190 0 1 {name=l134 lab=g2}
-C {lab_pin.sym} 540 220 0 1 {name=l135 lab=vdd}
-T {and the chain shows no excess distributed-RC noise} 550 260 0 0 0.15 0.15 {}
+N -260 -110 1030 -110 {}
+N -260 460 960 460 {}
+N -20 -30 -20 -110 {}
+N -20 0 -30 0 {}
+N -30 0 -30 -50 {}
+N -30 -50 -20 -50 {}
+N 670 -30 670 -110 {}
+N 670 0 680 0 {}
+N 680 0 680 -50 {}
+N 680 -50 670 -50 {}
+N 320 -30 320 -110 {}
+N 320 0 330 0 {}
+N 330 0 330 -50 {}
+N 330 -50 320 -50 {}
+N -20 30 -20 70 {}
+N -260 70 -20 70 {}
+N -20 70 40 70 {}
+N 40 70 40 0 {}
+N 20 0 280 0 {}
+N 630 0 590 0 {}
+N 320 30 320 260 {}
+N 320 230 380 230 {}
+N 380 230 380 290 {}
+N 360 290 630 290 {}
+N 320 320 320 460 {}
+N 320 290 310 290 {}
+N 310 290 310 340 {}
+N 310 340 320 340 {}
+N 670 30 670 110 {}
+N 670 90 610 90 {}
+N 610 90 610 140 {}
+N 610 140 630 140 {}
+N 670 170 670 260 {}
+N 670 215 590 215 {}
+N 670 320 670 460 {}
+N 670 290 680 290 {}
+N 680 290 680 340 {}
+N 680 340 670 340 {}
+N 670 140 680 140 {}
+N 680 140 680 290 {}
+N 670 65 1020 65 {}
+N 1020 125 1020 185 {}
+N 1020 245 1020 305 {}
+N 1020 365 1020 395 {}
+N 1020 395 1260 395 {}
+N 980 95 960 95 {}
+N 1020 95 1030 95 {}
+N 980 215 960 215 {}
+N 1020 215 1030 215 {}
+N 980 335 960 335 {}
+N 1020 335 1030 335 {}
+N 960 95 960 460 {}
+N 1030 335 1030 -110 {}
+C {iopin.sym} -260 70 0 1 {name=p1 lab=irst}
+C {ipin.sym} -260 215 0 0 {name=p2 lab=vref}
+C {opin.sym} 1260 395 0 0 {name=p3 lab=vgr}
+C {iopin.sym} -260 -110 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -260 460 0 1 {name=p5 lab=vss}
+C {lab_pin.sym} 590 0 0 0 {name=l1 sig_type=std_logic lab=irst}
+C {lab_wire.sym} 320 90 0 1 {name=l2 sig_type=std_logic lab=sd}
+C {lab_wire.sym} 670 50 0 1 {name=l3 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 590 215 0 0 {name=l4 sig_type=std_logic lab=vref}
+C {lab_wire.sym} 1020 155 0 0 {name=l5 sig_type=std_logic lab=g1}
+C {lab_wire.sym} 1020 275 0 0 {name=l6 sig_type=std_logic lab=g2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 1 {name=MP0 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 0 0 0 {name=MP1 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP2 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 140 0 0 {name=MREP w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 290 0 1 {name=MS0 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 290 0 0 {name=MS1 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 95 0 0 {name=MFG1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 215 0 0 {name=MFG2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 335 0 0 {name=MFG3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {irst mirror} 240 -200 0 0 0.45 0.45 {}
+T {replica unit} 420 110 0 0 0.45 0.45 {}
+T {sink mirror} 420 330 0 0 0.45 0.45 {}
+T {vgr filter} 940 -200 0 0 0.45 0.45 {}
+T {1/4 takes irst
+long for matching} 60 70 0 0 0.25 0.25 {}
+T {1/4 feeds the
+sink mirror} 420 -20 0 0 0.25 0.25 {}
+T {1/4 feeds the
+replica} 770 -20 0 0 0.25 0.25 {}
+T {0.15/10 replica of
+one reset unit,
+source at vref} 770 120 0 0 0.25 0.25 {}
+T {1/4 takes irst back
+out of vref} 770 270 0 0 0.25 0.25 {}
+T {1/4 sink mirror
+input} 160 340 0 0 0.25 0.25 {}
+T {0.15/10 PMOS pseudo-resistors,
+fully on near vdd} 1120 75 0 0 0.25 0.25 {}
+T {no capacitor on vgr, so the
+chain gates float at high
+frequency and the chain
+shows no excess distributed
+RC noise} 1120 195 0 0 0.25 0.25 {}
