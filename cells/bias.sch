@@ -4,221 +4,341 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -400 0 0 {name=p1 lab=iref}
-C {opin.sym} -600 -370 0 0 {name=p2 lab=vbp}
-C {opin.sym} -600 -340 0 0 {name=p3 lab=vcp}
-C {opin.sym} -600 -310 0 0 {name=p4 lab=vcn}
-C {opin.sym} -600 -280 0 0 {name=p5 lab=vbn}
-C {opin.sym} -600 -250 0 0 {name=p6 lab=vbc}
-C {opin.sym} -600 -220 0 0 {name=p7 lab=vref}
-C {iopin.sym} -600 -190 0 0 {name=p8 lab=ibc}
-C {iopin.sym} -600 -160 0 0 {name=p9 lab=irst}
-C {iopin.sym} -600 -130 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -600 -100 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 w=5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l100 lab=iref}
-C {lab_pin.sym} -20 0 0 0 {name=l101 lab=iref}
-C {lab_pin.sym} 20 30 0 1 {name=l102 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l103 lab=vss}
-T {reference unit, 10 uA from iref, plain diode so the bias has one state} 30 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MFN1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l104 lab=fn1}
-C {lab_pin.sym} 240 0 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 280 30 0 1 {name=l106 lab=iref}
-C {lab_pin.sym} 280 0 0 1 {name=l107 lab=vss}
-T {three pseudo-resistors, about 10 MOhm} 290 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MFN2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l108 lab=fn2}
-C {lab_pin.sym} 500 0 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 540 30 0 1 {name=l110 lab=fn1}
-C {lab_pin.sym} 540 0 0 1 {name=l111 lab=vss}
-T {with 5 pF in the core, corner near 3 kHz} 550 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MFN3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l112 lab=vbn}
-C {lab_pin.sym} 760 0 0 0 {name=l113 lab=vdd}
-C {lab_pin.sym} 800 30 0 1 {name=l114 lab=fn2}
-C {lab_pin.sym} 800 0 0 1 {name=l115 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP5 w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 30 0 1 {name=l116 lab=vbcd}
-C {lab_pin.sym} 1020 0 0 0 {name=l117 lab=pd}
-C {lab_pin.sym} 1060 -30 0 1 {name=l118 lab=vdd}
-C {lab_pin.sym} 1060 0 0 1 {name=l119 lab=vdd}
-T {12.5 uA into the vbc replica} 1070 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MN5 w=1.2u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l120 lab=vbcd}
-C {lab_pin.sym} 1280 0 0 0 {name=l121 lab=vbcd}
-C {lab_pin.sym} 1320 30 0 1 {name=l122 lab=cbb}
-C {lab_pin.sym} 1320 0 0 1 {name=l123 lab=vss}
-T {sink cascode replica, density of M5C} 1330 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R5 w=0.5u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 190 0 0 {name=l124 lab=cbb}
-C {lab_pin.sym} 0 250 0 0 {name=l125 lab=vss}
-T {lifts vbc so s5 sits near 0.2 V} 30 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MFBC1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 190 0 1 {name=l126 lab=bc1}
-C {lab_pin.sym} 240 220 0 0 {name=l127 lab=vdd}
-C {lab_pin.sym} 280 250 0 1 {name=l128 lab=vbcd}
-C {lab_pin.sym} 280 220 0 1 {name=l129 lab=vss}
-T {three pseudo-resistors filter vbc} 290 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=MFBC2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 190 0 1 {name=l130 lab=bc2}
-C {lab_pin.sym} 500 220 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 540 250 0 1 {name=l132 lab=bc1}
-C {lab_pin.sym} 540 220 0 1 {name=l133 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=MFBC3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 190 0 1 {name=l134 lab=vbc}
-C {lab_pin.sym} 760 220 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 800 250 0 1 {name=l136 lab=bc2}
-C {lab_pin.sym} 800 220 0 1 {name=l137 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 220 0 0 {name=MN1 w=25u l=1u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 1 {name=l138 lab=pd}
-C {lab_pin.sym} 1020 220 0 0 {name=l139 lab=vbn}
-C {lab_pin.sym} 1060 250 0 1 {name=l140 lab=vss}
-C {lab_pin.sym} 1060 220 0 1 {name=l141 lab=vss}
-T {50 uA for the PMOS reference, no cascode, because vbc comes from pd} 1070 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=MP0 w=20u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 250 0 1 {name=l142 lab=pd}
-C {lab_pin.sym} 1280 220 0 0 {name=l143 lab=pd}
-C {lab_pin.sym} 1320 190 0 1 {name=l144 lab=vdd}
-C {lab_pin.sym} 1320 220 0 1 {name=l145 lab=vdd}
-T {4 fingers of the fold unit, 12.5 uA each} 1330 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MFP1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l146 lab=fp1}
-C {lab_pin.sym} -20 440 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 20 410 0 1 {name=l148 lab=pd}
-C {lab_pin.sym} 20 440 0 1 {name=l149 lab=vdd}
-T {three pseudo-resistors, about 10 MOhm} 30 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MFP2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 470 0 1 {name=l150 lab=fp2}
-C {lab_pin.sym} 240 440 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 280 410 0 1 {name=l152 lab=fp1}
-C {lab_pin.sym} 280 440 0 1 {name=l153 lab=vdd}
-T {with 10 pF in the core, corner near 1.5 kHz} 290 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=MFP3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 470 0 1 {name=l154 lab=vbp}
-C {lab_pin.sym} 500 440 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 540 410 0 1 {name=l156 lab=fp2}
-C {lab_pin.sym} 540 440 0 1 {name=l157 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MN2C w=5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 410 0 1 {name=l158 lab=cpd}
-C {lab_pin.sym} 760 440 0 0 {name=l159 lab=vbcd}
-C {lab_pin.sym} 800 470 0 1 {name=l160 lab=n2}
-C {lab_pin.sym} 800 440 0 1 {name=l161 lab=vss}
-T {10 uA for vcp} 810 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=MN2 w=5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 410 0 1 {name=l162 lab=n2}
-C {lab_pin.sym} 1020 440 0 0 {name=l163 lab=vbn}
-C {lab_pin.sym} 1060 470 0 1 {name=l164 lab=vss}
-C {lab_pin.sym} 1060 440 0 1 {name=l165 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MP2 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 690 0 1 {name=l168 lab=cpd}
-C {lab_pin.sym} -20 660 0 0 {name=l169 lab=cpd}
-C {lab_pin.sym} 20 630 0 1 {name=l170 lab=vdd}
-C {lab_pin.sym} 20 660 0 1 {name=l171 lab=vdd}
-T {M2 replica at 24 times its current density, so M4 keeps about 0.3 V at every passive corner} 30 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 660 0 0 {name=MFCP1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 630 0 1 {name=l172 lab=cp1}
-C {lab_pin.sym} 240 660 0 0 {name=l173 lab=vdd}
-C {lab_pin.sym} 280 690 0 1 {name=l174 lab=cpd}
-C {lab_pin.sym} 280 660 0 1 {name=l175 lab=vss}
-T {three pseudo-resistors filter vcp} 290 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MFCP2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 1 {name=l176 lab=cp2}
-C {lab_pin.sym} 500 660 0 0 {name=l177 lab=vdd}
-C {lab_pin.sym} 540 690 0 1 {name=l178 lab=cp1}
-C {lab_pin.sym} 540 660 0 1 {name=l179 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 660 0 0 {name=MFCP3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 630 0 1 {name=l180 lab=vcp}
-C {lab_pin.sym} 760 660 0 0 {name=l181 lab=vdd}
-C {lab_pin.sym} 800 690 0 1 {name=l182 lab=cp2}
-C {lab_pin.sym} 800 660 0 1 {name=l183 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=MP3 w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 690 0 1 {name=l184 lab=cnd}
-C {lab_pin.sym} 1020 660 0 0 {name=l185 lab=pd}
-C {lab_pin.sym} 1060 630 0 1 {name=l186 lab=vdd}
-C {lab_pin.sym} 1060 660 0 1 {name=l187 lab=vdd}
-T {12.5 uA into the vcn replica} 1070 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=MN3 w=0.8u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 630 0 1 {name=l188 lab=cnd}
-C {lab_pin.sym} 1280 660 0 0 {name=l189 lab=cnd}
-C {lab_pin.sym} 1320 690 0 1 {name=l190 lab=cnb}
-C {lab_pin.sym} 1320 660 0 1 {name=l191 lab=vss}
-T {M3 replica at its current density} 1330 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=R2 w=0.5u l=43u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 850 0 0 {name=l192 lab=cnb}
-C {lab_pin.sym} 0 910 0 0 {name=l193 lab=vss}
-T {sets M1 drain near 0.3 V} 30 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 880 0 0 {name=MFCN1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 910 0 1 {name=l194 lab=cn1}
-C {lab_pin.sym} 240 880 0 0 {name=l195 lab=vss}
-C {lab_pin.sym} 280 850 0 1 {name=l196 lab=cnd}
-C {lab_pin.sym} 280 880 0 1 {name=l197 lab=vdd}
-T {three pseudo-resistors filter vcn} 290 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 880 0 0 {name=MFCN2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 910 0 1 {name=l198 lab=cn2}
-C {lab_pin.sym} 500 880 0 0 {name=l199 lab=vss}
-C {lab_pin.sym} 540 850 0 1 {name=l200 lab=cn1}
-C {lab_pin.sym} 540 880 0 1 {name=l201 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 880 0 0 {name=MFCN3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 910 0 1 {name=l202 lab=vcn}
-C {lab_pin.sym} 760 880 0 0 {name=l203 lab=vss}
-C {lab_pin.sym} 800 850 0 1 {name=l204 lab=cn2}
-C {lab_pin.sym} 800 880 0 1 {name=l205 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 880 0 0 {name=MP4 w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 910 0 1 {name=l206 lab=vr1}
-C {lab_pin.sym} 1020 880 0 0 {name=l207 lab=pd}
-C {lab_pin.sym} 1060 850 0 1 {name=l208 lab=vdd}
-C {lab_pin.sym} 1060 880 0 1 {name=l209 lab=vdd}
-T {vref current 12.5 uA} 1070 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 880 0 0 {name=MP4C w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 910 0 1 {name=l210 lab=vref}
-C {lab_pin.sym} 1280 880 0 0 {name=l211 lab=cpd}
-C {lab_pin.sym} 1320 850 0 1 {name=l212 lab=vr1}
-C {lab_pin.sym} 1320 880 0 1 {name=l213 lab=vdd}
-T {cascode, vref follows rppd only} 1330 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R3 w=0.5u l=52.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1070 0 0 {name=l214 lab=vref}
-C {lab_pin.sym} 0 1130 0 0 {name=l215 lab=vss}
-T {vref 0.35 V at typ, 0.33 to 0.37 V over corners} 30 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=MN4C w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1070 0 1 {name=l216 lab=ibc}
-C {lab_pin.sym} 240 1100 0 0 {name=l217 lab=vbcd}
-C {lab_pin.sym} 280 1130 0 1 {name=l218 lab=n4}
-C {lab_pin.sym} 280 1100 0 1 {name=l219 lab=vss}
-T {ibc 1 uA sink} 290 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MN4 w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1070 0 1 {name=l220 lab=n4}
-C {lab_pin.sym} 500 1100 0 0 {name=l221 lab=vbn}
-C {lab_pin.sym} 540 1130 0 1 {name=l222 lab=vss}
-C {lab_pin.sym} 540 1100 0 1 {name=l223 lab=vss}
-T {one tenth of a unit} 550 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1100 0 0 {name=MN6C w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1070 0 1 {name=l224 lab=irst}
-C {lab_pin.sym} 760 1100 0 0 {name=l225 lab=vbcd}
-C {lab_pin.sym} 800 1130 0 1 {name=l226 lab=n6}
-C {lab_pin.sym} 800 1100 0 1 {name=l227 lab=vss}
-T {irst sink} 810 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1100 0 0 {name=MN6 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1070 0 1 {name=l228 lab=n6}
-C {lab_pin.sym} 1020 1100 0 0 {name=l229 lab=vbn}
-C {lab_pin.sym} 1060 1130 0 1 {name=l230 lab=vss}
-C {lab_pin.sym} 1060 1100 0 1 {name=l231 lab=vss}
-T {one thirty-third of a unit, 0.3 uA} 1070 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MFPN1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 1 {name=l400 lab=pd}
-C {lab_pin.sym} -20 1320 0 0 {name=l401 lab=vdd}
-C {lab_pin.sym} 20 1350 0 1 {name=l402 lab=fpn1}
-C {lab_pin.sym} 20 1320 0 1 {name=l403 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=MFPN2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1290 0 1 {name=l404 lab=fpn1}
-C {lab_pin.sym} 240 1320 0 0 {name=l405 lab=vdd}
-C {lab_pin.sym} 280 1350 0 1 {name=l406 lab=fpn2}
-C {lab_pin.sym} 280 1320 0 1 {name=l407 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=MFPN3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1290 0 1 {name=l408 lab=fpn2}
-C {lab_pin.sym} 500 1320 0 0 {name=l409 lab=vdd}
-C {lab_pin.sym} 540 1350 0 1 {name=l410 lab=vbp}
-C {lab_pin.sym} 540 1320 0 1 {name=l411 lab=vss}
-T {NMOS stack beside MFP1 to MFP3, gates on vdd} 30 1360 0 0 0.15 0.15 {}
-T {PMOS stack alone: weak inversion at slow_cold,} 290 1360 0 0 0.15 0.15 {}
-T {M4 gate leakage lifted vbp 25 mV above pd} 550 1360 0 0 0.15 0.15 {}
+N 20 350 20 290 {}
+N 20 230 20 170 {}
+N -20 380 -40 380 {}
+N -20 260 -40 260 {}
+N -20 140 -40 140 {}
+N -40 380 -40 -440 {}
+N 20 380 30 380 {}
+N 20 260 30 260 {}
+N 20 140 30 140 {}
+N 30 140 30 620 {}
+N 20 470 20 410 {}
+N -300 440 20 440 {}
+N -80 440 -80 500 {}
+N -80 500 -20 500 {}
+N 20 530 20 620 {}
+N 20 500 30 500 {}
+N 20 110 20 70 {}
+N 20 70 360 70 {}
+N 360 70 360 500 {}
+N 360 500 380 500 {}
+N 420 -330 420 -440 {}
+N 420 -300 410 -300 {}
+N 410 -300 410 -350 {}
+N 410 -350 420 -350 {}
+N 420 530 420 620 {}
+N 420 500 430 500 {}
+N 430 500 430 550 {}
+N 430 550 420 550 {}
+N 420 -270 420 470 {}
+N 420 -210 480 -210 {}
+N 480 -210 480 -300 {}
+N 480 -300 460 -300 {}
+N 740 -30 740 30 {}
+N 740 90 740 150 {}
+N 700 -60 680 -60 {}
+N 700 60 680 60 {}
+N 700 180 680 180 {}
+N 680 -60 680 620 {}
+N 740 -60 750 -60 {}
+N 740 60 750 60 {}
+N 740 180 750 180 {}
+N 420 -120 740 -120 {}
+N 740 -120 740 -90 {}
+N 940 30 940 90 {}
+N 940 150 940 210 {}
+N 900 0 880 0 {}
+N 900 120 880 120 {}
+N 900 240 880 240 {}
+N 880 240 880 -440 {}
+N 750 180 750 -440 {}
+N 940 0 950 0 {}
+N 940 120 950 120 {}
+N 940 240 950 240 {}
+N 950 0 950 620 {}
+N 940 -30 940 -60 {}
+N 940 -60 1000 -60 {}
+N 740 210 740 310 {}
+N 740 310 940 310 {}
+N 940 310 940 270 {}
+N 1240 -330 1240 -440 {}
+N 1240 -300 1250 -300 {}
+N 1250 -300 1250 -350 {}
+N 1250 -350 1240 -350 {}
+N 1200 -300 1160 -300 {}
+N 1240 -270 1240 170 {}
+N 1240 140 1300 140 {}
+N 1300 140 1300 200 {}
+N 1300 200 1280 200 {}
+N 1240 230 1240 260 {}
+N 1240 260 1320 260 {}
+N 1320 260 1320 370 {}
+N 1320 430 1320 620 {}
+N 1240 200 1230 200 {}
+N 1230 200 1230 620 {}
+N 1580 40 1580 -20 {}
+N 1580 -80 1580 -140 {}
+N 1540 70 1520 70 {}
+N 1540 -50 1520 -50 {}
+N 1540 -170 1520 -170 {}
+N 1520 70 1520 -440 {}
+N 1580 70 1590 70 {}
+N 1580 -50 1590 -50 {}
+N 1580 -170 1590 -170 {}
+N 1590 -170 1590 620 {}
+N 1240 100 1580 100 {}
+N 1580 -200 1580 -230 {}
+N 1580 -230 1640 -230 {}
+N 1880 -330 1880 -440 {}
+N 1880 -300 1890 -300 {}
+N 1890 -300 1890 -350 {}
+N 1890 -350 1880 -350 {}
+N 1840 -300 1800 -300 {}
+N 1880 -270 1880 170 {}
+N 1880 140 1940 140 {}
+N 1940 140 1940 200 {}
+N 1940 200 1920 200 {}
+N 1880 230 1880 260 {}
+N 1880 260 1960 260 {}
+N 1960 260 1960 370 {}
+N 1960 430 1960 620 {}
+N 1880 200 1870 200 {}
+N 1870 200 1870 620 {}
+N 2300 -140 2300 -80 {}
+N 2300 -20 2300 40 {}
+N 2260 -170 2240 -170 {}
+N 2260 -50 2240 -50 {}
+N 2260 70 2240 70 {}
+N 2240 -170 2240 620 {}
+N 2300 -170 2310 -170 {}
+N 2300 -50 2310 -50 {}
+N 2300 70 2310 70 {}
+N 2310 70 2310 -440 {}
+N 1880 -200 2300 -200 {}
+N 2300 100 2300 130 {}
+N 2300 130 2360 130 {}
+N 2620 40 2620 -20 {}
+N 2620 -80 2620 -140 {}
+N 2660 70 2680 70 {}
+N 2660 -50 2680 -50 {}
+N 2660 -170 2680 -170 {}
+N 2680 70 2680 -440 {}
+N 2620 70 2610 70 {}
+N 2620 -50 2610 -50 {}
+N 2620 -170 2610 -170 {}
+N 2610 -170 2610 620 {}
+N 2620 -200 2620 -230 {}
+N 2620 -230 2560 -230 {}
+N 3080 -330 3080 -440 {}
+N 3080 -300 3070 -300 {}
+N 3070 -300 3070 -350 {}
+N 3070 -350 3080 -350 {}
+N 3080 530 3080 620 {}
+N 3080 500 3090 500 {}
+N 3090 500 3090 550 {}
+N 3090 550 3080 550 {}
+N 3080 320 3090 320 {}
+N 3090 320 3090 500 {}
+N 3080 350 3080 470 {}
+N 3080 -270 3080 290 {}
+N 3080 -220 3140 -220 {}
+N 3140 -220 3140 -300 {}
+N 3140 -300 3120 -300 {}
+N 3080 100 2620 100 {}
+N 3040 500 3000 500 {}
+N 3040 320 3000 320 {}
+N 3500 -330 3500 -440 {}
+N 3500 -300 3510 -300 {}
+N 3510 -300 3510 -350 {}
+N 3510 -350 3500 -350 {}
+N 3500 -110 3510 -110 {}
+N 3510 -110 3510 -300 {}
+N 3460 -300 3420 -300 {}
+N 3500 -270 3500 -140 {}
+N 3140 -220 3420 -220 {}
+N 3420 -220 3420 -110 {}
+N 3420 -110 3460 -110 {}
+N 3500 -80 3500 370 {}
+N 3500 430 3500 620 {}
+N 3980 350 3980 470 {}
+N 3980 530 3980 620 {}
+N 3980 500 3970 500 {}
+N 3970 500 3970 550 {}
+N 3970 550 3980 550 {}
+N 3980 320 3970 320 {}
+N 3970 320 3970 500 {}
+N 4200 350 4200 470 {}
+N 4200 530 4200 620 {}
+N 4200 500 4210 500 {}
+N 4210 500 4210 550 {}
+N 4210 550 4200 550 {}
+N 4200 320 4210 320 {}
+N 4210 320 4210 500 {}
+N 4020 320 4160 320 {}
+N 4020 500 4160 500 {}
+N 3980 290 3980 200 {}
+N 3980 200 4600 200 {}
+N 4200 290 4200 250 {}
+N 4200 250 4600 250 {}
+N 3500 100 4600 100 {}
+N -300 -440 3500 -440 {}
+N -300 620 4200 620 {}
+C {ipin.sym} -300 440 0 0 {name=p1 lab=iref}
+C {opin.sym} 4600 -250 0 0 {name=p2 lab=vbp}
+C {opin.sym} 4600 -200 0 0 {name=p3 lab=vcp}
+C {opin.sym} 4600 -150 0 0 {name=p4 lab=vcn}
+C {opin.sym} 4600 -100 0 0 {name=p5 lab=vbn}
+C {opin.sym} 4600 -50 0 0 {name=p6 lab=vbc}
+C {opin.sym} 4600 100 0 0 {name=p7 lab=vref}
+C {iopin.sym} 4600 200 0 0 {name=p8 lab=ibc}
+C {iopin.sym} 4600 250 0 0 {name=p9 lab=irst}
+C {iopin.sym} -300 -440 0 1 {name=p10 lab=vdd}
+C {iopin.sym} -300 620 0 1 {name=p11 lab=vss}
+C {lab_wire.sym} 20 320 0 0 {name=l1 sig_type=std_logic lab=fn1}
+C {lab_wire.sym} 20 200 0 0 {name=l2 sig_type=std_logic lab=fn2}
+C {lab_wire.sym} 150 70 0 0 {name=l3 sig_type=std_logic lab=vbn}
+C {lab_wire.sym} 420 0 0 1 {name=l4 sig_type=std_logic lab=pd}
+C {lab_wire.sym} 740 0 0 0 {name=l5 sig_type=std_logic lab=fp1}
+C {lab_wire.sym} 740 120 0 0 {name=l6 sig_type=std_logic lab=fp2}
+C {lab_wire.sym} 940 60 0 0 {name=l7 sig_type=std_logic lab=fpn1}
+C {lab_wire.sym} 940 180 0 0 {name=l8 sig_type=std_logic lab=fpn2}
+C {lab_pin.sym} 1000 -60 0 1 {name=l9 sig_type=std_logic lab=pd}
+C {lab_wire.sym} 840 310 0 0 {name=l10 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1160 -300 0 0 {name=l11 sig_type=std_logic lab=pd}
+C {lab_wire.sym} 1240 -140 0 1 {name=l12 sig_type=std_logic lab=vbcd}
+C {lab_wire.sym} 1280 260 0 0 {name=l13 sig_type=std_logic lab=cbb}
+C {lab_wire.sym} 1580 10 0 0 {name=l14 sig_type=std_logic lab=bc1}
+C {lab_wire.sym} 1580 -110 0 0 {name=l15 sig_type=std_logic lab=bc2}
+C {lab_pin.sym} 1640 -230 0 1 {name=l16 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1800 -300 0 0 {name=l17 sig_type=std_logic lab=pd}
+C {lab_wire.sym} 1880 -140 0 1 {name=l18 sig_type=std_logic lab=cnd}
+C {lab_wire.sym} 1920 260 0 0 {name=l19 sig_type=std_logic lab=cnb}
+C {lab_wire.sym} 2300 -110 0 0 {name=l20 sig_type=std_logic lab=cn1}
+C {lab_wire.sym} 2300 10 0 0 {name=l21 sig_type=std_logic lab=cn2}
+C {lab_pin.sym} 2360 130 0 1 {name=l22 sig_type=std_logic lab=vcn}
+C {lab_wire.sym} 2620 10 0 1 {name=l23 sig_type=std_logic lab=cp1}
+C {lab_wire.sym} 2620 -110 0 1 {name=l24 sig_type=std_logic lab=cp2}
+C {lab_pin.sym} 2560 -230 0 0 {name=l25 sig_type=std_logic lab=vcp}
+C {lab_wire.sym} 3080 410 0 0 {name=l26 sig_type=std_logic lab=n2}
+C {lab_wire.sym} 3080 180 0 1 {name=l27 sig_type=std_logic lab=cpd}
+C {lab_pin.sym} 3000 500 0 0 {name=l28 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3000 320 0 0 {name=l29 sig_type=std_logic lab=vbcd}
+C {lab_pin.sym} 3420 -300 0 0 {name=l30 sig_type=std_logic lab=pd}
+C {lab_wire.sym} 3500 -205 0 0 {name=l31 sig_type=std_logic lab=vr1}
+C {lab_wire.sym} 3980 410 0 1 {name=l32 sig_type=std_logic lab=n4}
+C {lab_wire.sym} 4200 410 0 0 {name=l33 sig_type=std_logic lab=n6}
+C {lab_wire.sym} 4090 320 0 0 {name=l34 sig_type=std_logic lab=vbcd}
+C {lab_wire.sym} 4090 500 0 0 {name=l35 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MN0 w=5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MFN1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MFN2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MFN3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -300 0 0 {name=MP5 w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 1 {name=MN5 w=1.2u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1320 400 0 0 {name=R5 w=0.5u l=14u model=rppd body=vss spiceprefix=X b=0 m=1 value=7.33k}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 70 0 0 {name=MFBC1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -50 0 0 {name=MFBC2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -170 0 0 {name=MFBC3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MN1 w=25u l=1u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -300 0 1 {name=MP0 w=20u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -60 0 0 {name=MFP1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 60 0 0 {name=MFP2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 180 0 0 {name=MFP3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 320 0 0 {name=MN2C w=5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 500 0 0 {name=MN2 w=5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -300 0 1 {name=MP2 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 70 0 1 {name=MFCP1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -50 0 1 {name=MFCP2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -170 0 1 {name=MFCP3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -300 0 0 {name=MP3 w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 200 0 1 {name=MN3 w=0.8u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1960 400 0 0 {name=R2 w=0.5u l=43u model=rppd body=vss spiceprefix=X b=0 m=1 value=22.2k}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -170 0 0 {name=MFCN1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -50 0 0 {name=MFCN2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 70 0 0 {name=MFCN3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3480 -300 0 0 {name=MP4 w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3480 -110 0 0 {name=MP4C w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3500 400 0 0 {name=R3 w=0.5u l=52.7u model=rppd body=vss spiceprefix=X b=0 m=1 value=27.2k}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 320 0 1 {name=MN4C w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 500 0 1 {name=MN4 w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4180 320 0 0 {name=MN6C w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4180 500 0 0 {name=MN6 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 0 0 0 {name=MFPN1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 120 0 0 {name=MFPN2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 240 0 0 {name=MFPN3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference} -200 -550 0 0 0.45 0.45 {}
+T {PMOS reference} 340 -550 0 0 0.45 0.45 {}
+T {vbp filter} 660 -550 0 0 0.45 0.45 {}
+T {vbc replica} 1160 -550 0 0 0.45 0.45 {}
+T {vbc filter} 1500 -550 0 0 0.45 0.45 {}
+T {vcn replica} 1800 -550 0 0 0.45 0.45 {}
+T {vcn filter} 2220 -550 0 0 0.45 0.45 {}
+T {vcp filter} 2520 -550 0 0 0.45 0.45 {}
+T {vcp replica} 3000 -550 0 0 0.45 0.45 {}
+T {vref} 3420 -550 0 0 0.45 0.45 {}
+T {ibc and irst sinks} 3900 -550 0 0 0.45 0.45 {}
+T {5/1 reference unit, 10 uA
+plain diode, so the bias
+has one state} 130 540 0 0 0.25 0.25 {}
+T {three pseudo-resistors
+about 10 MOhm, with 5 pF
+in the core, corner
+near 3 kHz} 130 150 0 0 0.25 0.25 {}
+T {20/0.5, 4 fingers of the
+fold unit, 12.5 uA each} 500 -370 0 0 0.25 0.25 {}
+T {25/1 in 5 fingers, 50 uA
+for the PMOS reference, no
+cascode, because vbc
+comes from pd} 440 330 0 0 0.25 0.25 {}
+T {three pseudo-resistors
+about 10 MOhm, with 10 pF
+in the core, corner
+near 1.5 kHz} 690 340 0 0 0.25 0.25 {}
+T {NMOS stack beside the PMOS
+one, gates on vdd. The PMOS
+stack alone was in weak
+inversion at slow_cold, and
+M4 gate leakage lifted vbp
+25 mV above pd.} 690 450 0 0 0.25 0.25 {}
+T {5/0.5, 12.5 uA into
+the vbc replica} 1350 -330 0 0 0.25 0.25 {}
+T {1.2/0.3 sink cascode
+replica, density of M5C} 1320 165 0 0 0.25 0.25 {}
+T {lifts vbc, so s5
+sits near 0.2 V} 1440 440 0 0 0.25 0.25 {}
+T {three pseudo-
+resistors filter vbc} 1680 -260 0 0 0.25 0.25 {}
+T {5/0.5, 12.5 uA into
+the vcn replica} 1990 -330 0 0 0.25 0.25 {}
+T {0.8/0.15 M3 replica
+at its current density} 1960 165 0 0 0.25 0.25 {}
+T {sets the M1 drain
+near 0.3 V} 2080 440 0 0 0.25 0.25 {}
+T {three pseudo-
+resistors filter vcn} 2280 170 0 0 0.25 0.25 {}
+T {three pseudo-
+resistors filter vcp} 2700 -150 0 0 0.25 0.25 {}
+T {1/1 M2 replica at 24 times
+its current density, so M4
+keeps about 0.3 V at
+every passive corner} 3160 -370 0 0 0.25 0.25 {}
+T {5/0.3 cascode
+10 uA for vcp} 3190 290 0 0 0.25 0.25 {}
+T {5/1, one unit} 3190 490 0 0 0.25 0.25 {}
+T {5/0.5, vref current
+12.5 uA} 3610 -330 0 0 0.25 0.25 {}
+T {5/0.5 cascode, vref
+follows rppd only} 3610 -140 0 0 0.25 0.25 {}
+T {vref 0.35 V at typ
+0.33 to 0.37 V
+over corners} 3610 450 0 0 0.25 0.25 {}
+T {0.5/0.3
+ibc 1 uA sink} 3760 300 0 0 0.25 0.25 {}
+T {0.5/1, one tenth
+of a unit} 3760 480 0 0 0.25 0.25 {}
+T {0.5/0.3
+irst sink} 4310 290 0 0 0.25 0.25 {}
+T {0.15/1, one thirty-
+third of a unit, 0.3 uA} 4310 480 0 0 0.25 0.25 {}
