@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(filter $(CELLS),$(basename $(no
 
 .PHONY: all netlists clean
 
-all: netlists cosim stimuli layouts
+all: netlists cosim stimuli layouts model
 
 netlists: $(NETLISTS)
 
@@ -52,6 +52,14 @@ build/cosim/trim_reg.vvp: rtl/trim_reg.sv rtl/trim_reg_cosim.sv
 
 build/cosim/trim_reg.spice: top/trim_reg.spice.in build/cosim/trim_reg.vvp
 	sed 's|@TRIM_REG_IMAGE@|$(CURDIR)/build/cosim/trim_reg.vvp|' $< >$@
+
+# Verilog-A channel model
+.PHONY: model
+model: build/model/herlume.osdi
+
+build/model/herlume.osdi: model/herlume.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ >$(@D)/herlume.log 2>&1 || { cat $(@D)/herlume.log; exit 1; }
 
 # tester pin sources for the benches, remade when their schedule here changes
 STIMULI_ARGS_channel := --reset 20e-9 70e-9 --load 200e-9:3 --load 1.5e-6:8

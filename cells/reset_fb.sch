@@ -81,7 +81,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 1 {name=MR9 w=0.15u l=10u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 120 0 1 {name=MR10 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 240 0 1 {name=MR11 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reset chain, 11 triode units from in to out} -260 -260 0 0 0.5 0.5 {}
-T {Rf about 9 MOhm at typ, 12 MOhm at slow_hot} -260 -210 0 0 0.3 0.3 {}
+T {Rf 5.7 MOhm at typ, 9.0 MOhm at slow_hot, seen from out} -260 -210 0 0 0.3 0.3 {}
 T {0.15/10 triode unit
 about 0.8 MOhm} 80 -10 0 0 0.25 0.25 {}
 T {L at 10 um, the end
