@@ -121,3 +121,31 @@ crossings: all
 # one crossing alone, for example make crossing-ss_bcs_hot_low
 crossing-%: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/records/crossing-$*
+
+# Records on the Verilog-A model, each at the four corners from the model
+# parameters that the model bench fits there
+comma := ,
+MODEL_CORNERS := typ slow_hot slow_cold fast_cold
+MODEL_PARAMETERS := build/records/model/spec/model
+
+.PHONY: model-parameters model-linearity model-trains model-step
+model-parameters: all
+	signoff sim signoff/herlume.toml model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --out build/records/model
+
+# linearity from 1 to 60 fC at every code
+model-linearity: model-parameters
+	for corner in $(MODEL_CORNERS); do \
+	  python3 -m herlume.records linearity $(MODEL_PARAMETERS)/$$corner/model_parameters.json build/records/model-linearity/$$corner || exit 1; \
+	done
+
+# pulse trains with no leakage and on 1 uA
+model-trains: model-parameters
+	for corner in $(MODEL_CORNERS); do \
+	  python3 -m herlume.records trains $(MODEL_PARAMETERS)/$$corner/model_parameters.json build/records/model-trains/$$corner || exit 1; \
+	done
+
+# leakage step from 0 to 1 uA and back over 20 ms
+model-step: model-parameters
+	for corner in $(MODEL_CORNERS); do \
+	  python3 -m herlume.records step $(MODEL_PARAMETERS)/$$corner/model_parameters.json build/records/model-step/$$corner || exit 1; \
+	done

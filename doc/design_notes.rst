@@ -604,3 +604,66 @@ typ, on the extracted core and bias. With a gain of 40 none of 24 runs (four
 corners, six tolerance settings) fell back, ``out`` sits within 2 mV of its
 target, and the gain figures moved by 0.12 dB or less.
 
+
+Channel model: the reset chain is no lumped resistor
+----------------------------------------------------
+
+The first model bench fitted Rf, Cf and the loop crossover to the whole AC
+response of ``v(out)`` to a leakage current, from 20 Hz to 200 kHz, as a
+lumped Rf in parallel with Cf inside a first-order loop. The fit missed the
+response by 21% and gave Cf at code 8 as 96 fF, where the pulse gain gives
+131 fF (typ). Above a
+few kHz the reset chain acts as a distributed RC line: the real part of
+1/Z falls from 1/5.92 MOhm to 1/11 MOhm between 10 kHz and 1 MHz, and its
+imaginary part reads 83 fF at 100 kHz and 133 fF above 1 MHz. The loop fit
+now uses 20 Hz to 10 kHz only, where the residual is 0.9 to 3.1% at the four
+corners, and the reset time constant is taken from the pulse's own decay
+between 60% and 5% of its peak (``model`` bench, ``signoff sim
+signoff/herlume.toml model``, schematic core and loop, other blocks
+extracted).
+
+Channel model: the loop integrator had no DC path
+--------------------------------------------------
+
+The first Verilog-A loop was an ideal integrator. With 1 uA of DC leakage the
+``.op`` converged only by gmin stepping, and the transient stopped at 20 ps
+with a time step too small, because the integrator's node had no conductance
+of its own in the DC matrix. The integrator now has a finite DC gain of
+100 dB (``loop_dc_gain``), above the 60 dB that the loop needs, and the
+pulse-train record on 1 uA runs.
+
+Channel model: a tanh dead band is not dead
+-------------------------------------------
+
+The first model of the large-signal help switched on through a tanh of
+3 mV width at its thresholds of +100 and -15 mV. At zero error the negative
+side still carried 4.5e-5 of its slew, which the loop balanced with an
+offset of about 1 mV at ``out`` (``tests/test_model.py``, 0.9 mV with a
+2 uA/ms slew). The help now switches through a smooth step that is exactly
+zero inside the dead band and continuous in its slope at the thresholds.
+
+Channel model: the help is not one shape at every corner
+--------------------------------------------------------
+
+The loop current after the 1 uA step was first fitted as an exponential
+ramp, as the output device's transconductance follows its current in weak
+inversion. At typ the fit held, but at slow_cold the current rose and fell
+as straight lines (0.54 uA/ms both ways), because there the degeneration
+sets the device's transconductance. A ramp of the form rate I/(1 + I/knee)
+fitted both, but its falling fit at typ gave a negative rate, as the clamp
+current taken off the record is least certain near the bottom of the range.
+The model now slews the loop current at the mean rate measured between 0.2
+and 0.8 uA, which every corner gives. The model's recovery from the rising
+step is then 0.40 to 1.55 ms against 0.57 to 2.91 ms on the transistors, and
+from the falling step 1.57 to 8.2 ms against 1.93 to 2.96 ms
+(``doc/records.rst``), because the model's linear loop at the standing
+current is slower than the transistors' last approach to the baseline.
+
+Channel model: the lower clamp at slow_cold
+-------------------------------------------
+
+At slow_cold the loop block's sweep, from 0.05 V up, never drew 1 uA
+through the lower clamp, and the model bench stopped. The sweep now starts
+at 0 V, and a clamp that stays under 1 uA in the sweep is fitted from its
+levels at 0.1 uA and 10 nA and extrapolated one decade. At slow_cold the
+lower clamp carries 1 uA at 0.046 V.

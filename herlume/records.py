@@ -193,15 +193,16 @@ def main(argv=None) -> int:
     parser.add_argument("workdir", help="folder for the decks, records and the table")
     args = parser.parse_args(argv)
 
-    os.makedirs(args.workdir, exist_ok=True)
+    workdir = os.path.abspath(args.workdir)
+    os.makedirs(workdir, exist_ok=True)
     print(f"records: {args.record} on {args.parameters}", flush=True)
     try:
-        rows = RECORDS[args.record](load_parameters(args.parameters), args.workdir)
+        rows = RECORDS[args.record](load_parameters(args.parameters), workdir)
     except (ModelError, RecordError, measure.WaveformError) as error:
         print(f"records: {args.record} failed: {error}", file=sys.stderr)
         return 1
     table = [" | ".join(TABLES[args.record])] + [format_row(row) for row in rows]
-    with open(os.path.join(args.workdir, f"{args.record}.md"), "w") as handle:
+    with open(os.path.join(workdir, f"{args.record}.md"), "w") as handle:
         handle.write("\n".join(table) + "\n")
     print("\n".join(table))
     return 0
