@@ -281,3 +281,168 @@ to 0.378 V and the trimmed gain error 0.50% or less. Every row meets or
 misses as on the schematic core. The pulse shape is the row that moves most,
 from 2.2 to 3.2% on the schematic core to 2.9 to 4.6%, and the undershoot
 after a 30 fC pulse rises by 0.6 to 1.0 mV.
+
+Model records
+-------------
+
+These records run the Verilog-A channel model (``model/herlume.va``), not the
+transistors. ``make model-parameters`` first runs the model bench at the four
+corners (``signoff sim signoff/herlume.toml model``), which fits the model's
+parameters to transistor runs of the channel at each corner, with the
+feedback array, reset chain, reset bias and bias extracted and the core and
+the leakage loop from their schematics. ``make model-linearity``,
+``make model-trains`` and ``make model-step`` then run
+``python3 -m herlume.records`` on those parameters and leave a table for
+each corner under ``build/records/``. The figures below are from commit "Add
+make targets for the model records, an ENC sweep against leakage, the
+datasheet plot script, and design notes on the model's fits". The three
+targets took 66 s on 8 cores, nearly all of it the model bench.
+
+The model bench itself gave these parameters. Its rise time agrees with the
+transistors' within 1.3%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Rise time, transistors, code 0 / 15 (ns)
+     - 5.25 / 4.88
+     - 5.73 / 5.38
+     - 4.92 / 4.49
+     - 4.78 / 4.46
+   * - Rise time, model, code 0 / 15 (ns)
+     - 5.25 / 4.90
+     - 5.69 / 5.35
+     - 4.86 / 4.47
+     - 4.78 / 4.49
+   * - Rise time error, worse code (%)
+     - 0.45
+     - 0.79
+     - 1.26
+     - 0.57
+   * - Integrator gain 1/Cf, code 0 / 15 (mV/fC)
+     - 9.13 / 6.90
+     - 8.32 / 6.32
+     - 8.54 / 6.43
+     - 9.91 / 7.51
+   * - Reset time constant at code 0 (us)
+     - 0.59
+     - 0.89
+     - 0.72
+     - 0.36
+   * - Loop crossover at rest / at 1 uA (Hz)
+     - 50 / 1052
+     - 24 / 637
+     - 46 / 741
+     - 143 / 2301
+   * - Loop range (uA)
+     - 3.65
+     - 2.54
+     - 2.50
+     - 5.12
+   * - Help slew up / down (uA/ms)
+     - 1.30 / 2.98
+     - 0.59 / 1.35
+     - 0.54 / 0.54
+     - 3.57 / 5.07
+   * - Upper / lower clamp at 1 uA (V)
+     - 0.758 / 0.090
+     - 0.811 / 0.077
+     - 0.669 / 0.046
+     - 0.701 / 0.109
+
+Linearity from 1 to 60 fC at every code (``make model-linearity``): one
+pulse every 10 us, least-squares INL as the ``inl`` bench takes it. Over the
+signal range of 2 to 30 fC the model's INL is 0.19% or less at typ and
+slow_hot and 0.36% or less at slow_cold and fast_cold, at code 0 (the
+transistors' ``inl`` row gives 0.15, 0.68, 0.57 and 0.29% there). From 1 to
+60 fC it grows to 2.0 to 9.3%, because above about 35 fC the output reaches
+the upper clamp, which carries 1 uA at 0.67 to 0.81 V and takes the signal
+current. The peak at 60 fC is 354 to 465 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 20 fC, code 0 / 8 / 15 (mV/fC)
+     - INL 2 to 30 fC, code 0 / 15 (%)
+     - INL 1 to 60 fC, code 0 / 15 (%)
+   * - typ
+     - 8.94 / 7.65 / 6.79
+     - 0.12 / 0.02
+     - 6.05 / 2.04
+   * - slow_hot
+     - 8.19 / 7.03 / 6.25
+     - 0.05 / 0.01
+     - 3.17 / 0.69
+   * - slow_cold
+     - 8.40 / 7.17 / 6.36
+     - 0.36 / 0.05
+     - 8.26 / 3.54
+   * - fast_cold
+     - 9.61 / 8.25 / 7.34
+     - 0.35 / 0.02
+     - 9.27 / 4.59
+
+Pulse trains (``make model-trains``): 20 pulses of 20 fC, 2 us apart, at
+code 8, on a quiet pixel and on one with 1 uA of leakage. With no leakage
+the last pulse stands 0.2 to 21 mV higher than the first, because each pulse
+comes only 1.9 to 4.8 reset time constants after the one before. On 1 uA the
+loop runs at its 1 uA crossover and integrates the train, so the last pulse
+stands 8.7 to 13.4 mV lower than on the quiet pixel, and the baseline is 8.8
+to 10.6 mV low 25 us after the train, against 0.4 to 1.2 mV with no leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First / last pulse, no leakage (mV)
+     - First / last pulse, 1 uA (mV)
+     - Baseline 25 us after, no leakage / 1 uA (mV)
+   * - typ
+     - 153.0 / 160.5
+     - 153.0 / 149.9
+     - -0.6 / -9.9
+   * - slow_hot
+     - 140.5 / 161.4
+     - 140.5 / 152.5
+     - -0.4 / -8.8
+   * - slow_cold
+     - 143.5 / 157.0
+     - 143.5 / 148.3
+     - -0.7 / -9.1
+   * - fast_cold
+     - 165.0 / 165.2
+     - 165.0 / 151.8
+     - -1.2 / -10.6
+
+Leakage step over 20 ms (``make model-step``): 0 to 1 uA at 1 ms and back to
+zero at 11 ms, code 8. The model recovers from the rising step faster than
+the transistors and from the falling step slower, because its help slews at
+one mean rate and its linear loop at the standing current is slower than the
+transistors' last approach to the baseline. At slow_hot the falling step is
+still 15.5 mV low at the end of its 10 ms window. The transistor figures are
+the ``leak`` and ``fall`` rows of ``signoff run signoff/herlume.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising step: excursion (mV), back within 20 mV (ms), transistors (ms)
+     - Falling step: excursion (mV), back within 20 mV (ms), transistors (ms)
+   * - typ
+     - 395, 0.81, 1.39
+     - 268, 4.01, 2.96
+   * - slow_hot
+     - 434, 1.45, 2.91
+     - 297, 8.20, 2.22
+   * - slow_cold
+     - 327, 1.55, 2.68
+     - 293, 5.54, 2.35
+   * - fast_cold
+     - 355, 0.40, 0.57
+     - 232, 1.57, 1.93
