@@ -90,6 +90,11 @@ test: all
 channel: all
 	signoff sim signoff/herlume.toml channel --corner typ
 
+# the trim register's testbench and reset test (work folder under build/)
+.PHONY: logic
+logic:
+	signoff sim signoff/herlume.toml logic --corner typ
+
 # Records too long for CI, each left in build/records/ with its table
 
 # baseline and trimmed gain over 32 fixed-seed mismatch samples at typ
