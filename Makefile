@@ -90,10 +90,14 @@ test: all
 channel: all
 	signoff sim signoff/herlume.toml channel --corner typ
 
-# the trim register's testbench and reset test (work folder under build/)
-.PHONY: logic
+# the trim register's testbench and reset test, and its stock flow (work
+# folders under build/)
+.PHONY: logic flow
 logic:
 	signoff sim signoff/herlume.toml logic --corner typ
+
+flow:
+	signoff sim signoff/herlume.toml flow --corner typ
 
 # Records too long for CI, each left in build/records/ with its table
 
