@@ -100,14 +100,52 @@ The core amplifier is drawn by `layout/csa_core.py` (162.7 x 157.0 um, most of i
 
 The channel configuration `signoff/herlume.toml` gives the drawn feedback array, reset chain, reset bias and bias their layouts, so signoff extracts them and every channel row simulates their extracted netlists. The core amplifier keeps its schematic there. `make extracted` runs every channel bench on the extracted core as well (`-D core_layout=build/layout/csa_core.gds`), and its result is recorded in `doc/records.rst`.
 
+## Trim register
+
+The register in `rtl/trim_reg.sv` is simulated in Icarus and placed and routed by the kit's stock OpenROAD flow. Its testbench (`tests/logic/trim_reg_tb.sv`) runs two registers in a daisy chain against a model of the chain, with the second register clocked 1 ns after the first and then 1 ns before it. Each run covers reset, a reset in the middle of a frame, an 8-bit chain load read back from both codes and from `sdo`, an update after the frame, an update while shifting, 16 back-to-back frames and 2000 random steps from a fixed seed. The reset test (`tests/logic/trim_reg_reset_tb.sv`) starts with every input unknown, asserts `rst_n` while the other inputs stay unknown or toggle, and counts the output bits that are X or Z in reset, after release with `upd` low and after an update with `sck` idle.
+
+In synthesis the update latch is built from the kit's reset latches (`sg13g2_dlhrq_1`). Yosys folds a behavioural latch reset into the enable, and releasing `rst_n` with `upd` low then races the closing enable against the data of `code[3]`. Simulation keeps the behavioural latch, and the flow runs the routed netlist on both benches with the kit's cell models.
+
+`flow/run.sh` runs the flow on 2 threads in `build/flow` in under a minute and takes its figures from the flow's own reports through `herlume/flow_report.py`. The constraints in `flow/trim_reg.sdc` give each one its reason. They are summarised below.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| `sck` | 100 ns | the tester's serial timing in `herlume/serial.py`, loaded once per trim |
+| `upd` | clock of its own, high from 25 to 75 ns | it opens the latches, and the tester keeps it three quarters of a period from the rising edges |
+| `sdi` | 5 ns after the falling edge of `sck` | tester, or the register before in a daisy chain with 1 ns of skew |
+| `sdo` | out within 5 ns of the falling edge | the budget of the next register's `sdi` |
+| `rst_n` | timed through the clear arcs, recovery and removal checked | the tester moves it only while `sck` is idle |
+| `code` | 25 ns | no capture clock, it sets analog switches |
+| Derate | 0.95 early, 1.05 late | the specification's 5% |
+| Corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | the kit's libraries |
+
+The figures below come from `make logic` and `make flow` on commit "Drop the pending rows of the trim register's bench, reset test, flow and logic fault, which now run".
+
+| Figure | Limit | Result | Bench |
+|---|---|---|---|
+| Failed checks in the testbench (31384 checks) | 0 | 0 | `logic` |
+| Output bits unknown after reset | 0 | 0 | `logic` |
+| Violations after detailed routing | 0 | 0 | `flow` |
+| Worst setup slack, slow / fast | 0 ns or more | 3.973 / 4.551 ns | `flow` |
+| Worst hold slack, slow / fast | 0 ns or more | 0.287 / 0.120 ns | `flow` |
+
+The worst setup path is `sdo` against its 5 ns budget, and the worst hold path runs between two stages of the shift register at the fast corner. The planted fault `tests/faults/sdo_rising_edge.patch` takes `sdo` straight from the last shift stage, and the testbench catches it with 5044 failed checks.
+
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus library for d_cosim, xschem, KLayout, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. The IP is signed off only when the last line of `signoff run` on each configuration in `signoff/` reads SIGNOFF PASS. Until then open items are listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus library for d_cosim, xschem, KLayout, Icarus Verilog, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. The IP is signed off only when the last line of `signoff run` on each configuration in `signoff/` reads SIGNOFF PASS. Until then open items are listed in `signoff/pending`.
 
 Run the channel bench at the typical corner, which prints its figures:
 
 ```
 make channel
+```
+
+Run the trim register's testbench and reset test, or its flow, which print their figures:
+
+```
+make logic
+make flow
 ```
 
 Run the tests, pytest first and then `signoff run` on every configuration in `signoff/`:
