@@ -30,8 +30,8 @@ set_input_delay -clock sck -clock_fall -max 5.0 [get_ports sdi]
 set_input_delay -clock sck -clock_fall -min -1.0 [get_ports sdi]
 
 # The tester moves rst_n only while sck is idle. It is timed as if it moved
-# a quarter period after a rising edge, so recovery and removal are checked
-# against every register with a quarter period to spare, 5 ns either way.
+# a quarter period after a rising edge, give or take 5 ns, so its recovery
+# and removal checks keep about a quarter period from every sck edge.
 set_input_delay -clock sck -max [expr {$period / 4 + 5.0}] [get_ports rst_n]
 set_input_delay -clock sck -min [expr {$period / 4 - 5.0}] [get_ports rst_n]
 
@@ -45,8 +45,8 @@ set_output_delay -clock sck -max [expr {$period / 2 - 5.0}] [get_ports sdo]
 set_output_delay -clock sck -min -1.0 [get_ports sdo]
 
 # The code only sets analog switches and has no capture clock. It must settle
-# within a quarter period of upd or rst_n, long before a charge is fired, and
-# it has no hold requirement, which the zero minimum states.
+# within a quarter period of the edge that moves it, long before a charge is
+# fired, and it has no hold requirement, which the zero minimum states.
 set_max_delay [expr {$period / 4}] -to [get_ports {code[*]}]
 set_min_delay 0.0 -to [get_ports {code[*]}]
 
