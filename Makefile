@@ -98,6 +98,15 @@ test: all
 channel: all
 	signoff sim signoff/herlume.toml channel --corner typ
 
+# the trim register's testbench and reset test, and its stock flow (work
+# folders under build/)
+.PHONY: logic flow
+logic:
+	signoff sim signoff/herlume.toml logic --corner typ
+
+flow:
+	signoff sim signoff/herlume.toml flow --corner typ
+
 # Records too long for CI, each left in build/records/ with its table
 
 # baseline and trimmed gain over 32 fixed-seed mismatch samples at typ
