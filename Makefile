@@ -158,3 +158,15 @@ model-step: model-parameters
 	for corner in $(MODEL_CORNERS); do \
 	  python3 -m herlume.records step $(MODEL_PARAMETERS)/$$corner/model_parameters.json build/records/model-step/$$corner || exit 1; \
 	done
+
+# ENC against leakage from 0 to 200 nA at the four corners
+.PHONY: enc-leakage
+enc-leakage: all
+	signoff sim signoff/herlume.toml enc_leakage --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --out build/records/enc_leakage
+
+# datasheet plots from the last sign-off run and the ENC record, committed
+# with this rule as their generator
+.PHONY: datasheet-plots
+datasheet-plots:
+	python3 -m herlume.plots build/signoff/herlume/spec build/records/enc_leakage/spec doc \
+	  --source "$(PLOT_SOURCE)"

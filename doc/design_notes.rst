@@ -667,3 +667,17 @@ through the lower clamp, and the model bench stopped. The sweep now starts
 at 0 V, and a clamp that stays under 1 uA in the sweep is fitted from its
 levels at 0.1 uA and 10 nA and extrapolated one decade. At slow_cold the
 lower clamp carries 1 uA at 0.046 V.
+
+Update latch of the trim register in synthesis
+----------------------------------------------
+
+The first routed register failed the timer's clock-gating check by 0.51 ns.
+Yosys had folded the behavioural latch's reset into its enable, as
+``upd | !rst_n``, so releasing ``rst_n`` with ``upd`` low closed the latches
+while the data of ``code[3]`` fell from 1 to 0, and the two buffers that the
+clock tree put on the enable let the data win. The register could then come
+out of reset with code 0 instead of 8. In synthesis each bit of the latch is
+now an ``sg13g2_dlhrq_1`` with its own reset, bit 3 stored inverted, and
+``flow/run.sh`` runs the routed netlist on the testbench and the reset test
+with the kit's cell models (``make flow``). Simulation keeps the behavioural
+latch, so the channel benches and the d_cosim view are unchanged.

@@ -111,7 +111,8 @@ extracted`` repeats every channel row on the extracted core
        edge that the next register samples.
      - major
      - ``sdo`` is retimed on the falling edge of ``sck``.
-     - the register's own bench, not built yet (listed in the pending list)
+     - row logic_bench (``tests/logic/trim_reg_tb.sv``, second clock 1 ns
+       late and 1 ns early) and the planted logic fault
 
 The leakage loop was revised after the first channel, and a review of the
 revision added cases L1 to L11. Each row names the bench and the row of
@@ -197,3 +198,86 @@ pending list gives its best figure.
      - Preset from a 100x replica of the small output path; at typ it lands
        within 0.5 nA of the 10.9 nA standing current.
      - row startup
+
+The behavioural model, the register's views and the planted faults that
+guard them were reviewed against the same questions: what a wrong model or a
+wrong register would look like, and which run would see it. Figures are from
+``signoff sim`` on ``signoff/herlume.toml`` (core and leakage loop
+schematic, other blocks extracted) and from ``make logic`` and ``make flow``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A model whose poles are fitted to the rise bench agrees with the
+       transistors by construction, so the agreement row would miss an error
+       in the Verilog-A code or in the way it is run.
+     - major
+     - The model bench fits its parameters in Python from the transistor
+       records and then simulates the compiled model in ngspice on the rise
+       bench's stimulus, with its own rise measurement. Unit tests run the
+       compiled model on a known answer (20 fC on 100 and 150 fF, a held
+       1 uA, a clamped 3 uA). Agreement 0.45 to 1.26%.
+     - row model_rise at every corner, ``tests/test_model.py``
+   * - M2
+     - The reset chain is a distributed line, so a lumped Rf fitted over the
+       whole AC response misses it by 21% and gives the wrong Cf.
+     - major
+     - Loop fitted from 20 Hz to 10 kHz only (residual 0.9 to 4.4%), reset
+       time constant from the pulse's own decay.
+     - model bench figures ``loop_fit_residual_pct`` and
+       ``rest_fit_residual_pct``
+   * - M3
+     - The model's loop has no large-signal help or clamps, so its leakage
+       step takes 7 ms and its falling step does not settle.
+     - major
+     - Clamps fitted from a DC sweep of the loop block, help slews from a
+       transient of the loop's current after both steps, with the clamp
+       current taken off. Recovery within a factor of 0.5 to 3.7 of the
+       transistors'.
+     - ``make model-step`` (``doc/records.rst``)
+   * - G1
+     - Register reset: an output left unknown after ``rst_n`` would load a
+       random trim into the array at power-up.
+     - major
+     - Shift register, update latch and ``sdo`` all reset. Synthesis builds
+       the latch from the kit's latches with their own reset, because Yosys
+       folded the reset into the enable, a clock-gating check on the first
+       routed netlist failed by 0.51 ns, and the code could come out of
+       reset as 0.
+     - row logic_reset (0 unknowns, RTL and routed netlist)
+   * - G2
+     - Daisy chain: two registers on one ``sck`` net skewed by 1 ns either
+       way must pass 8 bits without a hold or a shift error.
+     - major
+     - ``sdo`` on the falling edge (case C5).
+     - row logic_bench (0 failed checks in 31,384), hold slack 0.12 ns at
+       the fast corner (row flow_hold)
+   * - G3
+     - Update while shifting: with ``upd`` high during a frame the code
+       follows every shift, so a tester that holds ``upd`` high loads
+       intermediate codes into the array.
+     - minor
+     - Intended behaviour of a transparent latch, checked against the
+       bench's model. The tester pulses ``upd`` after the frame, a quarter
+       period clear of both ``sck`` edges.
+     - row logic_bench, ``herlume/serial.py`` and its tests
+   * - F1
+     - Circuit fault: the core's M1 entered 20u wide instead of 200u.
+     - planted
+     - The rise time grows to 10.9 ns at typ and the model's fitted poles
+       move with it.
+     - ``tests/faults/input_width_dropped.patch``, caught by row rise_time
+   * - F2
+     - Logic fault: ``sdo`` launched on the rising edge of ``sck``.
+     - planted
+     - The late-clocked second register takes each bit one shift early, and
+       with an early clock ``sdo`` no longer holds from one falling edge to
+       the next.
+     - ``tests/faults/sdo_rising_edge.patch``, caught by row logic_bench

@@ -29,16 +29,19 @@ def bench_folder(run, bench, corner):
 
 
 def printed_figures(folder):
-    """Figures printed as 'name = number' in a bench's run log."""
+    """Figures printed as 'name = number' by a bench's deck and its post script."""
     path = os.path.join(folder, "run.log")
     if not os.path.exists(path):
         raise PlotError(f"{path}: no run log")
     figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
+    for name in ("run.log", "post.log"):
+        if not os.path.exists(os.path.join(folder, name)):
+            continue
+        with open(os.path.join(folder, name)) as handle:
+            for line in handle:
+                match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
     return figures
 
 
@@ -89,10 +92,10 @@ def pulse(plt, run, output, source):
 # ENC against leakage at the four corners
 
 
-def enc(plt, run, output, source):
+def enc(plt, records, output, source):
     figure, axes = new_figure(plt, "ENC against leakage, CR-RC2 200 ns, estimate from .noise")
     for corner in CORNERS:
-        figures = printed_figures(bench_folder(run, "enc_leakage", corner))
+        figures = printed_figures(bench_folder(records, "enc_leakage", corner))
         points = sorted((int(match.group(1)), value) for name, value in figures.items()
                         if (match := re.fullmatch(r"enc_(\d+)na_e", name)))
         if len(points) < 2:
@@ -138,7 +141,10 @@ def leak(plt, run, output, source):
         for corner in CORNERS:
             record = read_record(os.path.join(bench_folder(run, bench, corner), f"{bench}.txt"))
             time, out = vector(record, "time"), vector(record, "v(out)")
-            axes.plot(time * 1e3, out, color=COLOURS[corner], linewidth=0.8, label=corner)
+            # skip the code load at 0.2 us
+            shown = time >= 50e-6
+            axes.plot(time[shown] * 1e3, out[shown], color=COLOURS[corner], linewidth=0.8,
+                      label=corner)
         axes.set_title(title, fontsize=9)
         axes.set_xlabel("time (ms)", fontsize=8)
         axes.tick_params(labelsize=8)
@@ -155,6 +161,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m herlume.plots",
                                      description="Draw the datasheet plots from a sign-off run.")
     parser.add_argument("run", help="the run's spec folder, for example build/signoff/herlume/spec")
+    parser.add_argument("records", help="the spec folder of the ENC record, from make enc-leakage")
     parser.add_argument("output", help="folder for the PNG files")
     parser.add_argument("--source", required=True, help="the run, as the plots name it")
     parser.add_argument("--only", choices=sorted(PLOTS), action="append")
@@ -167,7 +174,8 @@ def main(argv=None) -> int:
     os.makedirs(args.output, exist_ok=True)
     try:
         for name in args.only or PLOTS:
-            PLOTS[name](plt, args.run, args.output, args.source)
+            folder = args.records if name == "enc" else args.run
+            PLOTS[name](plt, folder, args.output, args.source)
     except (PlotError, RecordError, measure.WaveformError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

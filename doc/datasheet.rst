@@ -1,0 +1,554 @@
+Herlume datasheet
+=================
+
+Herlume is a one-channel charge-sensitive preamplifier hard macro for the
+readout of an avalanche photodiode (APD) pixel in a PET detector, on IHP
+SG13G2. It integrates the charge of a 3 pF pixel on a trimmable feedback
+capacitance, so a charge drawn from ``in`` gives a positive step at ``out`` of
+8.0 mV/fC after trim, on a baseline near 0.35 V. Its 10-90% rise time of
+about 5 ns carries the timing pick-off, and its noise of about 250 to 300
+electrons suits 511 keV energy measurement. A slow loop from ``out`` back to
+``in`` supplies the pixel's DC leakage of up to 1 uA and holds the baseline
+while the fast response stays as it is. A 4-bit code in a serial register
+trims the gain in production.
+
+.. code-block:: text
+
+               iref ──► bias ──► vbp vcp vcn vbn vbc   vref   irst   ibc
+                                       │                │       │      │
+      APD ─────┬──── in ──► csa_core ──┴──────► out ────┼───────┼──────┼──► next stage (0.5 pF)
+     (3 pF,    │      ▲                          │      │       │      │
+     leakage)  │      ├── feedback_array ◄───────┤   reset_bias │      │
+               │      │   (Cf trim, CL bank) ◄── code[3:0] ◄── trim_reg ◄── sck sdi upd rst_n
+               │      ├── reset_fb ◄─────────────┤  (vgr) ◄─────┘      │
+               │      └── leak_comp ◄────────────┘  (out against vref) ◄┘
+                          ▲
+                       preset_n
+
+The core amplifier is a folded cascode with a 1.5 mA NMOS input device whose
+drain is cascoded, a 150 uA PMOS output cascode and the dominant pole at
+``out``. The feedback capacitance is a cap_cmim array of a base capacitor
+and four binary trim bits, switched on the output side by long-channel
+transmission gates. The same code switches a compensation bank on ``out``.
+A chain of 11 triode NMOS units of several megohms discharges the feedback
+capacitance with a time constant of about 1 us. Its gate comes from a
+replica of one unit, fed by ``irst`` from the bias block and referred to
+``vref``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``in``
+     - analog in
+     - APD cathode, DC-coupled. Signal charge and leakage are drawn out of it.
+   * - ``out``
+     - analog out
+     - Output on a baseline of 0.30 to 0.40 V. Drive a load of 0.5 pF.
+   * - ``iref``
+     - current in
+     - 10 uA reference current into the pin.
+   * - ``sck``
+     - digital in
+     - Serial clock. Data is sampled on its rising edge.
+   * - ``sdi``
+     - digital in
+     - Serial data, MSB first.
+   * - ``upd``
+     - digital in
+     - Update. The code follows the shift register while ``upd`` is high.
+   * - ``rst_n``
+     - digital in
+     - Register reset, active low. Loads code 8.
+   * - ``preset_n``
+     - digital in
+     - Leakage-loop preset, active low at power-up only.
+   * - ``sdo``
+     - digital out
+     - Serial data out for a daisy chain. Changes on the falling edge of
+       ``sck``.
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V, ground.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Range
+     - Note
+   * - Supply ``vdd``
+     - 1.08 to 1.32 V
+     - shared with the register
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - Reference current ``iref``
+     - 10 uA
+     - from a source of 100 MOhm or more
+   * - Detector capacitance
+     - 3 pF
+     - the gain and rise time are given for it
+   * - Detector leakage
+     - 0 to 1 uA
+     - the loop's range is 2.5 uA or more at every corner
+   * - Load on ``out``
+     - 0.5 pF
+     -
+   * - Signal charge
+     - 2 to 30 fC
+     - 0.30 to 0.67 V at ``out``
+   * - Serial clock ``sck``
+     - 10 MHz or less
+     - the register is timed at a 100 ns period
+
+Characteristics
+---------------
+
+The table gives every row of the specification and of the project's own at
+the four sign-off corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V,
+85 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C). The
+slow corners take the worst-case resistors and capacitors and fast_cold the
+best-case ones. The analog figures come from ``signoff run
+signoff/herlume.toml`` on commit "Add make targets for the model records, an
+ENC sweep against leakage, the datasheet plot script, and design notes on
+the model's fits" (7.3 min on 8 cores). That run simulates the transistors
+with the feedback array, the reset chain, the reset bias and the bias
+extracted from their layouts, and the core amplifier and the leakage loop
+from their schematics (source *mixed* below). The core is drawn, and its
+extracted netlist gives the same rows (``make extracted``,
+``doc/records.rst``), but the sign-off keeps its schematic for run time. The
+leakage loop is not drawn yet. ENC is an estimate from ``.noise``. The
+margin is the distance of the worst corner from the limit, as a share of
+the limit. Bold figures miss their limit and are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 11 9 9 9 9 9 8
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Margin
+     - Source
+   * - Gain at code 8, 20 fC (mV/fC)
+     - 6.8 to 9.2
+     - 7.62
+     - 7.01
+     - 7.16
+     - 8.20
+     - 3%
+     - mixed
+   * - Gain error after trim (%), code chosen
+     - 2 or less
+     - 0.46 (5)
+     - 0.16 (1)
+     - 0.62 (2)
+     - 0.60 (9)
+     - 69%
+     - mixed
+   * - Rise time 10-90%, worse of codes 0 and 15 (ns)
+     - 6 or less
+     - 5.25
+     - 5.73
+     - 4.92
+     - 4.78
+     - 4.5%
+     - mixed
+   * - ENC, no leakage, CR-RC2 200 ns (e- rms)
+     - 350 or less
+     - 276
+     - 257
+     - 246
+     - 294
+     - 16%
+     - mixed
+   * - INL, code 0, 2 to 30 fC (%)
+     - 1 or less
+     - 0.15
+     - 0.68
+     - 0.57
+     - 0.29
+     - 32%
+     - mixed
+   * - Baseline, no leakage (V)
+     - 0.30 to 0.40
+     - 0.361
+     - 0.376
+     - 0.343
+     - 0.343
+     - 6%
+     - mixed
+   * - Baseline shift after 0 to 1 uA (mV)
+     - 20 or less
+     - 0.02
+     - 0.06
+     - 0.01
+     - 0.01
+     - 99%
+     - mixed
+   * - Overshoot after the leakage step (%)
+     - 20 or less
+     - 0.0
+     - 0.0
+     - 3.2
+     - 7.1
+     - 64%
+     - mixed
+   * - Phase margin, code 0 / 15 (deg)
+     - 55 or more
+     - 91.0 / 89.0
+     - 91.1 / 88.9
+     - 90.7 / 88.7
+     - 91.7 / 89.8
+     - 61%
+     - mixed
+   * - Start-up settling (ms)
+     - 5 or less
+     - 0.08
+     - 1.02
+     - 4.02
+     - 0.47
+     - 20%
+     - mixed
+   * - Supply power (mW)
+     - 4 or less
+     - 2.48
+     -
+     -
+     -
+     - 38%
+     - mixed
+   * - Model rise time against the transistors (%)
+     - 15 or less
+     - 0.45
+     - 0.79
+     - 1.26
+     - 0.57
+     - 92%
+     - model and mixed
+   * - Code read back after a serial load
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
+     -
+     - mixed
+   * - V(in) - vref, no leakage (mV)
+     - 50 or more
+     - 76.8
+     - 86.2
+     - 169.0
+     - 76.4
+     - 53%
+     - mixed
+   * - Recovery after 0 to 1 uA, to 20 mV (ms)
+     - 5 or less
+     - 1.38
+     - 2.91
+     - 2.68
+     - 0.57
+     - 42%
+     - mixed
+   * - Recovery after 1 uA to 0, to 20 mV (ms)
+     - 5 or less
+     - 2.96
+     - 2.22
+     - 2.35
+     - 1.93
+     - 41%
+     - mixed
+   * - Return 8 us after 2 fC / 30 fC (%)
+     - 1 or less
+     - 0.003 / 0.011
+     - 0.60 / 0.89
+     - 0.94 / 0.24
+     - 0.04 / 0.02
+     - 6%
+     - mixed
+   * - Baseline 20 us after four 30 fC pulses at 1 uA (mV)
+     - 15 or less
+     - 2.30
+     - 3.28
+     - 2.49
+     - 1.87
+     - 78%
+     - mixed
+   * - Start-up final level against vref (mV)
+     - 5 or less
+     - 0.19
+     - 3.14
+     - **7.75**
+     - 0.07
+     - -55%
+     - mixed
+   * - Undershoot after 30 fC on 1 uA (mV)
+     - 5 or less
+     - **8.21**
+     - **6.41**
+     - **19.2**
+     - **10.5**
+     - -283%
+     - mixed
+   * - Pulse shape on 1 uA against none, 20 us (%)
+     - 2 or less
+     - **2.49**
+     - **3.14**
+     - **3.23**
+     - **2.16**
+     - -62%
+     - mixed
+   * - Largest trim step (%)
+     - below 2
+     - **2.16**
+     - **2.16**
+     - **2.30**
+     - **2.06**
+     - -15%
+     - mixed
+
+Over 8 fixed-seed mismatch samples at typ the baseline lies between 0.336
+and 0.387 V and the gain error after trim is 0.75% or less. The spread of
+the code-8 gain before trim is 0.28% (sigma over mean). Over 32 samples
+(``make mismatch32``, ``doc/records.rst``) one baseline reaches 0.403 V.
+
+The stretch goals gate nothing. The rise time is 4.8 to 5.7 ns against the
+stretch goal of 3 ns. ENC with 75 nA of leakage is 560 e- at typ, 1188 at
+slow_hot, 2763 at slow_cold and 499 at fast_cold, against 500 e-. The gain at
+code 8 before trim is 7.04 to 8.20 mV/fC, and 7.037 at slow_hot misses the
+stretch window of 7.04 to 8.96 by 0.003.
+
+The trim register is judged on its RTL and on its routed netlist, at no
+corner of its own. Its self-checking testbench finds 0 failed checks in
+31,384, its reset test leaves 0 outputs unknown, and the kit's stock
+OpenROAD flow routes it with 0 violations, with a worst setup slack of
+3.97 ns and a worst hold slack of 0.12 ns over its slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) libraries with a 5% derate (``make logic`` and
+``make flow``, on commit "Give the reasons for the flow's period in ps, hold
+margin, fill cells and routing adjustment").
+
+Main curves
+-----------
+
+The output pulse for 20 fC at codes 0 and 15 at typ is shown with the
+behavioural model's pulse on the same stimulus. The model's rise time is
+within 0.5% of the transistors'. Its single reset time constant decays
+faster over the first microsecond than the transistors' reset chain, which
+acts as a distributed line.
+
+.. image:: plot_pulse.png
+
+ENC rises with the leakage's shot noise and with the loop's own noise at
+its output current. Between 25 and 150 nA, depending on the corner, the
+loop's second output path turns on and ENC rises steeply, to 4,170 to
+4,630 e- at 200 nA. The sweep is ``make enc-leakage`` (an estimate from
+``.noise``, source mixed), and at 0 and 75 nA it gives the ``noise`` bench's
+figures. At the 1 uA end of the leakage range the noise is therefore far
+above the 350 e- that the specification states with no leakage.
+
+.. image:: plot_enc.png
+
+The gain falls with the trim code by about 1.5 to 2.3% a step. The code that
+brings a channel to 8.0 mV/fC lies between 1 (slow_hot) and 9 (fast_cold).
+
+.. image:: plot_trim.png
+
+After a leakage step from 0 to 1 uA, ``out`` rises to the upper clamp (0.67
+to 0.81 V) while the loop ramps its current, then returns to the baseline.
+After the step back to zero it falls to the lower clamp and returns the same
+way.
+
+.. image:: plot_leak.png
+
+The plots are made by ``make datasheet-plots`` (``python3 -m
+herlume.plots``) from the sign-off run above and from ``make enc-leakage``
+on the same commit, and each plot names its source in its corner.
+
+Trim procedure
+--------------
+
+The gain must be trimmed on every channel, because the cap_cmim spread
+alone moves it by 10%. ``python3 -m herlume.trim --tester ngspice`` trims a
+simulated channel, and its ``Tester`` interface lets the same procedure run
+on a production tester.
+
+1. Shift the code in through ``sck`` and ``sdi``, MSB first, and pulse
+   ``upd``.
+2. Inject a calibrated charge of 20 fC into ``in`` and measure the step at
+   ``out`` over its baseline.
+3. Search the code by successive approximation from code 8, then try the
+   neighbouring code and keep the nearer one. A higher code gives a lower
+   gain.
+4. Stop with an error on a missing or garbled measurement, on a code out of
+   range, or on a gain that does not fall as the code rises. A target
+   outside the range returns the end code with a warning.
+
+The search takes four codes. At the four corners it ends within 0.62% of
+8.0 mV/fC.
+
+Serial port
+-----------
+
+The register holds a 4-bit shift register and a 4-bit update latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - Effect
+   * - ``rst_n`` low
+     - shift register to 0, code to 8, ``sdo`` low
+   * - rising ``sck``
+     - shift in ``sdi``, MSB first
+   * - falling ``sck``
+     - ``sdo`` takes the shift register's MSB
+   * - ``upd`` high
+     - the code follows the shift register
+
+Because ``sdo`` changes on the falling edge, a daisy-chained register whose
+clock arrives up to half a period late or early still takes the right bit.
+The testbench runs two chained registers with the second clock 1 ns late and
+1 ns early. Keep the register static while you measure pulses.
+
+Start-up and preset
+-------------------
+
+Hold ``preset_n`` low while the supply and ``iref`` come up. It presets the
+leakage loop's integrator near the standing current and its filter node to
+``vref``. Release it 20 us or more after the supply and ``iref`` are up,
+once ``in`` has charged to its operating point. ``rst_n`` resets only the
+register and leaves the loop as it is, so a register reset during operation
+does not disturb the baseline.
+
+After a supply ramp of 10 us and the release of ``preset_n`` 20 us later,
+``out`` settles within 5 mV of its final level in 0.08 to 4.0 ms. At
+slow_cold the final level is 7.75 mV from ``vref`` after 6 ms, which misses
+the project's own limit of 5 mV, because the fixed preset current falls
+about a quarter below the standing current there within 30 us of the
+release.
+
+Leakage compensation
+--------------------
+
+The loop compares ``out`` with ``vref`` in a low-transconductance OTA,
+integrates the error on a cap_cmim, and drives a degenerated PMOS device
+that sources current into ``in``. Its crossover is about 50 Hz at the
+standing current and about 1 kHz at 1 uA (24 to 143 Hz and 637 to 2300 Hz
+over the corners, from the model bench's AC runs). A clamp from ``out`` to
+``in`` above the signal range carries the leakage while the loop acquires a
+step, and a lower clamp holds ``in`` after a falling step. A help path acts
+on the error behind a 30 us low-pass and is dead between about -15 and
++100 mV, so a signal pulse does not engage it.
+
+The loop only sources current. It therefore needs ``in`` above ``vref``,
+which the standing current through the reset chain provides at every
+corner (76 to 169 mV). A 30 fC pulse on 1 uA of leakage leaves an
+undershoot of 6 to 19 mV, mostly from the reset chain's gate, which the
+pulse kicks. These misses are listed in ``signoff/pending``.
+
+Behavioural model
+-----------------
+
+``model/herlume.va`` is a continuous-time Verilog-A model of the channel for
+system simulation, compiled by ``make model`` with OpenVAF into
+``build/model/herlume.osdi``. Load it in ngspice with ``pre_osdi`` and
+instantiate it as ``N`` element ``herlume_model`` with the terminals
+``in``, ``out`` and ``vss``. Its trim code is the parameter ``code``. Take
+its other parameters from the model bench at your corner (``signoff sim
+signoff/herlume.toml model --corner NAME``), which writes them to
+``model_parameters.json``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Meaning and source
+   * - ``cf_code0``, ``cf_code15``
+     - feedback capacitance at codes 0 and 15, linear in between, fitted to
+       the transistors' pulse height
+   * - ``tau1_code*``, ``tau2_code*``
+     - two closed-loop poles, fitted to the rising edge
+   * - ``rf``
+     - reset resistance, from the pulse's decay at code 0
+   * - ``loop_hz``, ``rest_hz``
+     - loop crossover at 1 uA and at the standing current, from AC runs
+   * - ``range``, ``standing``
+     - largest loop current and the standing current
+   * - ``help_up_slew``, ``help_down_slew``
+     - the loop current's mean slew after a rising and a falling 1 uA step
+   * - ``upper_v``, ``lower_v`` and their ``_decade``
+     - clamp levels at 1 uA and their volts per decade
+
+The model follows the transistors' rise time within 1.3% at the four
+corners. Its help slews at one mean rate, so it recovers from the rising
+leakage step faster than the transistors and from the falling one slower
+(``doc/records.rst``).
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Extracted wiring (fF)
+   * - ``csa_core``
+     - 162.7 x 157.0
+     - 25,544
+     - 477
+   * - ``feedback_array``
+     - 117.7 x 25.8
+     - 3,037
+     - 2.1 on Cf
+   * - ``reset_fb``
+     -
+     - 153
+     - 12.7
+   * - ``reset_bias``
+     -
+     - 380
+     - 21.3
+   * - ``bias``
+     -
+     - 2,697
+     - 124.4
+
+Each block is drawn by its script in ``layout/`` from IHP's PCells, and
+``signoff run`` on its own configuration finds it DRC clean and LVS matched.
+Most of the core's area is the bias decoupling MIMs, which sit above the
+devices. The trim units of the feedback array are point-symmetric inside a
+ring of dummies. ``leak_comp`` is not drawn yet. Its capacitors alone take
+about 32,700 um2 of cap_cmim. The layout plots are made by ``make plots``.
+
+.. image:: layout_csa_core.png
+
+.. image:: layout_feedback_array.png
+
+Open items
+----------
+
+Every figure that is not met yet, and every part not built yet, stands in
+``signoff/pending`` with its best figure. The main ones are the pulse
+undershoot and shape on leakage, the start-up level at slow_cold, the
+largest trim step, the core's open-loop gain, the channel's sign-off on the
+extracted core, and the layout of the leakage loop.

@@ -48,7 +48,7 @@ The top level `top/herlume.spice` instantiates the leaves. `herlume_analog` hold
 
 ## Results
 
-The figures below come from `signoff run signoff/herlume.toml` on commit "Feed the help mirror diodes of the leakage loop in the dead band, so the extracted channel finds its operating point by .op" (4.6 min on 8 cores, 31 CPU-minutes, including the planted fault and its clean copy). The feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts. The core amplifier is drawn, but the channel configuration simulates its schematic, because on the extracted core the benches take 1 to 5.5 minutes each, against the 60 s budget (see `make extracted` below and `signoff/pending`). The leakage loop is not drawn. signoff therefore reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
+The figures below come from `signoff run signoff/herlume.toml` on commit "Add make targets for the model records, an ENC sweep against leakage, the datasheet plot script, and design notes on the model's fits" (7.3 min on 8 cores, 38 CPU-minutes, including the two planted circuit faults and their clean copies; the register's rows are in the section on the trim register). The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and its main curves. The feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts. The core amplifier is drawn, but the channel configuration simulates its schematic, because on the extracted core the benches take 1 to 5.5 minutes each, against the 60 s budget (see `make extracted` below and `signoff/pending`). The leakage loop is not drawn. signoff therefore reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -73,10 +73,17 @@ The figures below come from `signoff run signoff/herlume.toml` on commit "Feed t
 | Start-up settling from zero | 5 ms or less | 0.08 | 1.02 | 4.02 | 0.47 | `startup` |
 | Start-up final level against vref | 5 mV or less | 0.19 | 3.14 | **7.75** | 0.07 | `startup` |
 | Supply power | 4 mW or less | 2.48 | | | | `power` |
+| Model rise time against the transistors | 15% or less | 0.45 | 0.79 | 1.26 | 0.57 | `model` |
 | Return 8 us after 2 fC / 30 fC | 1% or less | 0.003 / 0.011 | 0.60 / 0.89 | 0.94 / 0.24 | 0.04 / 0.02 | `reset` |
 | Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.30 | 3.28 | 2.49 | 1.87 | `burst` |
 
 Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.336 to 0.387 V and the trimmed gain error 0.75% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5 (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
+
+## Behavioural model
+
+`model/herlume.va` is a continuous-time Verilog-A model of the channel, compiled by `make model` with OpenVAF. It is a charge integrator with the reset time constant, two closed-loop poles, and a leakage loop with its crossover at rest and at 1 uA, its range, its large-signal help and its clamps. The `model` bench (`python3 -m herlume.model`) runs the transistor channel at the corner on the rise bench, an AC run of the loop, a DC sweep of the loop block and a leakage step, fits the model's parameters, writes them to `model_parameters.json`, and runs the model on the rise bench's stimulus. The rise times agree within 1.3% at the four corners. `make model-linearity`, `make model-trains` and `make model-step` run the long records on the model, and `doc/records.rst` holds their results.
+
+The planted fault `tests/faults/input_width_dropped.patch` enters the core's input device ten times too narrow. The model's fitted poles move with the transistors, and the rise bench misses its row at typ (10.9 ns).
 
 ## Layout
 
@@ -133,7 +140,7 @@ The worst setup path is `sdo` against its 5 ns budget, and the worst hold path r
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus library for d_cosim, xschem, KLayout, Icarus Verilog, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. The IP is signed off only when the last line of `signoff run` on each configuration in `signoff/` reads SIGNOFF PASS. Until then open items are listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus library for d_cosim, xschem, KLayout, Icarus Verilog, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, OpenVAF, Python 3 with numpy and pytest (and matplotlib for `make datasheet-plots`), and `signoff`, the project's sign-off tool. The IP is signed off only when the last line of `signoff run` on each configuration in `signoff/` reads SIGNOFF PASS. Until then open items are listed in `signoff/pending`.
 
 Run the channel bench at the typical corner, which prints its figures:
 
