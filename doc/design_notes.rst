@@ -681,3 +681,35 @@ now an ``sg13g2_dlhrq_1`` with its own reset, bit 3 stored inverted, and
 ``flow/run.sh`` runs the routed netlist on the testbench and the reset test
 with the kit's cell models (``make flow``). Simulation keeps the behavioural
 latch, so the channel benches and the d_cosim view are unchanged.
+
+Feedback array rows against the window
+--------------------------------------
+
+The drawn array misses two of its own rows at the wcs corners: Cf at code
+15 is 147.4 fF against 145 fF, and the slowest switched plate has a time
+constant of 0.61 ns against 0.3 ns at slow_cold (``signoff sim
+signoff/feedback_array.toml array``). Each attempt below changes a copy of
+the extracted netlist in a development run folder and runs the block bench
+at slow_cold.
+
+- Base units of 3.87 um instead of 3.92 um give 144.8 fF at code 15, inside
+  the window, but raise the block bench's largest step from 2.48 to 2.54%
+  and the gain by 2% at every code. Units of 3.82 um give 142.2 fF and
+  2.61%, and units of 4.28 um give 167.1 fF and 2.10%. The window and the
+  step bound pull the base in opposite directions as long as bit 0 weighs
+  2.69 fF with its wiring, so neither row is met by the base alone.
+- Neighbouring plate lines on Metal4 couple 22 fF (bits 1 and 2) and 29 fF
+  (bits 2 and 3) to each other, so each plate carries 46 to 60 fF. Switch
+  devices twice as wide bring the time constant to 0.286 ns, but put 66 fF
+  more on ``out`` at code 15 (305 to 371 fF), which the rise time at
+  slow_hot cannot take with its 4.5% of margin. With the plate-to-plate
+  coupling moved to ``vss``, as grounded shields between the lines would
+  move it, the time constant grows to 0.90 ns, because each plate then sees
+  the whole coupling at every code. With the coupling removed, as lines
+  spaced apart would remove it, it is 0.37 ns, and with spaced lines and
+  switches 1.5 times as wide it is 0.29 ns for 33 fF more on ``out``.
+
+The array is therefore left as drawn, and both rows stand in
+``signoff/pending`` with these attempts. A redrawn array with a least
+significant bit below one MIM unit, spaced plate lines and wider switches
+meets both on these figures.
