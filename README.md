@@ -161,7 +161,9 @@ Run the tests, pytest first and then `signoff run` on every configuration in `si
 make test
 ```
 
-`make` builds the netlists under `build/netlist/`, the register's Icarus image and its d_cosim view under `build/cosim/`, the tester pin sources of the benches under `build/stimuli/`, and the drawn layouts under `build/layout/`.
+`make` builds the netlists under `build/netlist/`, the register's Icarus image and its d_cosim view under `build/cosim/`, the tester pin sources of the benches under `build/stimuli/`, the drawn layouts under `build/layout/`, and the compiled channel model under `build/model/`.
+
+The records too long for CI are make targets, and `doc/records.rst` holds their results: `make mismatch32`, `make crossings` and `make extracted` on the transistors, `make model-linearity`, `make model-trains` and `make model-step` on the model, and `make enc-leakage` for ENC against leakage. `make datasheet-plots PLOT_SOURCE="..."` redraws the datasheet's plots from the last `signoff run signoff/herlume.toml` and `make enc-leakage`, and `make plots` the layout plots.
 
 On a clean clone of commit "Record the crossings on the drawn blocks, the finger split that loses the core's operating point, and the results of the extracted run" with an empty HOME, `.ci/run` (which calls `make test`) took 4.6 min on 8 cores and 27 CPU-minutes, and ended SIGNOFF OPEN for `csa_core`, `feedback_array` and `herlume` and SIGNOFF PASS for `reset_fb`.
 
