@@ -453,7 +453,7 @@ def rise_deck(header, netlist, record):
 
 
 def rise_times(record, vdd):
-    """Rise time and the record segment at each code, as the rise bench takes them."""
+    """Rise time at each code, as the rise bench takes it."""
     time, out = vector(record, "time"), vector(record, "v(out)")
     result = {}
     for code, read, pulse in RISE_PULSES:

@@ -165,7 +165,7 @@ make test
 
 The records too long for CI are make targets, and `doc/records.rst` holds their results: `make mismatch32`, `make crossings` and `make extracted` on the transistors, `make model-linearity`, `make model-trains` and `make model-step` on the model, and `make enc-leakage` for ENC against leakage. `make datasheet-plots PLOT_SOURCE="..."` redraws the datasheet's plots from the last `signoff run signoff/herlume.toml` and `make enc-leakage`, and `make plots` the layout plots.
 
-On a clean clone of commit "Record the crossings on the drawn blocks, the finger split that loses the core's operating point, and the results of the extracted run" with an empty HOME, `.ci/run` (which calls `make test`) took 4.6 min on 8 cores and 27 CPU-minutes, and ended SIGNOFF OPEN for `csa_core`, `feedback_array` and `herlume` and SIGNOFF PASS for `reset_fb`.
+On a clean clone of commit "List the model records, the ENC sweep and the plot targets in the README" with an empty HOME, `.ci/run` (which calls `make test`) took 5.9 min on 8 cores and 36 CPU-minutes. pytest passed 342 tests, the four planted faults were caught, and the run ended SIGNOFF OPEN for `csa_core`, `feedback_array` and `herlume` (on the rows in `signoff/pending`) and SIGNOFF PASS for `reset_fb`.
 
 ## Trim procedure
 
