@@ -69,19 +69,17 @@ def pulse(plt, run, output, source):
     transistors = read_record(os.path.join(folder, "rise_transistors.txt"))
     model = read_record(os.path.join(folder, "rise_model.txt"))
     figure, axes = new_figure(plt, "Output pulse, 20 fC, typ")
+
+    def trace(record, name, start, **style):
+        time, out = vector(record, "time"), vector(record, name)
+        level = measure.baseline(time, out, start, 0.2e-6)
+        inside = (time >= start - 20e-9) & (time <= start + 2e-6)
+        axes.plot((time[inside] - start) * 1e9, (out[inside] - level) * 1e3, **style)
+
     for code, start, colour in ((0, 4e-6, "tab:blue"), (15, 16e-6, "tab:red")):
-        time = vector(transistors, "time")
-        out = vector(transistors, "v(out)")
-        level = measure.baseline(time, out, start, 0.2e-6)
-        inside = (time >= start - 20e-9) & (time <= start + 2e-6)
-        axes.plot((time[inside] - start) * 1e9, (out[inside] - level) * 1e3, color=colour,
-                  label=f"code {code}, transistors")
-        time = vector(model, "time")
-        out = vector(model, f"v(out{code})")
-        level = measure.baseline(time, out, start, 0.2e-6)
-        inside = (time >= start - 20e-9) & (time <= start + 2e-6)
-        axes.plot((time[inside] - start) * 1e9, (out[inside] - level) * 1e3, color=colour,
-                  linestyle="--", linewidth=0.8, label=f"code {code}, model")
+        trace(transistors, "v(out)", start, color=colour, label=f"code {code}, transistors")
+        trace(model, f"v(out{code})", start, color=colour, linestyle="--", linewidth=0.8,
+              label=f"code {code}, model")
     axes.set_xscale("symlog", linthresh=50)
     axes.set_xlabel("time after the charge (ns)", fontsize=8)
     axes.set_ylabel("out over baseline (mV)", fontsize=8)
