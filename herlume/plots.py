@@ -53,6 +53,13 @@ def new_figure(plt, title):
     return figure, axes
 
 
+def finish(figure, axes, xlabel, ylabel, path, source):
+    axes.set_xlabel(xlabel, fontsize=8)
+    axes.set_ylabel(ylabel, fontsize=8)
+    axes.legend(fontsize=7)
+    save(figure, path, source)
+
+
 def save(figure, path, source):
     figure.text(0.01, 0.005, f"made by python3 -m herlume.plots from {source}", fontsize=5,
                 color="grey")
@@ -81,10 +88,8 @@ def pulse(plt, run, output, source):
         trace(model, f"v(out{code})", start, color=colour, linestyle="--", linewidth=0.8,
               label=f"code {code}, model")
     axes.set_xscale("symlog", linthresh=50)
-    axes.set_xlabel("time after the charge (ns)", fontsize=8)
-    axes.set_ylabel("out over baseline (mV)", fontsize=8)
-    axes.legend(fontsize=7)
-    save(figure, os.path.join(output, "plot_pulse.png"), source)
+    finish(figure, axes, "time after the charge (ns)", "out over baseline (mV)",
+           os.path.join(output, "plot_pulse.png"), source)
 
 
 # ENC against leakage at the four corners
@@ -103,10 +108,8 @@ def enc(plt, records, output, source):
     axes.axhline(350, color="grey", linestyle=":", linewidth=0.8)
     axes.axhline(500, color="grey", linestyle="--", linewidth=0.8)
     axes.set_yscale("log")
-    axes.set_xlabel("leakage (nA)", fontsize=8)
-    axes.set_ylabel("ENC (e- rms)", fontsize=8)
-    axes.legend(fontsize=7)
-    save(figure, os.path.join(output, "plot_enc.png"), source)
+    finish(figure, axes, "leakage (nA)", "ENC (e- rms)", os.path.join(output, "plot_enc.png"),
+           source)
 
 
 # trim transfer: gain against code
@@ -122,10 +125,8 @@ def trim(plt, run, output, source):
         axes.plot(range(16), channel["gain_mv_fc"] * gains / gains[8], marker="o", markersize=3,
                   color=COLOURS[corner], label=corner)
     axes.axhline(8.0, color="grey", linestyle=":", linewidth=0.8)
-    axes.set_xlabel("trim code", fontsize=8)
-    axes.set_ylabel("gain (mV/fC)", fontsize=8)
-    axes.legend(fontsize=7)
-    save(figure, os.path.join(output, "plot_trim.png"), source)
+    finish(figure, axes, "trim code", "gain (mV/fC)", os.path.join(output, "plot_trim.png"),
+           source)
 
 
 # leakage steps, 0 to 1 uA and back
