@@ -322,6 +322,9 @@ the limit. Bold figures miss their limit and are listed in
      - -15%
      - mixed
 
+Every figure in this datasheet comes from that run unless its section names
+another.
+
 Over 8 fixed-seed mismatch samples at typ the baseline lies between 0.336
 and 0.387 V and the gain error after trim is 0.75% or less. The spread of
 the code-8 gain before trim is 0.28% (sigma over mean). Over 32 samples
@@ -450,7 +453,8 @@ The loop compares ``out`` with ``vref`` in a low-transconductance OTA,
 integrates the error on a cap_cmim, and drives a degenerated PMOS device
 that sources current into ``in``. Its crossover is about 50 Hz at the
 standing current and about 1 kHz at 1 uA (24 to 143 Hz and 637 to 2300 Hz
-over the corners, from the model bench's AC runs). A clamp from ``out`` to
+over the corners, from the model bench's AC runs in the sign-off run, on
+the schematic loop). A clamp from ``out`` to
 ``in`` above the signal range carries the leakage while the loop acquires a
 step, and a lower clamp holds ``in`` after a falling step. A help path acts
 on the error behind a 30 us low-pass and is dead between about -15 and
@@ -518,8 +522,8 @@ Layout
      - 477
    * - ``feedback_array``
      - 117.7 x 25.8
-     - 3,037
-     - 2.1 on Cf
+     - 3,036
+     - 225 in all, 2.1 on Cf
    * - ``reset_fb``
      -
      - 153
@@ -534,7 +538,12 @@ Layout
      - 124.4
 
 Each block is drawn by its script in ``layout/`` from IHP's PCells, and
-``signoff run`` on its own configuration finds it DRC clean and LVS matched.
+``signoff run`` on its own configuration (``signoff/csa_core.toml``,
+``signoff/feedback_array.toml``, ``signoff/reset_fb.toml``) finds it DRC
+clean and LVS matched. The areas and the extracted wiring in the table come
+from those runs in the clean-clone CI run of commit "List the model records,
+the ENC sweep and the plot targets in the README" (``report.json`` of each
+configuration, extracted layouts).
 Most of the core's area is the bias decoupling MIMs, which sit above the
 devices. The trim units of the feedback array are point-symmetric inside a
 ring of dummies. ``leak_comp`` is not drawn yet. Its capacitors alone take

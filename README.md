@@ -81,7 +81,7 @@ Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, g
 
 ## Behavioural model
 
-`model/herlume.va` is a continuous-time Verilog-A model of the channel, compiled by `make model` with OpenVAF. It is a charge integrator with the reset time constant, two closed-loop poles, and a leakage loop with its crossover at rest and at 1 uA, its range, its large-signal help and its clamps. The `model` bench (`python3 -m herlume.model`) runs the transistor channel at the corner on the rise bench, an AC run of the loop, a DC sweep of the loop block and a leakage step, fits the model's parameters, writes them to `model_parameters.json`, and runs the model on the rise bench's stimulus. The rise times agree within 1.3% at the four corners. `make model-linearity`, `make model-trains` and `make model-step` run the long records on the model, and `doc/records.rst` holds their results.
+`model/herlume.va` is a continuous-time Verilog-A model of the channel, compiled by `make model` with OpenVAF. It is a charge integrator with the reset time constant, two closed-loop poles, and a leakage loop with its crossover at rest and at 1 uA, its range, its large-signal help and its clamps. The `model` bench (`python3 -m herlume.model`) runs the transistor channel at the corner on the rise bench, an AC run of the loop, a DC sweep of the loop block and a leakage step, fits the model's parameters, writes them to `model_parameters.json`, and runs the model on the rise bench's stimulus. In the sign-off run of the results table the model's rise times agree with the transistors' within 1.3% at the four corners. `make model-linearity`, `make model-trains` and `make model-step` run the long records on the model, and `doc/records.rst` holds their results.
 
 The planted fault `tests/faults/input_width_dropped.patch` enters the core's input device ten times too narrow. The model's fitted poles move with the transistors, and the rise bench misses its row at typ (10.9 ns).
 
