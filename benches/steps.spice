@@ -1,4 +1,4 @@
-Herlume trim steps from the closed-loop transimpedance at 1 MHz
+Herlume trim steps from the feedback capacitance at 1 MHz
 .option num_threads=1
 .include $ROOT/top/herlume.spice
 .include $ROOT/benches/apd.spice
@@ -40,8 +40,9 @@ end
 setplot const
 let code = op1.code
 
-* Between the RfCf corner (about 130 kHz) and the closed-loop bandwidth the
-* output is the input charge over Cf, so gains at one frequency give the steps.
+* Write the transimpedance at each code. The imaginary part of its inverse is
+* Cf with the finite-gain loss, whereas its magnitude at 1 MHz, only a few
+* times above the RfCf corner, still carries some of Rf.
 let supply = @vsupply[dc]
 while code < 16
   let level0 = (code - 2 * floor(code / 2)) * supply
@@ -53,8 +54,9 @@ while code < 16
   alter vcode2 dc = $&level2
   alter vcode3 dc = $&level3
   ac lin 1 1meg 1meg
-  let gain = mag(v(out))
-  wrdata steps.txt gain
+  let zreal = real(v(out))
+  let zimag = imag(v(out))
+  wrdata steps.txt zreal zimag
   setplot const
   let code = code + 1
 end

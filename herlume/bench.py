@@ -187,30 +187,37 @@ def pulse():
         figure(f"undershoot_{name}_mv", measure.undershoot(time, out, level, PULSE_AT, time[-1]) * 1e3)
 
 
-# steps: closed-loop gain at each code from an AC run
+# steps: feedback capacitance at each code from an AC run
 TRIM_CODES = 16
 
 
-def read_gains(path):
-    """Gains appended by the steps deck, one line a code, each after its own header."""
+def read_impedances(path):
+    """Transimpedances appended by the steps deck, one line a code after its
+    own header, as frequency, real and imaginary part."""
     if not os.path.exists(path):
         raise RecordError(f"{path}: no such record, the simulation did not write it")
-    gains = []
+    frequencies = []
+    impedances = []
     with open(path) as handle:
         for line in handle:
             fields = line.split()
             if not fields or not fields[0][0].isdigit():
                 continue
-            if len(fields) != 2:
-                raise RecordError(f"{path}: expected frequency and gain, got {line.strip()!r}")
-            gains.append(float(fields[1]))
-    if len(gains) != TRIM_CODES:
-        raise RecordError(f"{path}: {len(gains)} gains, expected {TRIM_CODES}")
-    return gains
+            if len(fields) != 3:
+                raise RecordError(f"{path}: expected frequency, real and imaginary part, got {line.strip()!r}")
+            frequencies.append(float(fields[0]))
+            impedances.append(complex(float(fields[1]), float(fields[2])))
+    if len(impedances) != TRIM_CODES:
+        raise RecordError(f"{path}: {len(impedances)} impedances, expected {TRIM_CODES}")
+    if len(set(frequencies)) != 1:
+        raise RecordError(f"{path}: the codes were run at different frequencies")
+    return frequencies[0], impedances
 
 
 def steps():
-    steps = measure.trim_steps_percent(read_gains(record_path("steps")))
+    frequency, impedances = read_impedances(record_path("steps"))
+    capacitance = measure.feedback_capacitance(frequency, impedances)
+    steps = measure.trim_steps_percent(1.0 / capacitance)
     for code, step in enumerate(steps):
         figure(f"step_{code}_{code + 1}_pct", step)
     figure("largest_step_pct", float(np.max(steps)))

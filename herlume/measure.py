@@ -213,6 +213,30 @@ def trim_steps_percent(gains):
     return steps
 
 
+def feedback_capacitance(frequency, impedances):
+    """Capacitance of the feedback from the closed-loop transimpedance.
+
+    Rf sits in parallel with Cf, so the imaginary part of 1/Z over omega is
+    Cf alone at any frequency, whereas |Z| mixes in Rf near the RfCf corner.
+    """
+    try:
+        impedances = np.asarray(impedances, dtype=complex)
+        frequency = float(frequency)
+    except (TypeError, ValueError) as error:
+        raise WaveformError(f"impedances are not numeric: {error}") from None
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise WaveformError(f"frequency must be positive, got {frequency}")
+    if impedances.ndim != 1 or impedances.size == 0 or not np.all(np.isfinite(impedances)):
+        raise WaveformError("impedances must be a finite list")
+    if np.any(impedances == 0):
+        raise WaveformError("an impedance is zero, so the output did not move")
+    capacitance = np.imag(1.0 / impedances) / (2 * np.pi * frequency)
+    if not np.all(capacitance > 0):
+        code = int(np.argmax(capacitance <= 0))
+        raise WaveformError(f"the feedback at entry {code} is not capacitive")
+    return capacitance
+
+
 def undershoot(time, value, level, start, stop):
     """Largest distance below `level` from `start` to `stop`, zero if none."""
     time, value = _record(time, value)

@@ -313,33 +313,61 @@ def test_pulse_on_a_dead_channel_fails(tmp_path, monkeypatch, capsys):
     assert "leaky channel sits -351.0 mV from vref" in capsys.readouterr().err
 
 
-def write_gains(path, gains):
+def write_impedances(path, impedances, frequency=1e6):
     with open(path, "w") as handle:
-        for gain in gains:
-            handle.write(" frequency         gain\n")
-            handle.write(f" 1.0000000000e+06  {gain:.10e}\n")
+        for impedance in impedances:
+            handle.write(" frequency         zreal          zimag\n")
+            handle.write(f" {frequency:.10e}  {impedance.real:.10e}  {impedance.imag:.10e}\n")
+
+
+def closed_loop(capacitance_ff, resistance=10e6, frequency=1e6):
+    admittance = 1.0 / resistance + 2j * np.pi * frequency * np.asarray(capacitance_ff) * 1e-15
+    return 1.0 / admittance
 
 
 def test_steps_report_the_largest(tmp_path, monkeypatch, capsys):
     capacitance = 110.0 + 2.0 * np.arange(16)
     capacitance[5:] += 1.0
-    write_gains(tmp_path / "steps.txt", 1e15 / capacitance)
+    write_impedances(tmp_path / "steps.txt", closed_loop(capacitance))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main(["steps"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["largest_step_pct"]) == pytest.approx(3.0 / 118.0 * 100, rel=1e-4)
     assert float(lines["step_4_5_pct"]) == pytest.approx(3.0 / 118.0 * 100, rel=1e-4)
+    assert float(lines["step_0_1_pct"]) == pytest.approx(2.0 / 110.0 * 100, rel=1e-4)
+
+
+def test_steps_are_not_diluted_by_rf(tmp_path, monkeypatch, capsys):
+    # With 10 MOhm the magnitude at 1 MHz reads at most 1.97 % for these 2 % steps
+    capacitance = 100.0 * 1.02 ** np.arange(16)
+    impedances = closed_loop(capacitance)
+    magnitude_steps = (np.abs(impedances[:-1]) / np.abs(impedances[1:]) - 1) * 100
+    assert np.max(magnitude_steps) < 1.98
+    write_impedances(tmp_path / "steps.txt", impedances)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["steps"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["largest_step_pct"]) == pytest.approx(2.0, rel=1e-4)
 
 
 def test_steps_with_a_code_missing_fail(tmp_path, monkeypatch, capsys):
-    write_gains(tmp_path / "steps.txt", 1e15 / (110.0 + 2.0 * np.arange(15)))
+    write_impedances(tmp_path / "steps.txt", closed_loop(110.0 + 2.0 * np.arange(15)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main(["steps"]) == 1
-    assert "15 gains, expected 16" in capsys.readouterr().err
+    assert "15 impedances, expected 16" in capsys.readouterr().err
+
+
+def test_steps_of_a_resistive_feedback_fail(tmp_path, monkeypatch, capsys):
+    impedances = closed_loop(110.0 + 2.0 * np.arange(16))
+    impedances[3] = np.conj(impedances[3])
+    write_impedances(tmp_path / "steps.txt", impedances)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["steps"]) == 1
+    assert "entry 3 is not capacitive" in capsys.readouterr().err
 
 
 def test_steps_with_a_garbled_line_fail(tmp_path, monkeypatch, capsys):
-    (tmp_path / "steps.txt").write_text(" frequency gain\n 1e6 2e13 7\n")
+    (tmp_path / "steps.txt").write_text(" frequency zreal zimag\n 1e6 2e5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main(["steps"]) == 1
-    assert "expected frequency and gain" in capsys.readouterr().err
+    assert "expected frequency, real and imaginary part" in capsys.readouterr().err

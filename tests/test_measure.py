@@ -15,6 +15,7 @@ from herlume.measure import (
     settling_time,
     shape_difference_percent,
     trim_steps_percent,
+    feedback_capacitance,
     undershoot,
 )
 
@@ -327,3 +328,22 @@ def test_shape_difference_without_a_reference_pulse_fails():
     flat = np.full_like(time, 0.35)
     with pytest.raises(WaveformError, match="no positive height"):
         shape_difference_percent(time, flat, flat, 10e-6, 30e-6, 2e-6)
+
+
+# feedback capacitance from the transimpedance
+
+def test_feedback_capacitance_of_rf_and_cf():
+    capacitance = np.array([110e-15, 125e-15])
+    impedance = 1.0 / (1.0 / 10e6 + 2j * np.pi * 1e6 * capacitance)
+    assert feedback_capacitance(1e6, impedance) == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_feedback_capacitance_needs_the_right_frequency():
+    impedance = 1.0 / (2j * np.pi * 1e6 * np.array([110e-15]))
+    assert feedback_capacitance(2e6, impedance)[0] == pytest.approx(55e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("impedances", [[], [0j], [1e5 + 0j], [complex("nan")], ["x"]])
+def test_feedback_capacitance_refuses_bad_records(impedances):
+    with pytest.raises(WaveformError):
+        feedback_capacitance(1e6, impedances)
