@@ -196,7 +196,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1060 0 0 {name=MCLR w=2u l=1u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 2 1 {name=MCLP w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1020 1190 0 0 {name=RL w=0.5u l=60u model=rppd body=vss spiceprefix=X b=9 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1160 1190 0 0 {name=CCL model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1700 1030 0 0 {name=RF w=0.5u l=288u model=rppd body=vss spiceprefix=X b=19 m=1}
+C {sg13g2_pr/rppd.sym} 1700 1030 0 0 {name=RF w=0.5u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 1060 0 1 {name=l400 sig_type=std_logic lab=fs[0]}
+C {sg13g2_pr/rppd.sym} 1700 1160 0 0 {name=RFS[0:19] w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 1130 0 1 {name=l401 sig_type=std_logic lab=fs[0:19]}
+C {lab_pin.sym} 1700 1190 0 1 {name=l402 sig_type=std_logic lab=fs[1:19],filt}
 C {sg13g2_pr/cap_cmim.sym} 1840 1190 0 0 {name=CF model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1200 0 0 {name=MPF w=0.3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 900 2 1 {name=MDC w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -413,8 +417,6 @@ N 1020 1220 1020 1320 {}
 N 1160 1220 1160 1320 {}
 N 940 820 1460 820 {}
 N 940 1320 1460 1320 {}
-N 1700 1060 1700 1130 {}
-N 1700 1130 1840 1130 {}
 N 1840 1130 1840 1160 {}
 N 1840 1130 2000 1130 {}
 N 2000 1130 2000 1170 {}
@@ -623,6 +625,7 @@ T {2/1 lower clamp} 1415 1034 0 0 0.25 0.25 {}
 T {Lower clamp} 920 740 0 0 0.5 0.5 {}
 T {3 MOhm} 1795 1014 0 0 0.25 0.25 {}
 T {10 pF, 30 us with RF} 1935 1174 0 0 0.25 0.25 {}
+T {short first segment, then 20 x 288 um, so out sees one small end} 1540 1215 0 0 0.25 0.25 {}
 T {0.3/2 filt to vref} 2075 1174 0 0 0.25 0.25 {}
 T {0.3/1 sets pdel in preset} 2255 874 0 0 0.25 0.25 {}
 T {0.15/10 slow discharge} 2255 1074 0 0 0.25 0.25 {}
