@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(filter $(CELLS),$(basename $(no
 
 .PHONY: all netlists clean
 
-all: netlists cosim stimuli layouts model
+all: netlists cosim stimuli layouts merged model
 
 netlists: $(NETLISTS)
 
@@ -34,6 +34,15 @@ build/layout/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	klayout -zz -r $< -rd output=$(CURDIR)/$@ >$(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "$<: no layout written"; exit 1; }
+
+# the core's extracted netlist with its parallel fingers merged, which the
+# channel benches simulate; Magic lists each of its 250 fingers as a device
+.PHONY: merged
+merged: build/merged/csa_core.spice
+
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice herlume/fingers.py
+	signoff extract signoff/$*.toml $* >build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
+	python3 -m herlume.fingers build/extracted/$*.spice $@
 
 # small layout plots for the documents, committed with this rule as their generator
 .PHONY: plots
