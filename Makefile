@@ -118,16 +118,17 @@ flow:
 
 # Records too long for CI, each left in build/records/ with its table
 
-# baseline and trimmed gain over 32 fixed-seed mismatch samples at typ
+# baseline, trimmed gain and INL over 32 fixed-seed mismatch samples at typ
 .PHONY: mismatch32
 mismatch32: all
-	signoff sim signoff/herlume.toml channel trim --corner typ --samples 32 --out build/records/mismatch32
+	signoff sim signoff/herlume.toml channel trim inl --corner typ --samples 32 --out build/records/mismatch32
 
-# every channel row on the extracted core, at the four corners and over mismatch
+# every channel row on Magic's own netlist of the core, finger by finger, at
+# the four corners and over mismatch, against the merged one that CI runs
 EXTRACTED_BENCHES := channel rise noise trim inl leak loop power startup reset burst fall pulse steps
 .PHONY: extracted
 extracted: all
-	signoff sim signoff/herlume.toml $(EXTRACTED_BENCHES) -D core_layout=build/layout/csa_core.gds --out build/records/extracted
+	signoff sim signoff/herlume.toml $(EXTRACTED_BENCHES) -D core_netlist= --out build/records/extracted
 
 # the crossings of the specification's ranges, every corner of benches/crossings.toml
 CROSSINGS := ff_hot_low_bcs,ff_hot_low_wcs,ss_bcs_room_low,ss_bcs_hot_low,ff_wcs_room_high,ff_wcs_cold_high
