@@ -713,3 +713,35 @@ The array is therefore left as drawn, and both rows stand in
 ``signoff/pending`` with these attempts. A redrawn array with a least
 significant bit below one MIM unit, spaced plate lines and wider switches
 meets both on these figures.
+
+Lumped filter resistor on the output
+------------------------------------
+
+The rise at slow_hot, code 0, was 5.73 ns, with 1.13 pF on ``out``. Of
+that, 274 fF came from RF, the 5.76 mm rppd of the loop's 30 us low-pass,
+because the kit's rppd subcircuit puts half of the body's substrate
+capacitance at each terminal. In silicon that capacitance sits behind
+megohms, so ``out`` sees only the first few hundred micrometres. RF is now
+a 36 um first segment followed by twenty segments of 288 um, and the rise
+at slow_hot is 4.51 ns with the core extracted (``signoff sim
+signoff/herlume.toml rise --corner slow_hot``). The phase margin at code 0
+is 90.8 degrees there and 91.7 degrees at fast_cold (``loop`` bench). No
+other long resistor sits on ``out`` or ``in``.
+
+Merged fingers lose their fringe capacitance
+--------------------------------------------
+
+Magic extracts each 5 um finger of the core as a device of its own, so a
+channel bench on the extracted core took two to three times as long as on
+the schematic. The first merge wrote each group of parallel fingers as one
+device with ``ng`` fingers and the summed areas. Its rise at slow_hot was
+5.47 ns against 5.82 ns for Magic's netlist, because the kit divides the
+outer fringe capacitance of a device by ``ng``. A gate-capacitance run of
+M1 alone gave 411 fF for the merged device against 489 fF for forty fingers.
+The merge (``herlume/fingers.py``) now repeats one finger with ``m`` and
+the mean areas, which gives the same 489 fF, the same open-loop gain and
+unity-gain frequency as Magic's netlist in the core's gain bench, and a
+rise within 0.5% at typ (4.118 against 4.096 ns) in half the time. Under
+mismatch ``m`` keeps the threshold spread of the whole device but draws one
+width and length offset for all its fingers, which overstates that small
+part of the spread.
