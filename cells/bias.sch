@@ -68,7 +68,8 @@ N 1240 -300 1250 -300 {}
 N 1250 -300 1250 -350 {}
 N 1250 -350 1240 -350 {}
 N 1200 -300 1160 -300 {}
-N 1240 -270 1240 170 {}
+N 1240 -270 1240 -200 {}
+N 1240 -140 1240 170 {}
 N 1240 140 1300 140 {}
 N 1300 140 1300 200 {}
 N 1300 200 1280 200 {}
@@ -207,7 +208,8 @@ C {lab_wire.sym} 940 180 0 0 {name=l8 sig_type=std_logic lab=fpn2}
 C {lab_pin.sym} 1000 -60 0 1 {name=l9 sig_type=std_logic lab=pd}
 C {lab_wire.sym} 840 310 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1160 -300 0 0 {name=l11 sig_type=std_logic lab=pd}
-C {lab_wire.sym} 1240 -140 0 1 {name=l12 sig_type=std_logic lab=vbcd}
+C {lab_wire.sym} 1240 -235 0 1 {name=l12 sig_type=std_logic lab=vbcd}
+C {lab_wire.sym} 1240 -60 0 1 {name=l36 sig_type=std_logic lab=sink_replica}
 C {lab_wire.sym} 1280 260 0 0 {name=l13 sig_type=std_logic lab=cbb}
 C {lab_wire.sym} 1580 10 0 0 {name=l14 sig_type=std_logic lab=bc1}
 C {lab_wire.sym} 1580 -110 0 0 {name=l15 sig_type=std_logic lab=bc2}
@@ -237,7 +239,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MFN2 w=0.15u l=10u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MFN3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -300 0 0 {name=MP5 w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 1 {name=MN5 w=1.2u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1320 400 0 0 {name=R5 w=0.5u l=14u model=rppd body=vss spiceprefix=X b=0 m=1 value=7.33k}
+C {sg13g2_pr/rppd.sym} 1320 400 0 0 {name=R5 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1 value=4.3k}
+C {sg13g2_pr/rppd.sym} 1240 -170 0 0 {name=R6 w=0.5u l=6u model=rppd body=vss spiceprefix=X b=0 m=1 value=3.3k}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 70 0 0 {name=MFBC1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -50 0 0 {name=MFBC2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -170 0 0 {name=MFBC3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -248,13 +251,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 720 60 0 0 {name=MFP2 w=0.15u l=10u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 180 0 0 {name=MFP3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 320 0 0 {name=MN2C w=5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 500 0 0 {name=MN2 w=5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -300 0 1 {name=MP2 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -300 0 1 {name=MP2 w=0.57u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 70 0 1 {name=MFCP1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -50 0 1 {name=MFCP2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -170 0 1 {name=MFCP3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -300 0 0 {name=MP3 w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 200 0 1 {name=MN3 w=0.8u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1960 400 0 0 {name=R2 w=0.5u l=43u model=rppd body=vss spiceprefix=X b=0 m=1 value=22.2k}
+C {sg13g2_pr/rppd.sym} 1960 400 0 0 {name=R2 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1 value=25.8k}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -170 0 0 {name=MFCN1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -50 0 0 {name=MFCN2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2280 70 0 0 {name=MFCN3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -304,26 +307,29 @@ M4 gate leakage lifted vbp
 25 mV above pd.} 690 450 0 0 0.25 0.25 {}
 T {5/0.5, 12.5 uA into
 the vbc replica} 1350 -330 0 0 0.25 0.25 {}
-T {1.2/0.3 sink cascode
-replica, density of M5C} 1320 165 0 0 0.25 0.25 {}
-T {lifts vbc, so s5
-sits near 0.2 V} 1440 440 0 0 0.25 0.25 {}
+T {47 mV, so vbc sits
+below the mirror
+cascode gate vbcd} 1360 -195 0 0 0.25 0.25 {}
+T {1.2/0.3 replica
+of M5C} 1320 165 0 0 0.25 0.25 {}
+T {with MN5 sets s5
+at 0.16 to 0.19 V} 1440 440 0 0 0.25 0.25 {}
 T {three pseudo-
 resistors filter vbc} 1680 -260 0 0 0.25 0.25 {}
 T {5/0.5, 12.5 uA into
 the vcn replica} 1990 -330 0 0 0.25 0.25 {}
 T {0.8/0.15 M3 replica
 at its current density} 1960 165 0 0 0.25 0.25 {}
-T {sets the M1 drain
-near 0.3 V} 2080 440 0 0 0.25 0.25 {}
+T {sets the M1 drain at
+0.31 to 0.39 V} 2080 440 0 0 0.25 0.25 {}
 T {three pseudo-
 resistors filter vcn} 2280 170 0 0 0.25 0.25 {}
 T {three pseudo-
 resistors filter vcp} 2700 -150 0 0 0.25 0.25 {}
-T {1/1 M2 replica at 24 times
-its current density, so M4
-keeps about 0.3 V at
-every passive corner} 3160 -370 0 0 0.25 0.25 {}
+T {0.57/0.5 diode at 12 times
+the density of M2, so M4
+keeps 70 to 100 mV over
+Vdsat at every corner} 3160 -370 0 0 0.25 0.25 {}
 T {5/0.3 cascode
 10 uA for vcp} 3190 290 0 0 0.25 0.25 {}
 T {5/1, one unit} 3190 490 0 0 0.25 0.25 {}

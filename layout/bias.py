@@ -37,7 +37,8 @@ def unit(kind, length, gate_shift=0.0):
 # Tracks of one channel that never overlap share a height.
 TRACKS = {
     "A": {"n6": 6.6, "n4": 6.6, "n2": 6.6, "vbn": 7.2, "iref": 7.8, "pd": 8.4, "cbb": 9.0, "cnb": 9.6},
-    "B": {"irst": 17.3, "ibc": 17.3, "cpd": 17.9, "vbcd": 18.5, "cnd": 19.1, "vref": 19.7},
+    "B": {"irst": 17.3, "ibc": 17.3, "cpd": 17.9, "vbcd": 18.5, "cnd": 19.1, "vref": 19.7,
+          "sink_replica": 20.3},
     "C": {"vdd": 27.5, "vr1": 28.1, "pd": 28.7, "vbcd": 29.3, "cnd": 29.9},
 }
 TRACK_WIDTH = 0.3
@@ -115,7 +116,7 @@ N2 = [  # name, width, length, above, gate, source, drain
     ("MN6C", 0.5, 0.3, "MN6", "vbcd", "n6", "irst"),
     ("MN4C", 0.5, 0.3, "MN4", "vbcd", "n4", "ibc"),
     ("MN2C", 5.0, 0.3, "MN2", "vbcd", "n2", "cpd"),
-    ("MN5", 1.2, 0.3, "MN0", "vbcd", "cbb", "vbcd"),
+    ("MN5", 1.2, 0.3, "MN0", "sink_replica", "cbb", "sink_replica"),
     ("MN3", 0.8, 0.15, "MN1", "cnd", "cnb", "cnd"),
 ]
 for name, width, length, above, gate, source, drain in N2:
@@ -147,7 +148,7 @@ for name, width, length, fingers, drain in P1:
 # PMOS cascode replica MP2 from vdd and the vref cascode MP4C, clear of the
 # cascode stubs below them
 P2 = [  # name, width, length, source, drain
-    ("MP2", 1.0, 1.0, "vdd", "cpd"),
+    ("MP2", 0.57, 0.5, "vdd", "cpd"),
     ("MP4C", 5.0, 0.5, "vr1", "vref"),
 ]
 cursor = mirror_x["MN1"] + 2.5
@@ -173,7 +174,7 @@ nfilter, nfilter_pins = unit("nmos", 10.0)
 pfilter, pfilter_pins = unit("pmos", 10.0)
 FILTERS = [  # kind, x, y of the first row, row step, channel, input, output
     ("n", STACK_X, 3.5, -1.0, "A", "iref", "vbn"),
-    ("n", STACK_X, 15.0, -1.0, "B", "vbcd", "vbc"),
+    ("n", STACK_X, 15.0, -1.0, "B", "sink_replica", "vbc"),
     ("n", STACK_X + 12.5, 15.0, -1.0, "B", "cpd", "vcp"),
     ("p", STACK_X + 1.0, 31.5, 1.0, "C", "pd", "vbp"),
     ("p", STACK_X + 13.5, 31.5, 1.0, "C", "cnd", "vcn"),
@@ -221,8 +222,8 @@ box(top, "Metal3", vbp_end[0] - 0.15, vbp_end[1] - 0.15, vbp_n_end[0] + 0.15, vb
 # Resistor bank below the vss rail, straight rppd bars laid along x. R5, R2
 # and R3 share a vss strip at their left ends.
 RESISTORS = [  # name, length, x of the body, y of the body top, far-end net, channel
-    ("R5", 14.0, 1.0, -2.6, "cbb", "A"),
-    ("R2", 43.0, 1.0, -4.2, "cnb", "A"),
+    ("R5", 8.0, 1.0, -2.6, "cbb", "A"),
+    ("R2", 50.0, 1.0, -4.2, "cnb", "A"),
     ("R3", 52.7, 1.0, -5.8, "vref", "B"),
 ]
 for name, length, x, y, net, channel in RESISTORS:
@@ -232,6 +233,14 @@ for name, length, x, y, net, channel in RESISTORS:
     riser(far_x, y - 0.25, TRACKS[channel][net])
     to_riser(channel, net, far_x)
 box(top, "Metal1", 0.52, -5.8 - 0.48, 0.92, VSS_RAIL[0] + 0.01)
+
+# R6 beside R5, from vbcd down to the vbc replica diode, risers at both ends
+R6_X, R6_LENGTH = 11.0, 6.0
+place(pcell("rppd", w="0.5u", l=f"{R6_LENGTH}u", b=0), R6_X, -2.6, trans=pya.DTrans.R270)
+for end_x, net in ((R6_X - 0.28, "vbcd"), (R6_X + R6_LENGTH + 0.28, "sink_replica")):
+    via_stack(end_x, -2.85)
+    riser(end_x, -2.85, TRACKS["B"][net])
+    to_riser("B", net, end_x)
 
 # source of MP2 up to the vdd rail
 mp2_x = max(track_points[("C", "vdd")]) + 0.8
