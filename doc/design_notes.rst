@@ -713,3 +713,126 @@ The array is therefore left as drawn, and both rows stand in
 ``signoff/pending`` with these attempts. A redrawn array with a least
 significant bit below one MIM unit, spaced plate lines and wider switches
 meets both on these figures.
+
+Headroom of the output stack
+----------------------------
+
+The figures in this entry come from derived copies of the core's block bench
+in a development run folder, which hold ``out`` at 0.30 to 0.67 V and print
+the Vds and the Vdsat (``vdss`` of the PSP model) of M1 to M5C, from
+``signoff run signoff/csa_core.toml`` (extracted core and bias) and from
+``signoff sim signoff/herlume.toml`` runs of the channel benches. Where an
+entry offsets a bias line, an ideal source added the offset to the line that
+the schematic bias made.
+
+- At slow_hot no bias keeps every device of the output stack 50 mV above
+  Vdsat from 0.30 to 0.67 V. In this kit Vdsat at 85 C does not fall below
+  about 0.13 V, even for a single device deep in weak inversion (140 uA, W
+  up to 1400 um). With the core's sizes M4 and M2 need 0.21 and 0.17 V at
+  the top of the range, where 1.08 V less 0.67 V leaves 0.41 V for both. At
+  the bottom M5 and M5C need 0.17 and 0.15 V out of 0.30 V. With ideal
+  offsets the best gain over the range at slow_hot is 48.0 dB (``vcp``
+  120 mV higher, ``vbc`` 60 mV lower), against 40.9 dB before.
+- A higher ``vcp`` slows the rise. M4 moves toward triode, the fold node's
+  impedance falls, and less of the signal current of M1 reaches M2. The
+  table gives the rise and INL benches at slow_hot with ``vbc`` 60 mV lower
+  (bias from its schematic, the other blocks extracted).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - ``vcp`` offset (mV)
+       - Rise (ns)
+       - INL, code 0 (%)
+     * - 0
+       - 5.69
+       - 0.80
+     * - +30
+       - 5.87
+       - 0.54
+     * - +60
+       - 6.12
+       - 0.39
+     * - +120
+       - 7.07
+       - 0.28
+
+  The rise row at slow_hot had 0.27 ns of margin, so ``vcp`` is raised by
+  23 mV there. MP2 is now a diode of 0.57/0.5 um at 12 times the current
+  density of M2, instead of 1/1 um. Its shorter channel lifts ``vcp`` most
+  at slow_hot and least at slow_cold (11 mV), which leaves M4 74 to 98 mV
+  above Vdsat at the baseline at every corner. A diode 0.36 to 0.4 um wide
+  at L 0.3 um spread its lift better over the corners, but there ``vcp``
+  moved 0.5 mV for each nanometre of width, so the wider device is kept.
+- ``vbc`` cannot be lowered on its own node, because the mirror cascodes
+  MN6C, MN4C and MN2C take their gates from the same node ``vbcd``, and
+  ``irst``, ``ibc`` and the current of the ``vcp`` replica would move with
+  it. R6 (6 um) now drops 47 mV from ``vbcd`` to the diode MN5, ``vbc`` is
+  filtered from below it, and R5 is 8 um instead of 14 um. ``vbcd`` moves by
+  4 mV or less, and ``irst`` and ``ibc`` by 0.2% or less. The Vdsat of M5
+  and of M5C move together over the corners, so the source voltage of M5C
+  that gives both the same margin at out = 0.30 V is 0.155 to 0.161 V at
+  every corner. A resistor drop therefore sets it, and it now sits at 0.16
+  to 0.19 V.
+- ``vcn`` rises less at the slow corners. R2 is 50 um instead of 43 um,
+  which lifts ``vcn`` by 46 to 50 mV at typ and fast_cold but by 24 to 26 mV
+  at the slow corners, where MP3 leaves saturation as ``cnd`` nears the
+  1.08 V supply. M1 keeps 145 mV or more above Vdsat.
+
+The table compares the channel before and after the change. The rows marked
+extracted come from ``signoff sim signoff/herlume.toml`` (feedback array,
+reset chain, reset bias and bias extracted), the high-baseline INL from a
+copy of the bias with R3 at 55.5 um, which lifts the baseline at slow_hot to
+0.395 V before and 0.392 V after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench and corner
+     - Before
+     - After
+   * - INL, code 0 (%)
+     - ``inl``, slow_hot, extracted
+     - 0.68
+     - 0.51
+   * - INL, code 0, baseline near 0.40 V (%)
+     - ``inl``, slow_hot
+     - 1.09
+     - 0.78
+   * - Rise time (ns)
+     - ``rise``, slow_hot, extracted
+     - 5.73
+     - 5.82
+   * - Rise time, typ / slow_cold / fast_cold (ns)
+     - ``rise``, extracted
+     - 5.25 / 4.92 / 4.78
+     - 5.35 / 5.00 / 4.88
+   * - Phase margin, code 0 / code 15 (deg)
+     - ``loop``, slow_hot, extracted
+     - 91.1 / 88.9
+     - 91.2 / 89.0
+   * - Gain at code 8 (mV/fC) and baseline (V)
+     - ``channel``, typ, extracted
+     - 7.62, 0.361
+     - 7.60, 0.357
+   * - Supply power (mW)
+     - ``power``, typ, extracted
+     - 2.475
+     - 2.462
+   * - Open-loop gain at 0.35 V, slow_hot (dB)
+     - ``gain``, extracted core and bias
+     - 57.7
+     - 58.4
+   * - Open-loop gain at 0.67 V, slow_hot (dB)
+     - ``gain``, extracted core and bias
+     - 40.9
+     - 43.0
+
+The open-loop gain still misses 66 dB at every corner. With the new bias, a
+core with M5C at 200/0.6 um, M2 at 200/0.5 um and M4 at 1400/1 um (block
+bench, schematic) gives 60.3 dB at 0.35 V, 62.0 dB at 0.50 V and 42.8 dB at
+0.67 V at slow_hot, and its unity-gain frequency falls from 1.31 to
+0.93 GHz. The NMOS devices of the kit have an intrinsic gain of only 16 to
+26 from L 0.3 to 1 um at 85 C, so sizes alone do not reach 66 dB. The core
+is left as drawn.

@@ -111,7 +111,7 @@ for name, width, length, fingers, gate, drain in N1:
     mirror_x[name] = cursor
     cursor += pins["right"] + STEP
 
-# NMOS cascodes on vbcd above their mirror devices, with the vbcd and cnd diodes
+# NMOS cascodes on vbcd above their mirror devices, with the vbc and vcn replica diodes
 N2 = [  # name, width, length, above, gate, source, drain
     ("MN6C", 0.5, 0.3, "MN6", "vbcd", "n6", "irst"),
     ("MN4C", 0.5, 0.3, "MN4", "vbcd", "n4", "ibc"),

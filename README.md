@@ -91,7 +91,7 @@ The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (117
 
 The reset chain is drawn by `layout/reset_fb.py` (11.9 x 12.9 um). Its 11 units lie in rows 1 um apart and are linked end to end as a serpentine, with `in` at the lower left and `out` at the upper right, and their gates join on a Metal2 spine. `signoff run signoff/reset_fb.toml` finds it DRC clean and LVS matched, and the extraction adds 12.7 fF of wiring, almost all of it from `vgr` to `vss`, and nothing from `out` to `in`. `make plots` also redraws `doc/layout_reset_fb.png`.
 
-The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` (34.2 x 11.1 um) places the PMOS mirror MP1, MP0, MP2 with the diode in the middle, the NMOS sink MS0 and MS1 side by side, the replica unit XMREP beside them, and the three PMOS filter units on `vgr` as a serpentine. `layout/bias.py` places the NMOS mirror from `vbn` in one row with its cascodes above it, the PMOS mirror from `pd` in a row under the `vdd` rail, and the cascode replica MP2 (a long diode from `vdd` that sets `vcp`) and the `vref` cascode MP4C between them. Metal2 tracks in the channels between the rows carry the nets, the pseudo-resistor filters stand as serpentines at the right (the line from `pd` to `vbp` has an NMOS stack beside its PMOS one, joined over Metal3), and the three rppd resistors lie as straight bars under the `vss` rail with Metal3 risers up to their nets. Both blocks tie the substrate along the `vss` rail and the well along the `vdd` rail. `make plots` redraws `doc/layout_reset_bias.png` and `doc/layout_bias.png`.
+The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` (34.2 x 11.1 um) places the PMOS mirror MP1, MP0, MP2 with the diode in the middle, the NMOS sink MS0 and MS1 side by side, the replica unit XMREP beside them, and the three PMOS filter units on `vgr` as a serpentine. `layout/bias.py` places the NMOS mirror from `vbn` in one row with its cascodes above it, the PMOS mirror from `pd` in a row under the `vdd` rail, and the cascode replica MP2 (a short diode from `vdd` that sets `vcp`) and the `vref` cascode MP4C between them. Metal2 tracks in the channels between the rows carry the nets, the pseudo-resistor filters stand as serpentines at the right (the line from `pd` to `vbp` has an NMOS stack beside its PMOS one, joined over Metal3), and the four rppd resistors lie as straight bars under the `vss` rail with Metal3 risers up to their nets. Both blocks tie the substrate along the `vss` rail and the well along the `vdd` rail. `make plots` redraws `doc/layout_reset_bias.png` and `doc/layout_bias.png`.
 
 `signoff run signoff/reset_fb.toml` finds all three blocks DRC clean and LVS matched, and simulates the chain's row on their extracted netlists at the four corners.
 
@@ -99,9 +99,9 @@ The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` 
 |---|---|---|
 | `reset_fb` | 153.3 um2 | 12.7 fF |
 | `reset_bias` | 380.1 um2 | 21.3 fF |
-| `bias` | 2697.0 um2 | 124.4 fF |
+| `bias` | 2697.0 um2 | 129.6 fF |
 
-The row takes Rf seen from `out` with `in` held at 0.45 V, on the channel's bias with `iref` of 10 uA. On the extracted blocks it is 5.68 MOhm at typ, 8.96 MOhm at slow_hot, 8.36 MOhm at slow_cold and 3.49 MOhm at fast_cold, inside the window of 3 to 13.3 MOhm, so the row is met. These equal the schematic figures to three digits, because the extraction adds only capacitance and the row is taken at 1 mHz.
+The row takes Rf seen from `out` with `in` held at 0.45 V, on the channel's bias with `iref` of 10 uA. On the extracted blocks it is 5.68 MOhm at typ, 8.94 MOhm at slow_hot, 8.35 MOhm at slow_cold and 3.49 MOhm at fast_cold, inside the window of 3 to 13.3 MOhm, so the row is met. These equal the schematic figures to three digits, because the extraction adds only capacitance and the row is taken at 1 mHz.
 
 The core amplifier is drawn by `layout/csa_core.py` (162.7 x 157.0 um, most of it the bias decoupling MIMs, which sit above the devices). The devices stand in three rows in the order of the current, the NMOS row over the `vss` rail and the two halves of the fold source M4 under the `vdd` rail, and `in` leaves M1's gate strap on the left, away from `out` on the right. `signoff run signoff/csa_core.toml` finds it DRC clean and LVS matched and simulates the extracted core at the four corners. The extraction adds 477 fF of wiring capacitance in all, 19.7 fF on `in`, none from `out` to `in`, and 116 fF on the fold node `fc`. Its open-loop gain misses the 66 dB budget (see `signoff/pending`). `make plots` redraws `doc/layout_csa_core.png`.
 
