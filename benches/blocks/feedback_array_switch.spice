@@ -34,7 +34,9 @@ foreach bit 0 1 2 3
   destroy all
 end
 
-* Sweep the switch resistance with every bit on, out from 0.30 to 0.70 V
+* Sweep the switch resistance with every bit on, out from 0.30 to 0.70 V.
+* Each unit has a gate of its own, so a bit's resistance is one gate's over
+* the bit's copies.
 echo "measuring switch resistance from 0.30 to 0.70 V"
 alter vcode0 dc = $high
 alter vcode1 dc = $high
@@ -50,8 +52,8 @@ foreach level 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70
   op
   let ron0 = 1e-3/(@n.xarray.xmtn0.nsg13_lv_nmos[gds] + @n.xarray.xmtp0.nsg13_lv_pmos[gds])
   let ron1 = 1e-3/(@n.xarray.xmtn1.nsg13_lv_nmos[gds] + @n.xarray.xmtp1.nsg13_lv_pmos[gds])
-  let ron2 = 1e-3/(@n.xarray.xmtn2.nsg13_lv_nmos[gds] + @n.xarray.xmtp2.nsg13_lv_pmos[gds])
-  let ron3 = 1e-3/(@n.xarray.xmtn3.nsg13_lv_nmos[gds] + @n.xarray.xmtp3.nsg13_lv_pmos[gds])
+  let ron2 = 1e-3/(@n.xarray.xmtn2_0.nsg13_lv_nmos[gds] + @n.xarray.xmtp2_0.nsg13_lv_pmos[gds])/2
+  let ron3 = 1e-3/(@n.xarray.xmtn3_0.nsg13_lv_nmos[gds] + @n.xarray.xmtp3_0.nsg13_lv_pmos[gds])/4
   let rc0 = ron0*$ct0*1e-3
   let rc1 = ron1*$ct1*1e-3
   let rc2 = ron2*$ct2*1e-3
