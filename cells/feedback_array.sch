@@ -20,15 +20,16 @@ code is static while
 events are measured
 and the register
 drives one gate per bit} 1050 70 0 0 0.2 0.2 {}
-T {1.56 um, a little larger
+T {1.57 um, a little larger
 than a unit, because mid0
-carries 2.4 fF to vss.
-1.91 fF drawn.} 890 395 0 0 0.2 0.2 {}
-T {n+ diode, 0.48 um.
-An off MOS leaks
-enough at 85 C to
-shunt mid0 below
-1 MHz.} 620 420 0 0 0.2 0.2 {}
+carries about 2.4 fF to
+ground. 1.91 fF drawn.} 890 395 0 0 0.2 0.2 {}
+T {p+ diode in an n-well
+on vdd, 0.48 um, holds
+mid0 at vdd. An off
+MOS leaks enough at
+85 C to shunt mid0 in
+the signal band.} 550 480 0 0 0.2 0.2 {}
 T {Bit 1, 1 unit} 1260 -50 0 0 0.3 0.3 {}
 T {1.49 um units, 3.85 fF
 drawn. Bit k has 2^(k-1)
@@ -88,6 +89,7 @@ N 780 430 780 470 {}
 N 730 470 780 470 {}
 N 780 470 870 470 {}
 N 870 530 870 570 {}
+N 730 410 730 0 {}
 N 780 570 870 570 {}
 N 870 570 930 570 {}
 N 930 570 1150 570 {}
@@ -374,7 +376,8 @@ N 2860 1040 3120 1040 {}
 N 3120 1040 3380 1040 {}
 N 3380 1040 3900 1040 {}
 N 3900 1040 4420 1040 {}
-N 0 0 790 0 {}
+N 0 0 730 0 {}
+N 730 0 790 0 {}
 N 790 0 970 0 {}
 N 970 0 1160 0 {}
 N 1160 0 1310 0 {}
@@ -408,111 +411,110 @@ C {lab_pin.sym} 710 150 0 0 {name=l1 sig_type=std_logic lab=code0}
 C {lab_wire.sym} 860 150 0 0 {name=l2 sig_type=std_logic lab=off0}
 C {lab_pin.sym} 1030 150 0 1 {name=l3 sig_type=std_logic lab=on0}
 C {lab_pin.sym} 750 270 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=CT0_0 model=cap_cmim w=1.56u l=1.56u m=1 spiceprefix=X text_size_5=0.01}
-C {sg13g2_pr/cap_cmim.sym} 870 500 2 0 {name=CT0_1 model=cap_cmim w=1.56u l=1.56u m=1 spiceprefix=X text_size_5=0.01}
-C {sg13g2_pr/dantenna.sym} 730 500 0 0 {name=D0 model=dantenna l=0.48u w=0.48u spiceprefix=X}
-C {lab_pin.sym} 730 530 1 0 {name=l5 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 825 470 0 0 {name=l6 sig_type=std_logic lab=mid0}
+C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=CT0_0 model=cap_cmim w=1.57u l=1.57u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 870 500 2 0 {name=CT0_1 model=cap_cmim w=1.57u l=1.57u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/dantenna.sym} 730 440 0 0 {name=D0 model=dpantenna l=0.48u w=0.48u spiceprefix=X}
+C {lab_wire.sym} 825 470 0 0 {name=l5 sig_type=std_logic lab=mid0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 650 0 0 {name=MC0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 950 650 2 0 {name=MTN0 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1130 650 2 1 {name=MTP0 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 710 650 0 0 {name=l7 sig_type=std_logic lab=off0}
-C {lab_pin.sym} 1000 650 0 1 {name=l8 sig_type=std_logic lab=on0}
-C {lab_pin.sym} 1080 650 0 0 {name=l9 sig_type=std_logic lab=off0}
+C {lab_pin.sym} 710 650 0 0 {name=l6 sig_type=std_logic lab=off0}
+C {lab_pin.sym} 1000 650 0 1 {name=l7 sig_type=std_logic lab=on0}
+C {lab_pin.sym} 1080 650 0 0 {name=l8 sig_type=std_logic lab=off0}
 C {sg13g2_pr/cap_cmim.sym} 1040 830 0 0 {name=CL0 model=cap_cmim w=2.53u l=2.53u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 930 0 0 {name=ML0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 930 0 0 {name=l10 sig_type=std_logic lab=on0}
-C {lab_wire.sym} 1040 880 0 0 {name=l11 sig_type=std_logic lab=load0}
+C {lab_pin.sym} 960 930 0 0 {name=l9 sig_type=std_logic lab=on0}
+C {lab_wire.sym} 1040 880 0 0 {name=l10 sig_type=std_logic lab=load0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1290 90 0 0 {name=MPA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1290 210 0 0 {name=MNA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1470 90 0 0 {name=MPB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1470 210 0 0 {name=MNB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1230 150 0 0 {name=l12 sig_type=std_logic lab=code1}
-C {lab_wire.sym} 1380 150 0 0 {name=l13 sig_type=std_logic lab=off1}
-C {lab_pin.sym} 1550 150 0 1 {name=l14 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 1270 270 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1230 150 0 0 {name=l11 sig_type=std_logic lab=code1}
+C {lab_wire.sym} 1380 150 0 0 {name=l12 sig_type=std_logic lab=off1}
+C {lab_pin.sym} 1550 150 0 1 {name=l13 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 1270 270 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1560 830 0 0 {name=CL1 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 930 0 0 {name=ML1 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 930 0 0 {name=l16 sig_type=std_logic lab=on1}
-C {lab_wire.sym} 1560 880 0 0 {name=l17 sig_type=std_logic lab=load1}
+C {lab_pin.sym} 1480 930 0 0 {name=l15 sig_type=std_logic lab=on1}
+C {lab_wire.sym} 1560 880 0 0 {name=l16 sig_type=std_logic lab=load1}
 C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=CT1_0 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 650 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1470 650 2 0 {name=MTN1 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 650 2 1 {name=MTP1 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 650 0 0 {name=l18 sig_type=std_logic lab=off1}
-C {lab_pin.sym} 1520 650 0 1 {name=l19 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 1600 650 0 0 {name=l20 sig_type=std_logic lab=off1}
-C {lab_wire.sym} 1375 570 0 0 {name=l21 sig_type=std_logic lab=plate1}
+C {lab_pin.sym} 1230 650 0 0 {name=l17 sig_type=std_logic lab=off1}
+C {lab_pin.sym} 1520 650 0 1 {name=l18 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 1600 650 0 0 {name=l19 sig_type=std_logic lab=off1}
+C {lab_wire.sym} 1375 570 0 0 {name=l20 sig_type=std_logic lab=plate1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1810 90 0 0 {name=MPA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1810 210 0 0 {name=MNA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1990 90 0 0 {name=MPB2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1990 210 0 0 {name=MNB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1750 150 0 0 {name=l22 sig_type=std_logic lab=code2}
-C {lab_wire.sym} 1900 150 0 0 {name=l23 sig_type=std_logic lab=off2}
-C {lab_pin.sym} 2070 150 0 1 {name=l24 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 1790 270 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1750 150 0 0 {name=l21 sig_type=std_logic lab=code2}
+C {lab_wire.sym} 1900 150 0 0 {name=l22 sig_type=std_logic lab=off2}
+C {lab_pin.sym} 2070 150 0 1 {name=l23 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 1790 270 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2080 830 0 0 {name=CL2 model=cap_cmim w=5.11u l=5.11u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 930 0 0 {name=ML2 l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2000 930 0 0 {name=l26 sig_type=std_logic lab=on2}
-C {lab_wire.sym} 2080 880 0 0 {name=l27 sig_type=std_logic lab=load2}
+C {lab_pin.sym} 2000 930 0 0 {name=l25 sig_type=std_logic lab=on2}
+C {lab_wire.sym} 2080 880 0 0 {name=l26 sig_type=std_logic lab=load2}
 C {sg13g2_pr/cap_cmim.sym} 1820 400 0 0 {name=CT2_0 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 650 0 0 {name=MC2_0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1990 650 2 0 {name=MTN2_0 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2170 650 2 1 {name=MTP2_0 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1750 650 0 0 {name=l28 sig_type=std_logic lab=off2}
-C {lab_pin.sym} 2040 650 0 1 {name=l29 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 2120 650 0 0 {name=l30 sig_type=std_logic lab=off2}
-C {lab_wire.sym} 1895 570 0 0 {name=l31 sig_type=std_logic lab=plate2_0}
+C {lab_pin.sym} 1750 650 0 0 {name=l27 sig_type=std_logic lab=off2}
+C {lab_pin.sym} 2040 650 0 1 {name=l28 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 2120 650 0 0 {name=l29 sig_type=std_logic lab=off2}
+C {lab_wire.sym} 1895 570 0 0 {name=l30 sig_type=std_logic lab=plate2_0}
 C {sg13g2_pr/cap_cmim.sym} 2340 400 0 0 {name=CT2_1 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 650 0 0 {name=MC2_1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2510 650 2 0 {name=MTN2_1 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2690 650 2 1 {name=MTP2_1 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2270 650 0 0 {name=l32 sig_type=std_logic lab=off2}
-C {lab_pin.sym} 2560 650 0 1 {name=l33 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 2640 650 0 0 {name=l34 sig_type=std_logic lab=off2}
-C {lab_wire.sym} 2415 570 0 0 {name=l35 sig_type=std_logic lab=plate2_1}
+C {lab_pin.sym} 2270 650 0 0 {name=l31 sig_type=std_logic lab=off2}
+C {lab_pin.sym} 2560 650 0 1 {name=l32 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 2640 650 0 0 {name=l33 sig_type=std_logic lab=off2}
+C {lab_wire.sym} 2415 570 0 0 {name=l34 sig_type=std_logic lab=plate2_1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 90 0 0 {name=MPA3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2850 210 0 0 {name=MNA3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3030 90 0 0 {name=MPB3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3030 210 0 0 {name=MNB3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2790 150 0 0 {name=l36 sig_type=std_logic lab=code3}
-C {lab_wire.sym} 2940 150 0 0 {name=l37 sig_type=std_logic lab=off3}
-C {lab_pin.sym} 3110 150 0 1 {name=l38 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 2830 270 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2790 150 0 0 {name=l35 sig_type=std_logic lab=code3}
+C {lab_wire.sym} 2940 150 0 0 {name=l36 sig_type=std_logic lab=off3}
+C {lab_pin.sym} 3110 150 0 1 {name=l37 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 2830 270 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3120 830 0 0 {name=CL3 model=cap_cmim w=7.25u l=7.25u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 930 0 0 {name=ML3 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3040 930 0 0 {name=l40 sig_type=std_logic lab=on3}
-C {lab_wire.sym} 3120 880 0 0 {name=l41 sig_type=std_logic lab=load3}
+C {lab_pin.sym} 3040 930 0 0 {name=l39 sig_type=std_logic lab=on3}
+C {lab_wire.sym} 3120 880 0 0 {name=l40 sig_type=std_logic lab=load3}
 C {sg13g2_pr/cap_cmim.sym} 2860 400 0 0 {name=CT3_0 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 650 0 0 {name=MC3_0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3030 650 2 0 {name=MTN3_0 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3210 650 2 1 {name=MTP3_0 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2790 650 0 0 {name=l42 sig_type=std_logic lab=off3}
-C {lab_pin.sym} 3080 650 0 1 {name=l43 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 3160 650 0 0 {name=l44 sig_type=std_logic lab=off3}
-C {lab_wire.sym} 2935 570 0 0 {name=l45 sig_type=std_logic lab=plate3_0}
+C {lab_pin.sym} 2790 650 0 0 {name=l41 sig_type=std_logic lab=off3}
+C {lab_pin.sym} 3080 650 0 1 {name=l42 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 3160 650 0 0 {name=l43 sig_type=std_logic lab=off3}
+C {lab_wire.sym} 2935 570 0 0 {name=l44 sig_type=std_logic lab=plate3_0}
 C {sg13g2_pr/cap_cmim.sym} 3380 400 0 0 {name=CT3_1 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3360 650 0 0 {name=MC3_1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3550 650 2 0 {name=MTN3_1 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3730 650 2 1 {name=MTP3_1 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3310 650 0 0 {name=l46 sig_type=std_logic lab=off3}
-C {lab_pin.sym} 3600 650 0 1 {name=l47 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 3680 650 0 0 {name=l48 sig_type=std_logic lab=off3}
-C {lab_wire.sym} 3455 570 0 0 {name=l49 sig_type=std_logic lab=plate3_1}
+C {lab_pin.sym} 3310 650 0 0 {name=l45 sig_type=std_logic lab=off3}
+C {lab_pin.sym} 3600 650 0 1 {name=l46 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 3680 650 0 0 {name=l47 sig_type=std_logic lab=off3}
+C {lab_wire.sym} 3455 570 0 0 {name=l48 sig_type=std_logic lab=plate3_1}
 C {sg13g2_pr/cap_cmim.sym} 3900 400 0 0 {name=CT3_2 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3880 650 0 0 {name=MC3_2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4070 650 2 0 {name=MTN3_2 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4250 650 2 1 {name=MTP3_2 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3830 650 0 0 {name=l50 sig_type=std_logic lab=off3}
-C {lab_pin.sym} 4120 650 0 1 {name=l51 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 4200 650 0 0 {name=l52 sig_type=std_logic lab=off3}
-C {lab_wire.sym} 3975 570 0 0 {name=l53 sig_type=std_logic lab=plate3_2}
+C {lab_pin.sym} 3830 650 0 0 {name=l49 sig_type=std_logic lab=off3}
+C {lab_pin.sym} 4120 650 0 1 {name=l50 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 4200 650 0 0 {name=l51 sig_type=std_logic lab=off3}
+C {lab_wire.sym} 3975 570 0 0 {name=l52 sig_type=std_logic lab=plate3_2}
 C {sg13g2_pr/cap_cmim.sym} 4420 400 0 0 {name=CT3_3 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 650 0 0 {name=MC3_3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4590 650 2 0 {name=MTN3_3 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4770 650 2 1 {name=MTP3_3 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4350 650 0 0 {name=l54 sig_type=std_logic lab=off3}
-C {lab_pin.sym} 4640 650 0 1 {name=l55 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 4720 650 0 0 {name=l56 sig_type=std_logic lab=off3}
-C {lab_wire.sym} 4495 570 0 0 {name=l57 sig_type=std_logic lab=plate3_3}
-C {lab_wire.sym} 945 570 0 0 {name=l58 sig_type=std_logic lab=plate0}
+C {lab_pin.sym} 4350 650 0 0 {name=l53 sig_type=std_logic lab=off3}
+C {lab_pin.sym} 4640 650 0 1 {name=l54 sig_type=std_logic lab=on3}
+C {lab_pin.sym} 4720 650 0 0 {name=l55 sig_type=std_logic lab=off3}
+C {lab_wire.sym} 4495 570 0 0 {name=l56 sig_type=std_logic lab=plate3_3}
+C {lab_wire.sym} 945 570 0 0 {name=l57 sig_type=std_logic lab=plate0}

@@ -18,7 +18,7 @@ def mim(side):
 # Unit grid: one row of trim units in a ring of dummies
 PITCH = 3.6
 UNIT = 1.49
-SERIES_UNIT = 1.56
+SERIES_UNIT = 1.57
 BASE = 5.65
 COLUMNS, ROWS = 10, 3
 PATCH = 1.9
@@ -113,22 +113,26 @@ box(top, "Metal4", plate0_x - 0.2, LANDING_Y - 0.2, plate0_x + 0.2, LANDING_Y + 
 cut(top, "Via3", plate0_x, LANDING_Y)
 lanes.append((SERIES_COLUMN, 0, plate0_x, LANDING_Y + 0.2))
 
-# DC path of mid0: a minimum n+ diode to the substrate under the lower unit,
-# stacked up to mid0, beside a substrate tap tied to the lane shield
+# DC path of mid0: a minimum p+ diode in an n-well island on vdd, under the
+# lower unit and stacked up to mid0, so mid0 rests at vdd
 DIODE = 0.48
 diode_x, diode_y = sx - 0.5, sy + 0.3
-place(pcell("dantenna", w=f"{DIODE}u", l=f"{DIODE}u"), diode_x - DIODE / 2, diode_y - DIODE / 2)
+place(pcell("dpantenna", w=f"{DIODE}u", l=f"{DIODE}u"), diode_x - DIODE / 2, diode_y - DIODE / 2)
 for level in range(1, 5):
     cut(top, f"Via{level}", diode_x, diode_y)
 for level in range(1, 5):
     box(top, f"Metal{level}", diode_x - 0.2, diode_y - 0.2, diode_x + 0.2, diode_y + 0.2)
 verticals.append((diode_x, 0.4, diode_y - 0.2, diode_y + 0.2, "mid0"))
 
-tie_x = boundary(SERIES_COLUMN - 1)
-place(pcell("ptap1", w="1u", l="0.78u"), tie_x - 0.5, diode_y - 0.39)
-cut(top, "Via1", tie_x, diode_y)
-cut(top, "Via2", tie_x, diode_y)
-box(top, "Metal2", tie_x - 0.2, diode_y - 0.2, tie_x + 0.2, diode_y + 0.2)
+# well tap of the island, fed by a riser from the vdd rail
+well_tap_x = diode_x - 2.15
+vdd_riser = diode_x - 0.75
+place(pcell("ntap1", w="1u", l="0.78u"), well_tap_x, diode_y - 0.39)
+box(top, "NWell", well_tap_x - 0.24, diode_y - 0.63, diode_x + 0.55, diode_y + 0.63)
+box(top, "Metal1", well_tap_x + 0.9, diode_y - 0.2, vdd_riser + 0.2, diode_y + 0.2)
+cut(top, "Via1", vdd_riser, diode_y)
+cut(top, "Via2", vdd_riser, diode_y)
+box(top, "Metal2", vdd_riser - 0.2, diode_y - 0.2, vdd_riser + 0.2, diode_y + 0.2)
 
 # Base capacitors, one on each side of the grid
 BASE_GAP = 1.4
@@ -339,6 +343,12 @@ tap_pairs(RAIL_LEFT, switch_right, VSS_RAIL, VDD_RAIL)
 box(top, "NWell", RAIL_LEFT - 0.3, SW_Y + P_TOP - UNIT_WIDTH_P - 0.5, switch_right + 0.3, VDD_RAIL[1] + 0.4)
 label("vss", "Metal1", switch_right - 1.0, VSS_RAIL[0], switch_right, VSS_RAIL[1])
 label("vdd", "Metal1", switch_right - 1.0, VDD_RAIL[0], switch_right, VDD_RAIL[1])
+
+# vdd riser of the diode's well
+vertical(vdd_riser, sum(VDD_RAIL) / 2 - 0.2, diode_y + 0.2, width=0.3, net="vdd")
+cut(top, "Via1", vdd_riser, sum(VDD_RAIL) / 2)
+cut(top, "Via2", vdd_riser, sum(VDD_RAIL) / 2)
+box(top, "Metal2", vdd_riser - 0.2, VDD_RAIL[0], vdd_riser + 0.2, VDD_RAIL[1])
 
 # shield bus down to the vss rail at the left
 vss_x = boundary(0) - 0.8
