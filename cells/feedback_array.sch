@@ -31,34 +31,37 @@ MOS leaks enough at
 85 C to shunt mid0 in
 the signal band.} 550 480 0 0 0.2 0.2 {}
 T {Bit 1, 1 unit} 1260 -50 0 0 0.3 0.3 {}
-T {1.49 um units, 3.85 fF
-drawn. Bit k has 2^(k-1)
-copies, each with its
-own gate and clamp.} 1330 480 0 0 0.2 0.2 {}
+T {1.49 um units, about
+3.8 fF drawn. Bit k has
+2^(k-1) copies, each with
+its own gate and clamp.} 1330 480 0 0 0.2 0.2 {}
 T {L 0.4 um: no dead band
 from 0.30 to 0.70 V at
 slow_cold. 0.8/1.6 um
 gives Ron C of 0.27 ns
 there with the drawn
-plate.} 1240 700 0 0 0.2 0.2 {}
+plate.} 1400 1070 0 0 0.2 0.2 {}
 T {The clamp holds
 an unused plate
 at vss with full
-gate drive.} 1540 700 0 0 0.2 0.2 {}
+gate drive. A short
+channel keeps the
+cell within the
+3.6 um pitch.} 1220 1070 0 0 0.2 0.2 {}
 T {Bit 2, 2 units} 1780 -50 0 0 0.3 0.3 {}
 T {Bit 3, 4 units} 2820 -50 0 0 0.3 0.3 {}
 T {10 fF step} 1065 865 0 0 0.2 0.2 {}
-T {20 fF step} 2105 865 0 0 0.2 0.2 {}
-T {40 fF step} 3145 865 0 0 0.2 0.2 {}
-T {80 fF step} 5225 865 0 0 0.2 0.2 {}
+T {20 fF step} 1585 865 0 0 0.2 0.2 {}
+T {40 fF step} 2105 865 0 0 0.2 0.2 {}
+T {80 fF step} 3145 865 0 0 0.2 0.2 {}
 T {Load steps on out} 4960 820 0 0 0.3 0.3 {}
 T {One CL step per bit (10, 20, 40 and 80 fF).
-Beta rises 28% from code 0 to 15, so the
-bank holds the crossover and the rise
-time near their code 0 values. A short
-channel is enough for the load switches,
-which sit on the vss side with full gate
-drive.} 4960 860 0 0 0.2 0.2 {}
+Beta rises by about a quarter from code 0
+to 15, so the bank holds the crossover and
+the rise time near their code 0 values.
+A short channel is enough for the load
+switches, which sit on the vss side with
+full gate drive.} 4960 860 0 0 0.2 0.2 {}
 N 200 370 200 330 {}
 N 200 430 200 760 {}
 N 300 370 300 330 {}
