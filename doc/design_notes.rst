@@ -709,7 +709,58 @@ at slow_cold.
   spaced apart would remove it, it is 0.37 ns, and with spaced lines and
   switches 1.5 times as wide it is 0.29 ns for 33 fF more on ``out``.
 
-The array is therefore left as drawn, and both rows stand in
-``signoff/pending`` with these attempts. A redrawn array with a least
-significant bit below one MIM unit, spaced plate lines and wider switches
-meets both on these figures.
+The array was left as drawn, with both rows in ``signoff/pending``, until
+it was redrawn with a least significant bit below one MIM unit (next entry).
+
+Feedback array with a least significant bit below one unit
+----------------------------------------------------------
+
+The array is now one row of eight 1.49 um units (about 3.8 fF drawn): bits 1
+to 3 are 1, 2 and 4 of them, and bit 0 is two 1.57 um units in series, one
+in the row and its partner in the ring below it, with their bottom plates
+joined as ``mid0``. Every unit has its own gate and clamp directly under it.
+The figures below come from ``signoff sim`` of the block bench on the
+extracted array in a development run folder unless the entry names another
+bench.
+
+- A first redraw kept two rows of four units, put a Metal4 plane on ``vss``
+  under the whole grid and ran the plate lines on Metal3 and Metal2 between
+  shields 0.25 to 0.31 um away, down to one gate per bit under the grid. The
+  plates carried 9.5 fF (bit 1) to 23.7 fF (bit 3) to ``vss``, and the plate
+  time constant was 0.45 ns at slow_cold. In Magic's extraction rules the
+  plane under a unit's bottom plate adds about 1 fF of area and fringe
+  capacitance, and a shield that close adds about 0.16 fF per um on each
+  side, over 35 to 70 um of line per bit. With one row, each unit's lane
+  drops about 16 um straight into its own gate, the shields stand at the
+  column boundaries about 1.6 um from the lanes, and there is no plane. A
+  plate now carries 3.9 fF of wiring per unit, and the time constant is 0.27
+  ns at slow_cold for every bit.
+- On the schematic the gate and clamp load a plate with about 1.5 times the
+  unit, so a shorter channel helps more than a wider gate. At slow_cold,
+  0.8/1.6 um gates give 0.19 to 0.22 ns at L 0.4 um against 0.22 to 0.25 ns
+  at L 0.5 um, and gates 25% wider at L 0.5 um reach only 0.20 to 0.23 ns
+  for 3 fF more on ``out`` at code 0. L 0.4 um still shows no dead band from
+  0.30 to 0.70 V at slow_cold.
+- The first DC path of ``mid0`` was an off NMOS (0.3/1 um, gate and source
+  on ``vss``). At the fast_cold corner moved to 85 C (``--at temp=85``) bit
+  0 weighed 0.64 fF at 1 MHz against 1.70 fF at 10 MHz, because the off
+  channel puts the middle node's pole at 1 to 3 MHz. On the schematic a 10
+  um channel still left 1.12 fF at 1 MHz. A junction leaks far less, so the
+  path is now a diode.
+- The kit's n+ diode to the substrate (dantenna, 0.48 um) stalled ngspice's
+  transient: with bit 0 switching, a 1.2 us run of the array did not finish
+  in 60 s, and the channel bench at typ did not finish in 15 minutes. The
+  area model of that diode combines a series resistance, a 0.7 us transit
+  time and breakdown parameters, and dropping any one of them from a copy of
+  the model brings the run under a second. The path is now the kit's p+
+  diode in an n-well island on ``vdd`` (dpantenna, 0.48 um), whose transit
+  time is 1 ps. A 6.6 us run of the array takes 4.5 s, ``mid0`` rests at
+  ``vdd``, and bit 0 changes by 0.002% between 10 kHz and 1 MHz at slow_hot
+  and at the fast corner at 85 C. A pulse lifts ``mid0`` above ``vdd`` by
+  about 0.4 of the output swing, where the diode's forward current stays in
+  the femtoamperes.
+- With the base sized for the 8.0 mV/fC target alone (a trim centre of 111.2
+  fF at typ), Cf at code 15 was 113.6 fF at fast_cold against the 114 fF
+  minimum. Two 5.65 um base capacitors put the centre at 112.65 fF at typ
+  and code 15 at 114.8 fF at fast_cold, and the channel's gain at code 8 is
+  7.90 mV/fC at typ (``channel`` bench).
