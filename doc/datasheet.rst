@@ -521,9 +521,9 @@ Layout
      - 25,544
      - 477
    * - ``feedback_array``
-     - 117.7 x 25.8
-     - 3,036
-     - 225 in all, 2.1 on Cf
+     - 78.4 x 36.3
+     - 2,847
+     - 161 in all, 0.83 on Cf
    * - ``reset_fb``
      -
      - 153
@@ -543,10 +543,14 @@ Each block is drawn by its script in ``layout/`` from IHP's PCells, and
 clean and LVS matched. The areas and the extracted wiring in the table come
 from those runs in the clean-clone CI run of commit "List the model records,
 the ENC sweep and the plot targets in the README" (``report.json`` of each
-configuration, extracted layouts).
+configuration, extracted layouts). The feedback array's row comes from
+``signoff run signoff/feedback_array.toml`` on commit "Hold bit 0's middle
+node with a p+ diode in an n-well on vdd, because an off NMOS leaks enough at
+85 C to shunt it and the kit's n+ diode model stalls the transient, and size
+bit 0's units to 1.57 um", after the array was redrawn.
 Most of the core's area is the bias decoupling MIMs, which sit above the
-devices. The trim units of the feedback array are point-symmetric inside a
-ring of dummies. ``leak_comp`` is not drawn yet. Its capacitors alone take
+devices. The trim units of the feedback array stand in one mirror-symmetric
+row inside a ring of dummies, each above its own transmission gate. ``leak_comp`` is not drawn yet. Its capacitors alone take
 about 32,700 um2 of cap_cmim. The layout plots are made by ``make plots``.
 
 .. image:: layout_csa_core.png

@@ -22,7 +22,7 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 | Block | File | Contents |
 |---|---|---|
 | `csa_core` | `cells/csa_core.sch`, `layout/csa_core.py` | Folded cascode: input NMOS M1 (1.5 mA), input cascode M3, PMOS fold source M4, low-current PMOS cascode M2 (150 uA), cascoded NMOS sink, dominant pole at `out`, bias decoupling |
-| `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of 96.9 fF and binary trim capacitors of 1, 2, 4 and 8 units of 2.14 fF switched by long-channel transmission gates, CL bank of 10 to 80 fF switched by the same code, code inverters |
+| `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of two 5.65 um cap_cmim, binary trim bits of 1, 2 and 4 units of 1.49 um (about 3.8 fF drawn) and a least significant bit of two 1.57 um units in series (1.9 fF), whose middle node rests on a p+ diode to `vdd`, a long-channel transmission gate and a clamp under every unit, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
 | `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref` |
 | `leak_comp` | `cells/leak_comp.sch` | Split-pair OTA from `out` against `vref`, cap_cmim Miller integrator, two output paths into `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass with 5 nA keeping its mirror diodes defined, power-on preset from `preset_n`; no logic inside the loop |
@@ -87,7 +87,19 @@ The planted fault `tests/faults/input_width_dropped.patch` enters the core's inp
 
 ## Layout
 
-The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (117.7 x 25.8 um). Its 2 x 8 trim units are point-symmetric inside a ring of 24 dummy units, and the base capacitors stand two on each side. `signoff run signoff/feedback_array.toml` finds it DRC clean and LVS matched and simulates the extracted netlist at the four corners. The extracted array adds 2.1 fF to Cf, and its Cf at code 15 (147.4 fF at the wcs corners) and the time constant of a switched plate (0.61 ns at slow_cold) miss the array's own rows, which are listed as pending. `make plots` redraws `doc/layout_feedback_array.png` from the built layout.
+The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (78.4 x 36.3 um). Its eight trim units stand in one row, mirror-symmetric about the middle (3 2 3 1 0 3 2 3), inside a ring of dummy units. Bit 0's second unit takes the ring slot below its first, the two share one bottom plate, and a p+ diode in an n-well island under them holds that node at `vdd`. Each unit drops its plate straight down into its own transmission gate and clamp, between `vss` shields at the column boundaries, so every unit is wired alike. The base capacitors stand one on each side, `in` runs on a TopMetal2 band along the row, and the code inverters, load switches and CL bank sit to the right of the gates. `signoff run signoff/feedback_array.toml` on commit "Hold bit 0's middle node with a p+ diode in an n-well on vdd, because an off NMOS leaks enough at 85 C to shunt it and the kit's n+ diode model stalls the transient, and size bit 0's units to 1.57 um" ends in SIGNOFF PASS: DRC clean, LVS matched, and the rows below met on the extracted array. The extraction adds 161 fF of wiring in all and 0.83 fF from `in` to `out`, against the 2 fF budget. `make plots` redraws `doc/layout_feedback_array.png` from the built layout.
+
+| Figure | Limit | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Cf at code 0 (fF) | 85 to 110 | 98.4 | 108.0 | 108.0 | 88.8 |
+| Cf at code 15 (fF) | 114 to 145 | 126.9 | 139.0 | 138.9 | 114.8 |
+| Trim span (%) | +/-12 or more | +/-12.64 | +/-12.55 | +/-12.55 | +/-12.76 |
+| Plate time constant (ns) | 0.3 or less | 0.092 | 0.178 | 0.272 | 0.044 |
+| Largest step of Cf, block bench (%) | | 1.95 | 1.94 | 1.94 | 1.96 |
+| Load on `out` beside Cf, codes 0 / 15 (fF) | | 47 / 252 | 48 / 266 | 48 / 265 | 47 / 238 |
+| Largest step of the channel, `steps` bench (%) | 2 or less | 1.66 | 1.69 | 1.80 | 1.58 |
+
+The channel's figures come from `signoff sim signoff/herlume.toml steps` at each corner on the same commit, with the feedback array, reset chain and bias extracted and the core and the leakage loop on their schematics. The channel bench gives 7.90 mV/fC at code 8 at typ, and the rise bench 5.47 ns at slow_hot.
 
 The reset chain is drawn by `layout/reset_fb.py` (11.9 x 12.9 um). Its 11 units lie in rows 1 um apart and are linked end to end as a serpentine, with `in` at the lower left and `out` at the upper right, and their gates join on a Metal2 spine. `signoff run signoff/reset_fb.toml` finds it DRC clean and LVS matched, and the extraction adds 12.7 fF of wiring, almost all of it from `vgr` to `vss`, and nothing from `out` to `in`. `make plots` also redraws `doc/layout_reset_fb.png`.
 
