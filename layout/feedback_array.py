@@ -38,8 +38,6 @@ def boundary(column):
 
 
 GRID_LEFT = -0.6
-GRID_RIGHT = (COLUMNS - 1) * PITCH + UNIT + 0.6
-GRID_BOTTOM = -0.6
 GRID_MIDDLE = ((COLUMNS - 1) * PITCH + UNIT) / 2
 ROW_Y = centre(0, 1)[1]
 
