@@ -40,8 +40,10 @@ build/layout/%.gds: layout/%.py
 .PHONY: merged
 merged: build/merged/csa_core.spice
 
+# core_netlist is emptied, so that signoff extracts the layout instead of
+# reading the merged netlist that this rule makes
 build/merged/%.spice: build/layout/%.gds build/netlist/%.spice herlume/fingers.py
-	signoff extract signoff/$*.toml $* >build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
+	signoff extract signoff/herlume.toml $* -D core_netlist= >build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
 	python3 -m herlume.fingers build/extracted/$*.spice $@
 
 # small layout plots for the documents, committed with this rule as their generator
