@@ -20,16 +20,18 @@ code is static while
 events are measured
 and the register
 drives one gate per bit} 1050 70 0 0 0.2 0.2 {}
-T {1.57 um, a little larger
+T {1.6 um, a little larger
 than a unit, because mid0
 carries about 2.4 fF to
-ground. 1.91 fF drawn.} 890 395 0 0 0.2 0.2 {}
-T {p+ diode in an n-well
-on vdd, 0.48 um, holds
-mid0 at vdd. An off
-MOS leaks enough at
-85 C to shunt mid0 in
-the signal band.} 550 480 0 0 0.2 0.2 {}
+ground. 1.92 fF drawn.} 890 395 0 0 0.2 0.2 {}
+T {Minimum PMOS, drain and
+source on mid0, gate and
+well on vdd: its junction
+holds mid0 at vdd with no
+channel to shunt it at
+85 C, and the transient
+runs where the kit's
+antenna diodes stall.} 530 480 0 0 0.2 0.2 {}
 T {Bit 1, 1 unit} 1260 -50 0 0 0.3 0.3 {}
 T {1.49 um units, about
 3.8 fF drawn. Bit k has
@@ -92,7 +94,6 @@ N 780 430 780 470 {}
 N 730 470 780 470 {}
 N 780 470 870 470 {}
 N 870 530 870 570 {}
-N 730 410 730 0 {}
 N 780 570 870 570 {}
 N 870 570 930 570 {}
 N 930 570 1150 570 {}
@@ -414,9 +415,12 @@ C {lab_pin.sym} 710 150 0 0 {name=l1 sig_type=std_logic lab=code0}
 C {lab_wire.sym} 860 150 0 0 {name=l2 sig_type=std_logic lab=off0}
 C {lab_pin.sym} 1030 150 0 1 {name=l3 sig_type=std_logic lab=on0}
 C {lab_pin.sym} 750 270 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=CT0_0 model=cap_cmim w=1.57u l=1.57u m=1 spiceprefix=X text_size_5=0.01}
-C {sg13g2_pr/cap_cmim.sym} 870 500 2 0 {name=CT0_1 model=cap_cmim w=1.57u l=1.57u m=1 spiceprefix=X text_size_5=0.01}
-C {sg13g2_pr/dantenna.sym} 730 440 0 0 {name=D0 model=dpantenna l=0.48u w=0.48u spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=CT0_0 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 870 500 2 0 {name=CT0_1 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/sg13_lv_pmos.sym} 710 440 0 0 {name=MD0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 730 410 0 1 {name=l900 sig_type=std_logic lab=mid0}
+C {lab_pin.sym} 690 440 0 0 {name=l901 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 730 440 0 1 {name=l902 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 825 470 0 0 {name=l5 sig_type=std_logic lab=mid0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 650 0 0 {name=MC0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 950 650 2 0 {name=MTN0 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

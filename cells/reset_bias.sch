@@ -48,7 +48,10 @@ N 670 65 1020 65 {}
 N 1020 125 1020 185 {}
 N 1020 245 1020 305 {}
 N 1020 365 1020 395 {}
-N 1020 395 1260 395 {}
+N 1020 395 1180 395 {}
+N 1180 395 1260 395 {}
+N 960 460 1180 460 {}
+N 1180 455 1180 460 {}
 N 980 95 960 95 {}
 N 1020 95 1030 95 {}
 N 980 215 960 215 {}
@@ -60,6 +63,7 @@ N 1030 335 1030 -110 {}
 C {iopin.sym} -260 70 0 1 {name=p1 lab=irst}
 C {ipin.sym} -260 215 0 0 {name=p2 lab=vref}
 C {opin.sym} 1260 395 0 0 {name=p3 lab=vgr}
+C {sg13g2_pr/cap_cmim.sym} 1180 425 0 0 {name=CG model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
 C {iopin.sym} -260 -110 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -260 460 0 1 {name=p5 lab=vss}
 C {lab_pin.sym} 590 0 0 0 {name=l1 sig_type=std_logic lab=irst}
@@ -96,8 +100,8 @@ T {1/4 sink mirror
 input} 160 340 0 0 0.25 0.25 {}
 T {0.15/10 PMOS pseudo-resistors,
 fully on near vdd} 1120 75 0 0 0.25 0.25 {}
-T {no capacitor on vgr, so the
-chain gates float at high
-frequency and the chain
-shows no excess distributed
-RC noise} 1120 195 0 0 0.25 0.25 {}
+T {2.5 pF holds vgr, so a
+pulse does not kick the
+chain's gates and move Rf;
+it costs about 7 e- of
+ENC at typ} 1120 195 0 0 0.25 0.25 {}

@@ -18,7 +18,7 @@ def mim(side):
 # Unit grid: one row of trim units in a ring of dummies
 PITCH = 3.6
 UNIT = 1.49
-SERIES_UNIT = 1.57
+SERIES_UNIT = 1.6
 BASE = 5.65
 COLUMNS, ROWS = 10, 3
 PATCH = 1.9
@@ -111,23 +111,34 @@ box(top, "Metal4", plate0_x - 0.2, LANDING_Y - 0.2, plate0_x + 0.2, LANDING_Y + 
 cut(top, "Via3", plate0_x, LANDING_Y)
 lanes.append((SERIES_COLUMN, 0, plate0_x, LANDING_Y + 0.2))
 
-# DC path of mid0: a minimum p+ diode in an n-well island on vdd, under the
-# lower unit and stacked up to mid0, so mid0 rests at vdd
-DIODE = 0.48
+# DC path of mid0: a minimum PMOS in an n-well island on vdd, under the lower
+# unit, with drain and source strapped together and stacked up to mid0, so
+# only its junctions hold mid0 at vdd
 diode_x, diode_y = sx - 0.5, sy + 0.3
-place(pcell("dpantenna", w=f"{DIODE}u", l=f"{DIODE}u"), diode_x - DIODE / 2, diode_y - DIODE / 2)
+pmos_x, pmos_y = diode_x - 0.15, diode_y - 0.15
+place(pcell("pmos", w="0.15u", l="0.13u", ng=1), pmos_x, pmos_y)
+box(top, "Metal1", pmos_x + 0.07, pmos_y + 0.02, pmos_x + 0.8, pmos_y + 0.28)
 for level in range(1, 5):
     cut(top, f"Via{level}", diode_x, diode_y)
 for level in range(1, 5):
     box(top, f"Metal{level}", diode_x - 0.2, diode_y - 0.2, diode_x + 0.2, diode_y + 0.2)
 verticals.append((diode_x, 0.4, diode_y - 0.2, diode_y + 0.2, "mid0"))
 
+# its gate contacted above the channel and strapped to the well's vdd
+gate_x = pmos_x + 0.435
+box(top, "GatPoly", gate_x - 0.065, pmos_y + 0.3, gate_x + 0.065, pmos_y + 0.75)
+box(top, "GatPoly", gate_x - 0.18, pmos_y + 0.67, gate_x + 0.18, pmos_y + 1.03)
+cut(top, "Cont", gate_x, pmos_y + 0.85, 0.16)
+box(top, "Metal1", gate_x - 0.15, pmos_y + 0.7, gate_x + 0.15, pmos_y + 1.0)
+
 # well tap of the island, fed by a riser from the vdd rail
 well_tap_x = diode_x - 2.15
 vdd_riser = diode_x - 0.75
 place(pcell("ntap1", w="1u", l="0.78u"), well_tap_x, diode_y - 0.39)
-box(top, "NWell", well_tap_x - 0.24, diode_y - 0.63, diode_x + 0.55, diode_y + 0.63)
+box(top, "NWell", well_tap_x - 0.24, diode_y - 0.63, diode_x + 1.15, diode_y + 0.63)
 box(top, "Metal1", well_tap_x + 0.9, diode_y - 0.2, vdd_riser + 0.2, diode_y + 0.2)
+box(top, "Metal1", vdd_riser - 0.15, diode_y - 0.2, vdd_riser + 0.15, pmos_y + 1.0)
+box(top, "Metal1", vdd_riser - 0.15, pmos_y + 0.7, gate_x + 0.15, pmos_y + 1.0)
 cut(top, "Via1", vdd_riser, diode_y)
 cut(top, "Via2", vdd_riser, diode_y)
 box(top, "Metal2", vdd_riser - 0.2, diode_y - 0.2, vdd_riser + 0.2, diode_y + 0.2)
