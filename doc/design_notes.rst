@@ -876,7 +876,7 @@ Feedback array with a least significant bit below one unit
 ----------------------------------------------------------
 
 The array is now one row of eight 1.49 um units (about 3.8 fF drawn): bits 1
-to 3 are 1, 2 and 4 of them, and bit 0 is two 1.57 um units in series, one
+to 3 are 1, 2 and 4 of them, and bit 0 is two 1.6 um units in series, one
 in the row and its partner in the ring below it, with their bottom plates
 joined as ``mid0``. Every unit has its own gate and clamp directly under it.
 The figures below come from ``signoff sim`` of the block bench on the
@@ -924,3 +924,35 @@ bench.
   minimum. Two 5.65 um base capacitors put the centre at 112.65 fF at typ
   and code 15 at 114.8 fF at fast_cold, and the channel's gain at code 8 is
   7.90 mV/fC at typ (``channel`` bench).
+- The p+ diode stalled the transient as well, once the channel ran on the
+  extracted core: in ``signoff run signoff/herlume.toml`` the ``fall`` bench
+  at typ stopped at 0.2 us with "timestep too small" on that diode, when the
+  code load switches bit 0's plate and kicks ``mid0`` above ``vdd``. The
+  path is now a minimum PMOS (0.15/0.13 um) in the same n-well island, with
+  its drain and source strapped to ``mid0`` and its gate on ``vdd``. Its
+  drain and source share one node, so no channel current flows, and its
+  junctions to the well, in the PSP model, hold ``mid0`` at ``vdd``. The
+  ``fall`` bench at typ then gives 2.97 ms. The PMOS's larger junction made
+  bit 0 3% lighter (1.68 against 1.74 fF at fast_cold), so bit 0's units
+  are now 1.6 um, which gives 1.74 fF at fast_cold and 1.92 fF at typ and
+  the block's largest step of 1.94 to 1.96% again (``signoff sim
+  signoff/feedback_array.toml array``).
+
+Reset return and undershoot from the chain's gate
+-------------------------------------------------
+
+With the core extracted, the reset bench at slow_cold returned 1.04% of a
+2 fC pulse 8 us later, against 1%. The output came back through zero within
+4 us and dipped 1.6 mV, a tenth of the pulse, before it returned. The pulse
+couples through the chain's gate capacitance into ``vgr``, which the three
+pseudo-resistors leave floating at high frequency, and Rf follows ``vgr``.
+``reset_bias`` now holds ``vgr`` with 2.5 pF of cap_cmim (40.8 um), drawn
+above the block with its bottom plate on ``vss``. In the ``reset`` bench at
+slow_cold a copy with 1 pF gave 0.69% and 0.84% (2 and 30 fC), and 2.5 pF
+gives 0.30% and 0.29%. The undershoot after 30 fC at 1 uA fell from 8.2 to
+2.6 mV at typ and from 21.6 to 4.4 mV at slow_cold (``pulse`` bench), so
+that row is met. The capacitor had been left out earlier because it raised
+the chain's own noise (147 against 110 electrons at typ, see the entry on
+the excess noise of the reset chain). The channel's ENC now rises little:
+the ``noise`` bench gives 283.5 against 276.9 electrons at typ and 297.2
+against 295.3 at fast_cold (copies with the schematic of ``reset_bias``).
