@@ -134,7 +134,7 @@ extracted: all
 
 # the crossings of the specification's ranges, every corner of benches/crossings.toml
 CROSSINGS := ff_hot_low_bcs,ff_hot_low_wcs,ss_bcs_room_low,ss_bcs_hot_low,ff_wcs_room_high,ff_wcs_cold_high
-CROSSING_BENCHES := channel rise trim leak fall startup reset
+CROSSING_BENCHES := channel rise trim steps leak fall startup reset
 .PHONY: crossings
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/records/crossings

@@ -5,11 +5,12 @@ The plan was reviewed before design work began, and a second review of the
 plan added cases C1 to C5. Each row gives the failing case, its severity, the
 fix or the reason for none, and the run that covers it. Rows and benches are
 those of ``signoff/herlume.toml``. Rows are judged by ``signoff run
-signoff/herlume.toml``, which simulates the drawn feedback array, reset chain
-and bias blocks from their extracted layouts and the core and the leakage
-loop from their schematics, except where a block bench is named. ``make
-extracted`` repeats every channel row on the extracted core
-(``doc/records.rst``).
+signoff/herlume.toml``, which simulates the drawn core, feedback array,
+reset chain and bias blocks from their extracted layouts and the leakage
+loop from its schematic, except where a block bench is named or a row says
+otherwise. Rows written before the core was signed off on its extracted
+layout name the schematic runs they came from. ``make extracted`` repeats
+every channel row on Magic's own netlist of the core, finger by finger.
 
 .. list-table::
    :header-rows: 1
@@ -269,10 +270,11 @@ schematic, other blocks extracted) and from ``make logic`` and ``make flow``.
        period clear of both ``sck`` edges.
      - row logic_bench, ``herlume/serial.py`` and its tests
    * - F1
-     - Circuit fault: the core's M1 entered 20u wide instead of 200u.
+     - Circuit fault: the core's M1 entered 20u wide instead of 200u, and
+       drawn to match.
      - planted
-     - The rise time grows to 10.9 ns at typ and the model's fitted poles
-       move with it.
+     - The rise time grows to 9.1 ns at typ on the extracted core and the
+       model's fitted poles move with it.
      - ``tests/faults/input_width_dropped.patch``, caught by row rise_time
    * - F2
      - Logic fault: ``sdo`` launched on the rising edge of ``sck``.
@@ -281,3 +283,77 @@ schematic, other blocks extracted) and from ``make logic`` and ``make flow``.
        with an early clock ``sdo`` no longer holds from one falling edge to
        the next.
      - ``tests/faults/sdo_rising_edge.patch``, caught by row logic_bench
+
+The channel that met every transistor row at the four corners was reviewed
+again as a whole, by its fast path, its leakage loop and its feedback array,
+with derived copies of the project's benches at one corner. Cases D1 to D5
+and D6 are closed here. The figures in the fix column come from ``signoff
+sim`` on ``signoff/herlume.toml`` with the core extracted, unless the row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The kit's rppd puts half of a resistor's substrate capacitance at
+       each end, so the 5.76 mm low-pass resistor of the loop loaded ``out``
+       with 274 fF, and the rise at slow_hot was 5.73 ns.
+     - major
+     - The resistor is a 36 um first segment and twenty of 288 um. The rise
+       at slow_hot is 4.51 ns, the crossover 60 MHz and the phase margin
+       90.8 degrees (``rise`` and ``loop`` benches).
+     - row rise_time at every corner, ``make crossings``
+   * - D2
+     - At slow_hot M5C sat at the edge of triode at the baseline and M2
+       left saturation above 0.58 V, so INL at code 0 rose to 1.14% with
+       the baseline at 0.40 V.
+     - major
+     - ``vcp`` 11 to 23 mV higher from a shorter diode, ``vbc`` 47 mV lower
+       below a new drop R6, ``vcn`` 24 to 50 mV higher. INL at slow_hot is
+       0.51%, and 0.78% with the baseline near 0.40 V. The 50 mV margin on
+       M2 and M5C over the whole range is out of reach at 1.08 V, because
+       Vdsat stays at 0.13 V or more at 85 C (design notes, headroom of the
+       output stack). The open-loop gain rows stay open with three attempts.
+     - rows gain_base and gain_top of ``csa_core``, row inl, ``make
+       mismatch32``
+   * - D3
+     - One MIM unit with its wiring (2.5 fF) is heavier than the least
+       significant bit may be (1.82 to 2.15 fF), so the trim steps reached
+       2.3%.
+     - major
+     - Bits 1 to 3 are 1, 2 and 4 units of 1.49 um, bit 0 two 1.6 um units
+       in series (1.92 fF at typ) whose middle node rests on the junctions
+       of a minimum PMOS to ``vdd``. Largest channel step 1.70 to 1.80%.
+     - row trim_step at every corner, rows of ``signoff/feedback_array.toml``
+   * - D4
+     - Plate lines coupled 8 to 29 fF to each other, so the plate time
+       constant was 0.61 ns and bit 0 was 4.7% heavier per unit.
+     - major
+     - One row of units, each plate straight down into its own gate, ``vss``
+       shields at the column boundaries, every unit wired alike. The time
+       constant is 0.27 ns at slow_cold.
+     - row plate_time_constant of ``signoff/feedback_array.toml``
+   * - D5
+     - The steps bench read the transimpedance magnitude at 1 MHz, where Rf
+       still dilutes each step (2.16 against about 2.22% at typ).
+     - minor
+     - Each step from the imaginary part of 1/Z, which is Cf with the
+       finite-gain loss at any frequency.
+     - ``tests/test_bench.py`` (a record with 2% steps that the magnitude
+       reads as 1.97%), row trim_step
+   * - D6
+     - The pulse couples through the reset chain's gates into ``vgr``, so Rf
+       moves and ``out`` dips microseconds later: 8.2 mV after 30 fC at 1 uA
+       at typ, 21.6 mV at slow_cold, and a 2 fC pulse 1.04% off its
+       baseline 8 us later at slow_cold.
+     - major
+     - 2.5 pF of cap_cmim on ``vgr`` in ``reset_bias``. Undershoot 2.4 to
+       4.4 mV, return 0.30% at slow_cold, ENC 7 electrons higher at typ.
+     - rows pulse_undershoot and reset_return_2fc at every corner, row enc
+

@@ -6,15 +6,15 @@ These runs are too long for CI. Each is a make target.
 Mismatch, 32 samples
 --------------------
 
-``make mismatch32`` runs the channel and trim benches at typ over 32
+``make mismatch32`` runs the channel, trim and INL benches at typ over 32
 fixed-seed mismatch samples (``signoff sim signoff/herlume.toml channel trim
---corner typ --samples 32``). The run below is from commit "Feed the help
-mirror diodes of the leakage loop in the dead band, so the extracted channel
-finds its operating point by .op", with the feedback array, reset chain,
-reset bias and bias extracted and the core and the leakage loop from their
-schematics, as in ``signoff/herlume.toml``. It took 4.0 min on 8 cores (28
-CPU-minutes), and no operating point in it needed ngspice's transient
-fallback.
+inl --corner typ --samples 32``). The run below is from commit "Hold bit 0's
+middle node by the junctions of a minimum PMOS instead of the p+ diode, whose
+model stalls the transient when a code change kicks the node, and hold vgr
+with 2.5 pF in reset_bias", with the core, feedback array, reset chain,
+reset bias and bias extracted and the leakage loop from its schematic, as in
+``signoff/herlume.toml``. It took 5.9 min on 8 cores, and no operating point
+in it needed ngspice's transient fallback.
 
 .. list-table::
    :header-rows: 1
@@ -26,31 +26,43 @@ fallback.
      - Sigma
    * - Baseline
      - 0.30 to 0.40 V
-     - 0.336 V (sample 3)
-     - **0.403 V** (sample 24)
-     - 14.6 mV
+     - 0.319 V (sample 31)
+     - 0.386 V (sample 29)
+     - 12.8 mV
+   * - V(in) - vref
+     - 50 mV or more
+     - 57.7 mV (sample 30)
+     - 96.5 mV (sample 31)
+     - 7.8 mV
    * - Gain at code 8 before trim
      - reported
-     - 7.58 mV/fC
-     - 7.65 mV/fC
-     - 0.24% of the mean
+     - 8.05 mV/fC
+     - 8.10 mV/fC
+     - 0.16% of the mean
    * - Gain error after trim
      - 2% or less
-     - 0.014% (sample 20)
-     - 0.82% (sample 17)
-     - 
+     - 0.27% (sample 17)
+     - 0.76% (sample 2)
+     - 0.13%
    * - Code chosen
      -
-     - 5
-     - 5
+     - 8
+     - 9
      -
+   * - INL, code 0, 2 to 30 fC
+     - 1% or less
+     - 0.19% (sample 32)
+     - 0.76% (sample 24)
+     - 0.14%
 
-The trimmed gain meets its row in every sample. The baseline of sample 24
-is 2.5 mV above the row's limit, so the baseline row misses over 32 samples
-while it is met over the 8 samples of ``signoff run``. The baseline sigma of
-14.6 mV is above the 8 mV that the plan allows for every error besides rppd,
-as the design notes record. The miss is listed in ``signoff/pending`` under
-``baseline_spread``.
+Every sample meets the baseline, trim and INL rows. The baseline's sigma of
+12.8 mV is still above the 8 mV that the plan allows for every error besides
+rppd, and most of it is the offset of the leakage loop's OTA. It stands in
+``signoff/pending`` under ``baseline_spread``. The earlier run (commit "Feed
+the help mirror diodes of the leakage loop in the dead band, so the
+extracted channel finds its operating point by .op", core and loop from
+their schematics) gave 0.336 to 0.403 V with a sigma of 14.6 mV, and sample
+24 above the window.
 
 Crossings
 ---------

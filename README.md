@@ -22,10 +22,10 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 | Block | File | Contents |
 |---|---|---|
 | `csa_core` | `cells/csa_core.sch`, `layout/csa_core.py` | Folded cascode: input NMOS M1 (1.5 mA), input cascode M3, PMOS fold source M4, low-current PMOS cascode M2 (150 uA), cascoded NMOS sink, dominant pole at `out`, bias decoupling |
-| `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of two 5.65 um cap_cmim, binary trim bits of 1, 2 and 4 units of 1.49 um (about 3.8 fF drawn) and a least significant bit of two 1.57 um units in series (1.9 fF), whose middle node rests on a p+ diode to `vdd`, a long-channel transmission gate and a clamp under every unit, CL bank of 10 to 80 fF switched by the same code, code inverters |
+| `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of two 5.65 um cap_cmim, binary trim bits of 1, 2 and 4 units of 1.49 um (about 3.8 fF drawn) and a least significant bit of two 1.6 um units in series (1.9 fF), whose middle node rests on the junctions of a minimum PMOS to `vdd`, a long-channel transmission gate and a clamp under every unit, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
-| `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref` |
-| `leak_comp` | `cells/leak_comp.sch` | Split-pair OTA from `out` against `vref`, cap_cmim Miller integrator, two output paths into `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass with 5 nA keeping its mirror diodes defined, power-on preset from `preset_n`; no logic inside the loop |
+| `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref`, and 2.5 pF of cap_cmim that holds `vgr` |
+| `leak_comp` | `cells/leak_comp.sch` | Split-pair OTA from `out` against `vref`, cap_cmim Miller integrator, two output paths into `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass (its 5.8 mm rppd in 21 segments, the first 36 um) with 5 nA keeping its mirror diodes defined, power-on preset from `preset_n`; no logic inside the loop |
 | `bias` | `cells/bias.sch`, `layout/bias.py` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line, the `vbp` filter with NMOS and PMOS stacks side by side |
 | `trim_reg` | `rtl/trim_reg.sv` | 4-bit shift register (MSB first on rising `sck`), update latch transparent while `upd` is high, reset to code 8, `sdo` retimed on falling `sck` |
 
@@ -83,16 +83,16 @@ Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, g
 
 `model/herlume.va` is a continuous-time Verilog-A model of the channel, compiled by `make model` with OpenVAF. It is a charge integrator with the reset time constant, two closed-loop poles, and a leakage loop with its crossover at rest and at 1 uA, its range, its large-signal help and its clamps. The `model` bench (`python3 -m herlume.model`) runs the transistor channel at the corner on the rise bench, an AC run of the loop, a DC sweep of the loop block and a leakage step, fits the model's parameters, writes them to `model_parameters.json`, and runs the model on the rise bench's stimulus. In the sign-off run of the results table the model's rise times agree with the transistors' within 1.3% at the four corners. `make model-linearity`, `make model-trains` and `make model-step` run the long records on the model, and `doc/records.rst` holds their results.
 
-The planted fault `tests/faults/input_width_dropped.patch` enters the core's input device ten times too narrow. The model's fitted poles move with the transistors, and the rise bench misses its row at typ (10.9 ns).
+The planted fault `tests/faults/input_width_dropped.patch` enters the core's input device ten times too narrow and draws it to match, so LVS still matches and the extracted core carries the narrow device. The model's fitted poles move with the transistors, and the rise bench misses its row at typ (9.1 ns).
 
 ## Layout
 
-The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (78.4 x 36.3 um). Its eight trim units stand in one row, mirror-symmetric about the middle (3 2 3 1 0 3 2 3), inside a ring of dummy units. Bit 0's second unit takes the ring slot below its first, the two share one bottom plate, and a p+ diode in an n-well island under them holds that node at `vdd`. Each unit drops its plate straight down into its own transmission gate and clamp, between `vss` shields at the column boundaries, so every unit is wired alike. The base capacitors stand one on each side, `in` runs on a TopMetal2 band along the row, and the code inverters, load switches and CL bank sit to the right of the gates. `signoff run signoff/feedback_array.toml` on commit "Hold bit 0's middle node with a p+ diode in an n-well on vdd, because an off NMOS leaks enough at 85 C to shunt it and the kit's n+ diode model stalls the transient, and size bit 0's units to 1.57 um" ends in SIGNOFF PASS: DRC clean, LVS matched, and the rows below met on the extracted array. The extraction adds 161 fF of wiring in all and 0.83 fF from `in` to `out`, against the 2 fF budget. `make plots` redraws `doc/layout_feedback_array.png` from the built layout.
+The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (78.4 x 36.3 um). Its eight trim units stand in one row, mirror-symmetric about the middle (3 2 3 1 0 3 2 3), inside a ring of dummy units. Bit 0's second unit takes the ring slot below its first, the two share one bottom plate, and a minimum PMOS in an n-well island under them, with its drain and source on that node and its gate on `vdd`, holds the node at `vdd` through its junctions. Each unit drops its plate straight down into its own transmission gate and clamp, between `vss` shields at the column boundaries, so every unit is wired alike. The base capacitors stand one on each side, `in` runs on a TopMetal2 band along the row, and the code inverters, load switches and CL bank sit to the right of the gates. `signoff run signoff/feedback_array.toml` on commit "Hold bit 0's middle node by the junctions of a minimum PMOS instead of the p+ diode, whose model stalls the transient when a code change kicks the node, and hold vgr with 2.5 pF in reset_bias" ends in SIGNOFF PASS: DRC clean, LVS matched, and the rows below met on the extracted array. The extraction adds 161 fF of wiring in all and 0.83 fF from `in` to `out`, against the 2 fF budget. `make plots` redraws `doc/layout_feedback_array.png` from the built layout.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | Cf at code 0 (fF) | 85 to 110 | 98.4 | 108.0 | 108.0 | 88.8 |
-| Cf at code 15 (fF) | 114 to 145 | 126.9 | 139.0 | 138.9 | 114.8 |
+| Cf at code 15 (fF) | 114 to 145 | 126.9 | 139.0 | 139.0 | 114.8 |
 | Trim span (%) | +/-12 or more | +/-12.64 | +/-12.55 | +/-12.55 | +/-12.76 |
 | Plate time constant (ns) | 0.3 or less | 0.092 | 0.178 | 0.272 | 0.044 |
 | Largest step of Cf, block bench (%) | | 1.95 | 1.94 | 1.94 | 1.96 |
@@ -103,21 +103,21 @@ The channel's figures come from `signoff sim signoff/herlume.toml steps` at each
 
 The reset chain is drawn by `layout/reset_fb.py` (11.9 x 12.9 um). Its 11 units lie in rows 1 um apart and are linked end to end as a serpentine, with `in` at the lower left and `out` at the upper right, and their gates join on a Metal2 spine. `signoff run signoff/reset_fb.toml` finds it DRC clean and LVS matched, and the extraction adds 12.7 fF of wiring, almost all of it from `vgr` to `vss`, and nothing from `out` to `in`. `make plots` also redraws `doc/layout_reset_fb.png`.
 
-The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` (34.2 x 11.1 um) places the PMOS mirror MP1, MP0, MP2 with the diode in the middle, the NMOS sink MS0 and MS1 side by side, the replica unit XMREP beside them, and the three PMOS filter units on `vgr` as a serpentine. `layout/bias.py` places the NMOS mirror from `vbn` in one row with its cascodes above it, the PMOS mirror from `pd` in a row under the `vdd` rail, and the cascode replica MP2 (a short diode from `vdd` that sets `vcp`) and the `vref` cascode MP4C between them. Metal2 tracks in the channels between the rows carry the nets, the pseudo-resistor filters stand as serpentines at the right (the line from `pd` to `vbp` has an NMOS stack beside its PMOS one, joined over Metal3), and the four rppd resistors lie as straight bars under the `vss` rail with Metal3 risers up to their nets. Both blocks tie the substrate along the `vss` rail and the well along the `vdd` rail. `make plots` redraws `doc/layout_reset_bias.png` and `doc/layout_bias.png`.
+The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` (42.5 x 53.2 um) places the PMOS mirror MP1, MP0, MP2 with the diode in the middle, the NMOS sink MS0 and MS1 side by side, the replica unit XMREP beside them, and the three PMOS filter units on `vgr` as a serpentine, and draws the 2.5 pF hold capacitor of `vgr` above them, its top plate tabbed down to the filter's output and its bottom plate tied to the `vss` rail. `layout/bias.py` places the NMOS mirror from `vbn` in one row with its cascodes above it, the PMOS mirror from `pd` in a row under the `vdd` rail, and the cascode replica MP2 (a short diode from `vdd` that sets `vcp`) and the `vref` cascode MP4C between them. Metal2 tracks in the channels between the rows carry the nets, the pseudo-resistor filters stand as serpentines at the right (the line from `pd` to `vbp` has an NMOS stack beside its PMOS one, joined over Metal3), and the four rppd resistors lie as straight bars under the `vss` rail with Metal3 risers up to their nets. Both blocks tie the substrate along the `vss` rail and the well along the `vdd` rail. `make plots` redraws `doc/layout_reset_bias.png` and `doc/layout_bias.png`.
 
 `signoff run signoff/reset_fb.toml` finds all three blocks DRC clean and LVS matched, and simulates the chain's row on their extracted netlists at the four corners.
 
 | Block | Area | Extracted wiring |
 |---|---|---|
 | `reset_fb` | 153.3 um2 | 12.7 fF |
-| `reset_bias` | 380.1 um2 | 21.3 fF |
+| `reset_bias` | 2259.7 um2 | 31.5 fF |
 | `bias` | 2697.0 um2 | 129.6 fF |
 
 The row takes Rf seen from `out` with `in` held at 0.45 V, on the channel's bias with `iref` of 10 uA. On the extracted blocks it is 5.68 MOhm at typ, 8.94 MOhm at slow_hot, 8.35 MOhm at slow_cold and 3.49 MOhm at fast_cold, inside the window of 3 to 13.3 MOhm, so the row is met. These equal the schematic figures to three digits, because the extraction adds only capacitance and the row is taken at 1 mHz.
 
 The core amplifier is drawn by `layout/csa_core.py` (162.7 x 157.0 um, most of it the bias decoupling MIMs, which sit above the devices). The devices stand in three rows in the order of the current, the NMOS row over the `vss` rail and the two halves of the fold source M4 under the `vdd` rail, and `in` leaves M1's gate strap on the left, away from `out` on the right. `signoff run signoff/csa_core.toml` finds it DRC clean and LVS matched and simulates the extracted core at the four corners. The extraction adds 477 fF of wiring capacitance in all, 19.7 fF on `in`, none from `out` to `in`, and 116 fF on the fold node `fc`. Its open-loop gain misses the 66 dB budget (see `signoff/pending`). `make plots` redraws `doc/layout_csa_core.png`.
 
-The channel configuration `signoff/herlume.toml` gives the drawn feedback array, reset chain, reset bias and bias their layouts, so signoff extracts them and every channel row simulates their extracted netlists. The core amplifier keeps its schematic there. `make extracted` runs every channel bench on the extracted core as well (`-D core_layout=build/layout/csa_core.gds`), and its result is recorded in `doc/records.rst`.
+The channel configuration `signoff/herlume.toml` gives every drawn block its layout, so every channel row simulates the extracted core, feedback array, reset chain, reset bias and bias, and only the leakage loop, which is not drawn, from its schematic. Magic extracts each of the core's 250 fingers as a device of its own, which made a channel bench two to three times slower. `make merged` therefore writes the core's extracted netlist with each group of parallel fingers as one finger repeated with `m` (`herlume/fingers.py`), and both `signoff/csa_core.toml` and `signoff/herlume.toml` simulate that netlist, which signoff matches against the schematic. It gives the core's open-loop gain and unity-gain frequency of Magic's own netlist exactly, and the rise within 0.5%. `make extracted` runs every channel bench on Magic's own netlist, finger by finger (`-D core_netlist=`).
 
 ## Trim register
 
