@@ -48,10 +48,7 @@ N 670 65 1020 65 {}
 N 1020 125 1020 185 {}
 N 1020 245 1020 305 {}
 N 1020 365 1020 395 {}
-N 1020 395 1180 395 {}
-N 1180 395 1260 395 {}
-N 960 460 1180 460 {}
-N 1180 455 1180 460 {}
+N 1020 395 1260 395 {}
 N 980 95 960 95 {}
 N 1020 95 1030 95 {}
 N 980 215 960 215 {}
@@ -63,7 +60,6 @@ N 1030 335 1030 -110 {}
 C {iopin.sym} -260 70 0 1 {name=p1 lab=irst}
 C {ipin.sym} -260 215 0 0 {name=p2 lab=vref}
 C {opin.sym} 1260 395 0 0 {name=p3 lab=vgr}
-C {sg13g2_pr/cap_cmim.sym} 1180 425 0 0 {name=CG model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
 C {iopin.sym} -260 -110 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -260 460 0 1 {name=p5 lab=vss}
 C {lab_pin.sym} 590 0 0 0 {name=l1 sig_type=std_logic lab=irst}
@@ -78,9 +74,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP2 w=1u l=4u ng=1 m=1 model=sg13
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 140 0 0 {name=MREP w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 290 0 1 {name=MS0 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 290 0 0 {name=MS1 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 95 0 0 {name=MFG1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 215 0 0 {name=MFG2 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 335 0 0 {name=MFG3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 95 0 0 {name=MFG1 w=0.15u l=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 215 0 0 {name=MFG2 w=0.15u l=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 335 0 0 {name=MFG3 w=0.15u l=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {irst mirror} 240 -200 0 0 0.45 0.45 {}
 T {replica unit} 420 110 0 0 0.45 0.45 {}
 T {sink mirror} 420 330 0 0 0.45 0.45 {}
@@ -98,10 +94,12 @@ T {1/4 takes irst back
 out of vref} 770 270 0 0 0.25 0.25 {}
 T {1/4 sink mirror
 input} 160 340 0 0 0.25 0.25 {}
-T {0.15/10 PMOS pseudo-resistors,
+T {0.15/6.6 PMOS pseudo-resistors,
 fully on near vdd} 1120 75 0 0 0.25 0.25 {}
-T {2.5 pF holds vgr, so a
-pulse does not kick the
-chain's gates and move Rf;
-it costs about 7 e- of
-ENC at typ} 1120 195 0 0 0.25 0.25 {}
+T {no capacitor on vgr, so the
+chain gates float at high
+frequency and the chain
+shows no excess distributed
+RC noise; 6.6 um, so vgr
+recovers from a pulse's
+kick within 8 us} 1120 195 0 0 0.25 0.25 {}

@@ -938,21 +938,46 @@ bench.
   the block's largest step of 1.94 to 1.96% again (``signoff sim
   signoff/feedback_array.toml array``).
 
-Reset return and undershoot from the chain's gate
--------------------------------------------------
+Reset return from the chain's gate
+----------------------------------
 
 With the core extracted, the reset bench at slow_cold returned 1.04% of a
 2 fC pulse 8 us later, against 1%. The output came back through zero within
 4 us and dipped 1.6 mV, a tenth of the pulse, before it returned. The pulse
 couples through the chain's gate capacitance into ``vgr``, which the three
-pseudo-resistors leave floating at high frequency, and Rf follows ``vgr``.
-``reset_bias`` now holds ``vgr`` with 2.5 pF of cap_cmim (40.8 um), drawn
-above the block with its bottom plate on ``vss``. In the ``reset`` bench at
-slow_cold a copy with 1 pF gave 0.69% and 0.84% (2 and 30 fC), and 2.5 pF
-gives 0.30% and 0.29%. The undershoot after 30 fC at 1 uA fell from 8.2 to
-2.6 mV at typ and from 21.6 to 4.4 mV at slow_cold (``pulse`` bench), so
-that row is met. The capacitor had been left out earlier because it raised
-the chain's own noise (147 against 110 electrons at typ, see the entry on
-the excess noise of the reset chain). The channel's ENC now rises little:
-the ``noise`` bench gives 283.5 against 276.9 electrons at typ and 297.2
-against 295.3 at fast_cold (copies with the schematic of ``reset_bias``).
+pseudo-resistors leave floating at high frequency, and Rf follows ``vgr``
+until the pseudo-resistors let it back. The figures below come from the
+``reset``, ``pulse``, ``noise``, ``steps``, ``trim`` and ``model`` benches,
+on copies of ``reset_bias`` in a development run folder, and from the
+clean-clone CI run of the capacitor.
+
+- 2.5 pF of cap_cmim from ``vgr`` to ``vss``, drawn above the block, gave a
+  return of 0.30% (2 fC) and 0.29% (30 fC) at slow_cold and cut the
+  undershoot after 30 fC at 1 uA to 2.4 to 4.4 mV at the four corners, for 7
+  electrons more ENC at typ. But with its gates held, the chain becomes a
+  distributed RC line, whose early decay is faster than one exponential (the
+  model bench's Rf from the pulse fell from 9.05 to 5.94 MOhm at slow_hot).
+  The model's two poles then no longer fitted the edge (32% at slow_cold,
+  code 15), the gain at code 8 at fast_cold rose from 8.49 to 8.82 mV/fC,
+  so the trim ended at code 15 with none to spare, and the line's own
+  admittance at 1 MHz pulled the ``steps`` bench to 2.47% at fast_cold. A
+  1 pF capacitor gave 0.69% and 0.84% at slow_cold.
+- The pseudo-resistors are now 0.15/6.6 um instead of 0.15/10 um, so ``vgr``
+  comes back faster and the gates still float at high frequency. The return
+  at slow_cold is 0.60% and 0.54%, and at slow_hot 0.21% and 0.41%. ENC at
+  typ is 286.7 against 276.9 electrons, and 307.6 against 295.3 at fast_cold
+  with two stages of 10 um, which remove the same resistance. The undershoot
+  after 30 fC at 1 uA stays at 18.2 mV at slow_cold, and stands in
+  ``signoff/pending``. The layout moves the filter right of the replica,
+  because the filter's gate spine down to the ``vss`` rail crossed the
+  replica's drain stub once the units were shorter.
+
+Model bench stopped at slow_cold
+--------------------------------
+
+With the pseudo-resistors shortened, the model bench's leakage-step run at
+slow_cold stopped 25 us after the falling step on "timestep too small",
+while the same deck with the capacitor on ``vgr`` had run. With time steps
+of 1 us at most, instead of 2 us, it runs at every corner, and the rise
+agreement is 0.49 to 1.10%. Tighter current and voltage tolerances alone did
+not help.

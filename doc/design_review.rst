@@ -287,7 +287,7 @@ schematic, other blocks extracted) and from ``make logic`` and ``make flow``.
 The channel that met every transistor row at the four corners was reviewed
 again as a whole, by its fast path, its leakage loop and its feedback array,
 with derived copies of the project's benches at one corner. Cases D1 to D5
-and D6 are closed here. The figures in the fix column come from ``signoff
+are closed here, and D6 in part. The figures in the fix column come from ``signoff
 sim`` on ``signoff/herlume.toml`` with the core extracted, unless the row
 names another run.
 
@@ -353,7 +353,10 @@ names another run.
        at typ, 21.6 mV at slow_cold, and a 2 fC pulse 1.04% off its
        baseline 8 us later at slow_cold.
      - major
-     - 2.5 pF of cap_cmim on ``vgr`` in ``reset_bias``. Undershoot 2.4 to
-       4.4 mV, return 0.30% at slow_cold, ENC 7 electrons higher at typ.
-     - rows pulse_undershoot and reset_return_2fc at every corner, row enc
-
+     - Partly fixed. 2.5 pF on ``vgr`` turned the chain into a distributed
+       line and broke the model's fit, the trim centre and the steps bench
+       (design notes), so it is not kept. Pseudo-resistors of 0.15/6.6 um
+       bring the return to 0.60% at slow_cold for 10 electrons more ENC at
+       typ. The undershoot stays open.
+     - row reset_return_2fc at every corner, row pulse_undershoot
+       (``signoff/pending``)

@@ -373,10 +373,11 @@ alter vin_block dc = $vin
 dc vout_block 0 {top:g} 0.005
 wrdata {sweep} i(vin_block)
 
-* large-signal ramp of the loop current after a rising and a falling step
+* large-signal ramp of the loop current after a rising and a falling step;
+* steps of 2 us stopped at slow_cold on a timestep too small in the falling step
 alter ileak dc = 0
 save out vloop#branch
-tran 1u {step_stop:g} 0 2u
+tran 1u {step_stop:g} 0 1u
 wrdata {steps} v(out) i(vloop)
 .endc
 .end

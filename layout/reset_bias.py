@@ -114,8 +114,10 @@ for index, drain in enumerate(("gd", "irst", "sd")):
 p_right = 3 * sink_pitch - 0.6
 
 # PMOS filter on vgr as a three-row serpentine beside the mirror
-filter_unit, filter_pins = unit("pmos", 10.0)
-FILTER_X = p_right + 1.8
+filter_unit, filter_pins = unit("pmos", 6.6)
+# the filter's gate spine runs down to the vss rail, so it must pass right of
+# the replica below the filter
+FILTER_X = max(p_right + 1.8, replica_x + replica_pins["right_edge"] + 0.8 - filter_pins["g"][0])
 FILTER_Y = 5.3
 ROWS = 3
 for row in range(ROWS):
@@ -155,30 +157,6 @@ tap_pairs(LEFT_EDGE, right_edge, VSS_RAIL, VDD_RAIL)
 box(top, "NWell", LEFT_EDGE - 0.5, FILTER_Y - 0.6, right_edge + 0.3, VDD_RAIL[1] + 0.4)
 label("vss", "Metal1", LEFT_EDGE, VSS_RAIL[0], LEFT_EDGE + 1.0, VSS_RAIL[1])
 label("vdd", "Metal1", LEFT_EDGE, VDD_RAIL[0], LEFT_EDGE + 1.0, VDD_RAIL[1])
-
-# hold capacitor on vgr above the block: its top plate on vgr through a tab
-# down to the filter's output, its bottom plate on vss
-HOLD = 40.8
-hold_x = LEFT_EDGE + 0.6
-vgr_x, vgr_y = right_end + 0.6, out_y + 0.15
-hold_y = vgr_y + 2.4
-place(pcell("cmim", w=f"{HOLD}u", l=f"{HOLD}u"), hold_x, hold_y)
-box(top, "Metal1", vgr_x - 0.2, vgr_y - 0.2, vgr_x + 0.2, vgr_y + 0.2)
-for level in range(1, 5):
-    cut(top, f"Via{level}", vgr_x, vgr_y)
-for level in range(2, 5):
-    box(top, f"Metal{level}", vgr_x - 0.2, vgr_y - 0.2, vgr_x + 0.2, vgr_y + 0.2)
-box(top, "Metal5", vgr_x - 0.6, vgr_y - 0.6, vgr_x + 0.6, vgr_y + 0.6)
-cut(top, "TopVia1", vgr_x, vgr_y, 0.42)
-box(top, "TopMetal1", vgr_x - 1.0, vgr_y - 0.8, vgr_x + 1.0, hold_y + 0.5)
-
-# bottom plate down to the vss rail at the left edge
-vss_x, vss_y = LEFT_EDGE + 0.5, (VSS_RAIL[0] + VSS_RAIL[1]) / 2
-for level in range(1, 5):
-    cut(top, f"Via{level}", vss_x, vss_y)
-for level in range(2, 5):
-    box(top, f"Metal{level}", vss_x - 0.2, vss_y - 0.2, vss_x + 0.2, vss_y + 0.2)
-box(top, "Metal5", vss_x - 0.4, vss_y - 0.4, vss_x + 0.4, hold_y)
 
 # keep the hand-placed stubs apart
 check_stubs(stubs, 0.6, 0.3)

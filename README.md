@@ -24,7 +24,7 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 | `csa_core` | `cells/csa_core.sch`, `layout/csa_core.py` | Folded cascode: input NMOS M1 (1.5 mA), input cascode M3, PMOS fold source M4, low-current PMOS cascode M2 (150 uA), cascoded NMOS sink, dominant pole at `out`, bias decoupling |
 | `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of two 5.65 um cap_cmim, binary trim bits of 1, 2 and 4 units of 1.49 um (about 3.8 fF drawn) and a least significant bit of two 1.6 um units in series (1.9 fF), whose middle node rests on the junctions of a minimum PMOS to `vdd`, a long-channel transmission gate and a clamp under every unit, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
-| `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref`, and 2.5 pF of cap_cmim that holds `vgr` |
+| `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref`, and three 0.15/6.6 um PMOS pseudo-resistors to `vgr` |
 | `leak_comp` | `cells/leak_comp.sch` | Split-pair OTA from `out` against `vref`, cap_cmim Miller integrator, two output paths into `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass (its 5.8 mm rppd in 21 segments, the first 36 um) with 5 nA keeping its mirror diodes defined, power-on preset from `preset_n`; no logic inside the loop |
 | `bias` | `cells/bias.sch`, `layout/bias.py` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line, the `vbp` filter with NMOS and PMOS stacks side by side |
 | `trim_reg` | `rtl/trim_reg.sv` | 4-bit shift register (MSB first on rising `sck`), update latch transparent while `upd` is high, reset to code 8, `sdo` retimed on falling `sck` |
@@ -103,14 +103,14 @@ The channel's figures come from `signoff sim signoff/herlume.toml steps` at each
 
 The reset chain is drawn by `layout/reset_fb.py` (11.9 x 12.9 um). Its 11 units lie in rows 1 um apart and are linked end to end as a serpentine, with `in` at the lower left and `out` at the upper right, and their gates join on a Metal2 spine. `signoff run signoff/reset_fb.toml` finds it DRC clean and LVS matched, and the extraction adds 12.7 fF of wiring, almost all of it from `vgr` to `vss`, and nothing from `out` to `in`. `make plots` also redraws `doc/layout_reset_fb.png`.
 
-The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` (42.5 x 53.2 um) places the PMOS mirror MP1, MP0, MP2 with the diode in the middle, the NMOS sink MS0 and MS1 side by side, the replica unit XMREP beside them, and the three PMOS filter units on `vgr` as a serpentine, and draws the 2.5 pF hold capacitor of `vgr` above them, its top plate tabbed down to the filter's output and its bottom plate tied to the `vss` rail. `layout/bias.py` places the NMOS mirror from `vbn` in one row with its cascodes above it, the PMOS mirror from `pd` in a row under the `vdd` rail, and the cascode replica MP2 (a short diode from `vdd` that sets `vcp`) and the `vref` cascode MP4C between them. Metal2 tracks in the channels between the rows carry the nets, the pseudo-resistor filters stand as serpentines at the right (the line from `pd` to `vbp` has an NMOS stack beside its PMOS one, joined over Metal3), and the four rppd resistors lie as straight bars under the `vss` rail with Metal3 risers up to their nets. Both blocks tie the substrate along the `vss` rail and the well along the `vdd` rail. `make plots` redraws `doc/layout_reset_bias.png` and `doc/layout_bias.png`.
+The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` (31.7 x 11.1 um) places the PMOS mirror MP1, MP0, MP2 with the diode in the middle, the NMOS sink MS0 and MS1 side by side, the replica unit XMREP beside them, and the three PMOS filter units on `vgr` as a serpentine right of the replica. `layout/bias.py` places the NMOS mirror from `vbn` in one row with its cascodes above it, the PMOS mirror from `pd` in a row under the `vdd` rail, and the cascode replica MP2 (a short diode from `vdd` that sets `vcp`) and the `vref` cascode MP4C between them. Metal2 tracks in the channels between the rows carry the nets, the pseudo-resistor filters stand as serpentines at the right (the line from `pd` to `vbp` has an NMOS stack beside its PMOS one, joined over Metal3), and the four rppd resistors lie as straight bars under the `vss` rail with Metal3 risers up to their nets. Both blocks tie the substrate along the `vss` rail and the well along the `vdd` rail. `make plots` redraws `doc/layout_reset_bias.png` and `doc/layout_bias.png`.
 
 `signoff run signoff/reset_fb.toml` finds all three blocks DRC clean and LVS matched, and simulates the chain's row on their extracted netlists at the four corners.
 
 | Block | Area | Extracted wiring |
 |---|---|---|
 | `reset_fb` | 153.3 um2 | 12.7 fF |
-| `reset_bias` | 2259.7 um2 | 31.5 fF |
+| `reset_bias` | 352.2 um2 | 20.4 fF |
 | `bias` | 2697.0 um2 | 129.6 fF |
 
 The row takes Rf seen from `out` with `in` held at 0.45 V, on the channel's bias with `iref` of 10 uA. On the extracted blocks it is 5.68 MOhm at typ, 8.94 MOhm at slow_hot, 8.35 MOhm at slow_cold and 3.49 MOhm at fast_cold, inside the window of 3 to 13.3 MOhm, so the row is met. These equal the schematic figures to three digits, because the extraction adds only capacitance and the row is taken at 1 mHz.
