@@ -67,19 +67,21 @@ their schematics) gave 0.336 to 0.403 V with a sigma of 14.6 mV, and sample
 Crossings
 ---------
 
-``make crossings`` runs the channel, rise, trim, leak, fall, start-up and
-reset benches at the six corners of ``benches/crossings.toml``. The MOS
+``make crossings`` runs the channel, rise, trim, steps, leak, fall, start-up
+and reset benches at the six corners of ``benches/crossings.toml``. The MOS
 corner, supply, temperature and passive corner of each are in that file
 (ff, ss: MOS corner; bcs, wcs: resistors and capacitors together).
-``make crossing-NAME`` runs one of them. The run below is from commit "Feed
-the help mirror diodes of the leakage loop in the dead band, so the
-extracted channel finds its operating point by .op", with the feedback
-array, reset chain, reset bias and bias extracted and the core and the
-leakage loop from their schematics, as in ``signoff/herlume.toml``. It took
-3.2 min on 8 cores (23 CPU-minutes), and no operating point in it needed
-ngspice's transient fallback. "not settled" means the output was still more
-than 20 mV from its level before the step at the end of the 5 ms window, so
-the bench gave no figure.
+``make crossing-NAME`` runs one of them. The run below is from commit "Hold
+bit 0's middle node by the junctions of a minimum PMOS instead of the p+
+diode, whose model stalls the transient when a code change kicks the node,
+and hold vgr with 2.5 pF in reset_bias", with the core, feedback array, reset
+chain, reset bias and bias extracted and the leakage loop from its
+schematic, as in ``signoff/herlume.toml``. It took 2.6 min on 8 cores, and
+no operating point in it needed ngspice's transient fallback. "not settled"
+means the output was still more than 20 mV from its level before the step
+at the end of the 5 ms window, so the bench gave no figure, and "out off
+vref" that the steps bench refused an operating point with ``out`` more than
+20 mV from ``vref``.
 
 .. list-table::
    :header-rows: 1
@@ -90,97 +92,112 @@ the bench gave no figure.
      - V(in) - vref (mV)
      - Rise (ns)
      - Trim code, error
+     - Largest step (%)
      - Leak step recovery (ms)
      - Fall recovery (ms)
      - Start-up (ms), final error (mV)
      - Reset return 2 / 30 fC (%)
    * - ff, 85 C, 1.08 V, bcs
-     - 8.01
-     - 0.350
-     - **24**
-     - **6.07**
-     - 8, 0.15%
+     - 8.56
+     - 0.348
+     - **25.9**
+     - 5.34
+     - 13, 0.27%
+     - **2.09**
      - not settled
      - not settled
-     - 3.96, **8.29**
-     - 0.009 / 0.010
+     - 4.00, **10.0**
+     - 0.013 / 0.017
    * - ff, 85 C, 1.08 V, wcs
-     - 6.88
-     - 0.349
-     - **-49**
-     - 5.18
-     - **0**, 0.29%
+     - 7.30
+     - 0.347
+     - **-46.2**
+     - 4.53
+     - 2, 0.22%
+     - out off vref
      - not settled
      - not settled
-     - 1.32, **58.7**
-     - 0.006 / 0.007
+     - 1.44, **55.5**
+     - 0.005 / 0.008
    * - ss, 27 C, 1.08 V, bcs
-     - 8.34
-     - **0.297**
-     - 191
-     - **6.29**
-     - 10, 0.62%
-     - 1.74
-     - 1.04
-     - 4.99, **12.8**
-     - 0.88 / 0.64
+     - 8.70
+     - **0.293**
+     - 191.8
+     - 4.97
+     - 14, 0.14%
+     - 1.90
+     - 1.73
+     - 1.05
+     - 4.99, **12.7**
+     - 0.109 / 0.062
    * - ss, 85 C, 1.08 V, bcs
-     - 8.20
-     - 0.310
-     - 155
-     - **6.83**
-     - 9, 0.77%
+     - 8.60
+     - 0.306
+     - 155.7
+     - 5.53
+     - 13, 0.19%
+     - 1.87
      - 2.02
-     - 1.34
-     - 4.97, **25.1**
-     - 0.046 / 0.18
+     - 1.35
+     - 4.98, **25.5**
+     - 0.142 / 0.118
    * - ff, 27 C, 1.32 V, wcs
-     - 7.01
-     - 0.383
-     - **-48**
-     - 4.39
-     - 1, 0.24%
+     - 7.47
+     - 0.381
+     - **-45.2**
+     - 3.89
+     - 4, 0.46%
+     - out off vref
      - not settled
      - not settled
-     - 2.86, **55.4**
-     - 0.005 / 0.005
+     - 3.09, **52.8**
+     - 0.005 / 0.007
    * - ff, -40 C, 1.32 V, wcs
-     - 7.00
-     - **0.415**
-     - **-0.6**
-     - 4.03
-     - 1, 0.16%
-     - 1.72
-     - 4.55
-     - 3.89, **11.3**
-     - 0.003 / 0.004
+     - 7.47
+     - **0.413**
+     - **1.5**
+     - 3.60
+     - 4, 0.49%
+     - **2.36**
+     - 1.45
+     - 4.41
+     - 3.89, **10.3**
+     - 0.007 / 0.008
 
 Bold figures miss a limit of the specification or of the project's own rows.
 The misses are listed in ``signoff/pending`` under ``crossings``. Compared
-with the previous run, made before ``vbp`` got its NMOS filter stack and the
-help mirror diodes their 5 nA feed, the rise at slow MOS with best-case
-passives fell from 6.61 and 7.01 ns to 6.29 and 6.83 ns and at fast MOS,
-85 C and best-case passives from 6.30 to 6.07 ns, because the fold source
-now gets its full current. The leakage loop still does not acquire 1 uA or
-return after the falling step at three fast-MOS crossings, where V(in) is
-24 mV above vref or below it, so the reset chain carries little or no
-standing current out of ``in`` and a loop that only sources cannot
-regulate. With worst-case passives at 85 C and 1.08 V the trim ends at
-code 0, with no code to spare.
+with the previous run (commit "Feed the help mirror diodes of the leakage
+loop in the dead band, so the extracted channel finds its operating point by
+.op", core and loop from their schematics), the rise at every crossing is
+now under 6 ns (6.07, 6.29 and 6.83 ns before at the three slowest), because
+the low-pass resistor on ``out`` is segmented, and every crossing trims with
+a code to spare at each end (codes 2 to 14, code 0 before at fast MOS, 85 C,
+wcs). The leakage loop still does not acquire 1 uA or return after the
+falling step at three fast-MOS crossings, where V(in) is less than 50 mV
+above vref or below it, so the reset chain carries little or no standing
+current out of ``in`` and a loop that only sources cannot regulate. At two
+of them the steps bench finds ``out`` off ``vref``. At the other two
+fast-MOS crossings the largest step reads 2.09 and 2.36%, but there the
+transimpedance at 1 MHz puts the feedback 20 and 28 fF below the value that
+the trim bench's pulse gain at code 8 gives (116.8 and 133.9 fF), while at
+fast_cold the two agree within 1.2 fF. Both crossings have the loop in the
+state that ``loop_sinks`` describes.
 
 Channel on the extracted core
 -----------------------------
 
 ``make extracted`` runs every channel bench at the four corners, and the
-mismatch rows over 8 fixed-seed samples at typ, with the core amplifier taken
-from its extracted layout as well (``signoff sim signoff/herlume.toml ...
--D core_layout=build/layout/csa_core.gds``). The feedback array, the reset
-chain, the reset bias and the bias are extracted too, and the leakage loop is
-simulated from its schematic. The run below was made on commit "Feed the help
-mirror diodes of the leakage loop in the dead band, so the extracted channel
-finds its operating point by .op" and took 11.7 min on 8 cores (88
-CPU-minutes). Every bench found its operating point by ``.op``, with no
-transient fallback.
+mismatch rows over 8 fixed-seed samples at typ, on Magic's own netlist of the
+core, finger by finger (``signoff sim signoff/herlume.toml ... -D
+core_netlist=``), where ``signoff run`` takes the netlist with its parallel
+fingers merged. The run below is older than the merge. It was made on commit
+"Feed the help mirror diodes of the leakage loop in the dead band, so the
+extracted channel finds its operating point by .op", when ``signoff run``
+still simulated the core's schematic and this target set the core's layout
+(``-D core_layout=build/layout/csa_core.gds``). It took 11.7 min on 8 cores
+(88 CPU-minutes). Every bench found its operating point by ``.op``, with no
+transient fallback. The target has not been run since the merge, the
+redrawn array and the re-centred bias.
 
 .. list-table::
    :header-rows: 1
