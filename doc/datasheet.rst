@@ -120,15 +120,13 @@ the four sign-off corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V,
 85 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C). The
 slow corners take the worst-case resistors and capacitors and fast_cold the
 best-case ones. The analog figures come from ``signoff run
-signoff/herlume.toml`` on commit "Add make targets for the model records, an
-ENC sweep against leakage, the datasheet plot script, and design notes on
-the model's fits" (7.3 min on 8 cores). That run simulates the transistors
-with the feedback array, the reset chain, the reset bias and the bias
-extracted from their layouts, and the core amplifier and the leakage loop
-from their schematics (source *mixed* below). The core is drawn, and its
-extracted netlist gives the same rows (``make extracted``,
-``doc/records.rst``), but the sign-off keeps its schematic for run time. The
-leakage loop is not drawn yet. ENC is an estimate from ``.noise``. The
+signoff/herlume.toml`` in the clean-clone CI run of commit "Record the
+crossings on the merged core and say that make extracted predates the merge"
+(6.5 min on 8 cores for the whole of ``.ci/run``). That run simulates the
+transistors with the core amplifier, the feedback array, the reset chain,
+the reset bias and the bias extracted from their layouts, the core's netlist
+with its parallel fingers merged, and the leakage loop, which is not drawn
+yet, from its schematic (source *mixed* below). ENC is an estimate from ``.noise``. The
 margin is the distance of the worst corner from the limit, as a share of
 the limit. Bold figures miss their limit and are listed in
 ``signoff/pending``.
@@ -147,51 +145,51 @@ the limit. Bold figures miss their limit and are listed in
      - Source
    * - Gain at code 8, 20 fC (mV/fC)
      - 6.8 to 9.2
-     - 7.62
-     - 7.01
-     - 7.16
-     - 8.20
-     - 3%
+     - 7.85
+     - 7.20
+     - 7.37
+     - 8.49
+     - 6%
      - mixed
    * - Gain error after trim (%), code chosen
      - 2 or less
-     - 0.46 (5)
-     - 0.16 (1)
-     - 0.62 (2)
-     - 0.60 (9)
-     - 69%
+     - 0.41 (7)
+     - 0.37 (1)
+     - 0.34 (3)
+     - 0.17 (12)
+     - 79%
      - mixed
    * - Rise time 10-90%, worse of codes 0 and 15 (ns)
      - 6 or less
-     - 5.25
-     - 5.73
-     - 4.92
-     - 4.78
-     - 4.5%
+     - 4.13
+     - 4.53
+     - 3.79
+     - 3.75
+     - 25%
      - mixed
    * - ENC, no leakage, CR-RC2 200 ns (e- rms)
      - 350 or less
-     - 276
-     - 257
-     - 246
-     - 294
-     - 16%
+     - 287
+     - 264
+     - 251
+     - 308
+     - 12%
      - mixed
    * - INL, code 0, 2 to 30 fC (%)
      - 1 or less
-     - 0.15
-     - 0.68
-     - 0.57
-     - 0.29
-     - 32%
+     - 0.13
+     - 0.52
+     - 0.49
+     - 0.26
+     - 48%
      - mixed
    * - Baseline, no leakage (V)
      - 0.30 to 0.40
-     - 0.361
-     - 0.376
-     - 0.343
-     - 0.343
-     - 6%
+     - 0.357
+     - 0.373
+     - 0.340
+     - 0.339
+     - 7%
      - mixed
    * - Baseline shift after 0 to 1 uA (mV)
      - 20 or less
@@ -199,35 +197,35 @@ the limit. Bold figures miss their limit and are listed in
      - 0.06
      - 0.01
      - 0.01
-     - 99%
+     - 100%
      - mixed
    * - Overshoot after the leakage step (%)
      - 20 or less
      - 0.0
      - 0.0
      - 3.2
-     - 7.1
-     - 64%
+     - 7.4
+     - 63%
      - mixed
    * - Phase margin, code 0 / 15 (deg)
      - 55 or more
-     - 91.0 / 89.0
-     - 91.1 / 88.9
-     - 90.7 / 88.7
-     - 91.7 / 89.8
+     - 90.4 / 89.0
+     - 90.3 / 88.8
+     - 89.6 / 88.4
+     - 91.5 / 90.0
      - 61%
      - mixed
    * - Start-up settling (ms)
      - 5 or less
-     - 0.08
-     - 1.02
-     - 4.02
-     - 0.47
+     - 0.09
+     - 0.78
+     - 4.00
+     - 0.62
      - 20%
      - mixed
    * - Supply power (mW)
      - 4 or less
-     - 2.48
+     - 2.47
      -
      -
      -
@@ -235,11 +233,11 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - Model rise time against the transistors (%)
      - 15 or less
-     - 0.45
-     - 0.79
-     - 1.26
+     - 1.10
      - 0.57
-     - 92%
+     - 0.49
+     - 0.68
+     - 93%
      - model and mixed
    * - Code read back after a serial load
      - 3
@@ -247,94 +245,94 @@ the limit. Bold figures miss their limit and are listed in
      - 3
      - 3
      - 3
-     -
+     - 
      - mixed
    * - V(in) - vref, no leakage (mV)
      - 50 or more
-     - 76.8
-     - 86.2
-     - 169.0
-     - 76.4
-     - 53%
+     - 77.9
+     - 87.6
+     - 169.9
+     - 77.9
+     - 56%
      - mixed
    * - Recovery after 0 to 1 uA, to 20 mV (ms)
      - 5 or less
      - 1.38
-     - 2.91
+     - 2.90
      - 2.68
      - 0.57
      - 42%
      - mixed
    * - Recovery after 1 uA to 0, to 20 mV (ms)
      - 5 or less
-     - 2.96
+     - 2.97
      - 2.22
-     - 2.35
-     - 1.93
+     - 2.36
+     - 1.95
      - 41%
      - mixed
    * - Return 8 us after 2 fC / 30 fC (%)
      - 1 or less
-     - 0.003 / 0.011
-     - 0.60 / 0.89
-     - 0.94 / 0.24
+     - 0.02 / 0.01
+     - 0.21 / 0.41
+     - 0.60 / 0.54
      - 0.04 / 0.02
-     - 6%
+     - 40%
      - mixed
    * - Baseline 20 us after four 30 fC pulses at 1 uA (mV)
      - 15 or less
-     - 2.30
-     - 3.28
-     - 2.49
-     - 1.87
+     - 2.18
+     - 3.31
+     - 2.45
+     - 1.72
      - 78%
      - mixed
    * - Start-up final level against vref (mV)
      - 5 or less
-     - 0.19
-     - 3.14
-     - **7.75**
-     - 0.07
-     - -55%
+     - 0.29
+     - 2.81
+     - **7.56**
+     - 0.08
+     - -51%
      - mixed
    * - Undershoot after 30 fC on 1 uA (mV)
      - 5 or less
-     - **8.21**
-     - **6.41**
-     - **19.2**
-     - **10.5**
-     - -283%
+     - **9.59**
+     - **6.84**
+     - **18.18**
+     - **12.90**
+     - -264%
      - mixed
    * - Pulse shape on 1 uA against none, 20 us (%)
      - 2 or less
-     - **2.49**
-     - **3.14**
-     - **3.23**
-     - **2.16**
-     - -62%
+     - **3.50**
+     - **4.55**
+     - **4.43**
+     - **2.93**
+     - -127%
      - mixed
    * - Largest trim step (%)
-     - below 2
-     - **2.16**
-     - **2.16**
-     - **2.30**
-     - **2.06**
-     - -15%
+     - 2 or less
+     - 1.69
+     - 1.69
+     - 1.80
+     - 1.71
+     - 10%
      - mixed
 
 Every figure in this datasheet comes from that run unless its section names
 another.
 
-Over 8 fixed-seed mismatch samples at typ the baseline lies between 0.336
-and 0.387 V and the gain error after trim is 0.75% or less. The spread of
-the code-8 gain before trim is 0.28% (sigma over mean). Over 32 samples
-(``make mismatch32``, ``doc/records.rst``) one baseline reaches 0.403 V.
+Over 8 fixed-seed mismatch samples at typ the baseline lies between 0.330
+and 0.375 V and the gain error after trim is 0.75% or less. The spread of
+the code-8 gain before trim is 0.26% (sigma over mean). ``make mismatch32``
+gives the same figures over 32 samples (``doc/records.rst``).
 
-The stretch goals gate nothing. The rise time is 4.8 to 5.7 ns against the
-stretch goal of 3 ns. ENC with 75 nA of leakage is 560 e- at typ, 1188 at
-slow_hot, 2763 at slow_cold and 499 at fast_cold, against 500 e-. The gain at
-code 8 before trim is 7.04 to 8.20 mV/fC, and 7.037 at slow_hot misses the
-stretch window of 7.04 to 8.96 by 0.003.
+The stretch goals gate nothing. The rise time is 3.75 to 4.53 ns against the
+stretch goal of 3 ns. ENC with 75 nA of leakage is 578 e- at typ, 1226 at
+slow_hot, 2795 at slow_cold and 512 at fast_cold, against 500 e-. The gain at
+code 8 before trim is 7.22 to 8.49 mV/fC, inside the stretch window of 7.04
+to 8.96.
 
 The trim register is judged on its RTL and on its routed netlist, at no
 corner of its own. Its self-checking testbench finds 0 failed checks in
@@ -343,14 +341,15 @@ OpenROAD flow routes it with 0 violations, with a worst setup slack of
 3.97 ns and a worst hold slack of 0.12 ns over its slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) libraries with a 5% derate (``make logic`` and
 ``make flow``, on commit "Give the reasons for the flow's period in ps, hold
-margin, fill cells and routing adjustment").
+margin, fill cells and routing adjustment", and the same in the CI run
+above).
 
 Main curves
 -----------
 
 The output pulse for 20 fC at codes 0 and 15 at typ is shown with the
 behavioural model's pulse on the same stimulus. The model's rise time is
-within 0.5% of the transistors'. Its single reset time constant decays
+within 1.1% of the transistors'. Its single reset time constant decays
 faster over the first microsecond than the transistors' reset chain, which
 acts as a distributed line.
 
@@ -366,8 +365,8 @@ above the 350 e- that the specification states with no leakage.
 
 .. image:: plot_enc.png
 
-The gain falls with the trim code by about 1.5 to 2.3% a step. The code that
-brings a channel to 8.0 mV/fC lies between 1 (slow_hot) and 9 (fast_cold).
+The gain falls with the trim code by about 1.3 to 1.8% a step. The code that
+brings a channel to 8.0 mV/fC lies between 1 (slow_hot) and 12 (fast_cold).
 
 .. image:: plot_trim.png
 
@@ -401,7 +400,7 @@ on a production tester.
    range, or on a gain that does not fall as the code rises. A target
    outside the range returns the end code with a warning.
 
-The search takes four codes. At the four corners it ends within 0.62% of
+The search takes four codes. At the four corners it ends within 0.41% of
 8.0 mV/fC.
 
 Serial port
@@ -440,8 +439,8 @@ register and leaves the loop as it is, so a register reset during operation
 does not disturb the baseline.
 
 After a supply ramp of 10 us and the release of ``preset_n`` 20 us later,
-``out`` settles within 5 mV of its final level in 0.08 to 4.0 ms. At
-slow_cold the final level is 7.75 mV from ``vref`` after 6 ms, which misses
+``out`` settles within 5 mV of its final level in 0.09 to 4.0 ms. At
+slow_cold the final level is 7.56 mV from ``vref`` after 6 ms, which misses
 the project's own limit of 5 mV, because the fixed preset current falls
 about a quarter below the standing current there within 30 us of the
 release.
@@ -452,7 +451,7 @@ Leakage compensation
 The loop compares ``out`` with ``vref`` in a low-transconductance OTA,
 integrates the error on a cap_cmim, and drives a degenerated PMOS device
 that sources current into ``in``. Its crossover is about 50 Hz at the
-standing current and about 1 kHz at 1 uA (24 to 143 Hz and 637 to 2300 Hz
+standing current and about 1 kHz at 1 uA (24 to 143 Hz and 632 to 2290 Hz
 over the corners, from the model bench's AC runs in the sign-off run, on
 the schematic loop). A clamp from ``out`` to
 ``in`` above the signal range carries the leakage while the loop acquires a
@@ -462,8 +461,8 @@ on the error behind a 30 us low-pass and is dead between about -15 and
 
 The loop only sources current. It therefore needs ``in`` above ``vref``,
 which the standing current through the reset chain provides at every
-corner (76 to 169 mV). A 30 fC pulse on 1 uA of leakage leaves an
-undershoot of 6 to 19 mV, mostly from the reset chain's gate, which the
+corner (78 to 170 mV). A 30 fC pulse on 1 uA of leakage leaves an
+undershoot of 6.8 to 18.2 mV, mostly from the reset chain's gate, which the
 pulse kicks. These misses are listed in ``signoff/pending``.
 
 Behavioural model
@@ -500,7 +499,7 @@ signoff/herlume.toml model --corner NAME``), which writes them to
    * - ``upper_v``, ``lower_v`` and their ``_decade``
      - clamp levels at 1 uA and their volts per decade
 
-The model follows the transistors' rise time within 1.3% at the four
+The model follows the transistors' rise time within 1.1% at the four
 corners. Its help slews at one mean rate, so it recovers from the rising
 leakage step faster than the transistors and from the falling one slower
 (``doc/records.rst``).
@@ -530,25 +529,19 @@ Layout
      - 12.7
    * - ``reset_bias``
      -
-     - 380
-     - 21.3
+     - 352
+     - 20.4
    * - ``bias``
      -
      - 2,697
-     - 124.4
+     - 129.6
 
 Each block is drawn by its script in ``layout/`` from IHP's PCells, and
 ``signoff run`` on its own configuration (``signoff/csa_core.toml``,
 ``signoff/feedback_array.toml``, ``signoff/reset_fb.toml``) finds it DRC
 clean and LVS matched. The areas and the extracted wiring in the table come
-from those runs in the clean-clone CI run of commit "List the model records,
-the ENC sweep and the plot targets in the README" (``report.json`` of each
-configuration, extracted layouts). The feedback array's row comes from
-``signoff run signoff/feedback_array.toml`` on commit "Hold bit 0's middle
-node with a p+ diode in an n-well on vdd, because an off NMOS leaks enough at
-85 C to shunt it and the kit's n+ diode model stalls the transient, and size
-bit 0's units to 1.57 um", after the array was redrawn.
-Most of the core's area is the bias decoupling MIMs, which sit above the
+from those runs in the CI run above (``report.json`` of each configuration,
+extracted layouts). Most of the core's area is the bias decoupling MIMs, which sit above the
 devices. The trim units of the feedback array stand in one mirror-symmetric
 row inside a ring of dummies, each above its own transmission gate. ``leak_comp`` is not drawn yet. Its capacitors alone take
 about 32,700 um2 of cap_cmim. The layout plots are made by ``make plots``.
@@ -563,5 +556,5 @@ Open items
 Every figure that is not met yet, and every part not built yet, stands in
 ``signoff/pending`` with its best figure. The main ones are the pulse
 undershoot and shape on leakage, the start-up level at slow_cold, the
-largest trim step, the core's open-loop gain, the channel's sign-off on the
-extracted core, and the layout of the leakage loop.
+core's open-loop gain, the loop's behaviour at the fast-MOS crossings, the
+baseline's spread over mismatch, and the layout of the leakage loop.

@@ -48,40 +48,40 @@ The top level `top/herlume.spice` instantiates the leaves. `herlume_analog` hold
 
 ## Results
 
-The figures below come from `signoff run signoff/herlume.toml` on commit "Add make targets for the model records, an ENC sweep against leakage, the datasheet plot script, and design notes on the model's fits" (7.3 min on 8 cores, 38 CPU-minutes, including the two planted circuit faults and their clean copies; the register's rows are in the section on the trim register). The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and its main curves. The feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts. The core amplifier is drawn, but the channel configuration simulates its schematic, because on the extracted core the benches take 1 to 5.5 minutes each, against the 60 s budget (see `make extracted` below and `signoff/pending`). The leakage loop is not drawn. signoff therefore reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
+The figures below come from `signoff run signoff/herlume.toml` in the clean-clone CI run of commit "Record the crossings on the merged core and say that make extracted predates the merge" (`.ci/run` 6.5 min on 8 cores in all, including the two planted circuit faults and their clean copies; the register's rows are in the section on the trim register). The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and its main curves. The core amplifier, the feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts, and the leakage loop, which is not drawn, from its schematic, so signoff reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Gain at code 8, 20 fC | 6.8 to 9.2 mV/fC | 7.62 | 7.02 | 7.17 | 8.20 | `channel` |
+| Gain at code 8, 20 fC | 6.8 to 9.2 mV/fC | 7.85 | 7.20 | 7.37 | 8.49 | `channel` |
 | Code 3 read back after a serial load | 3 | 3 | 3 | 3 | 3 | `channel` |
-| Baseline, no leakage | 0.30 to 0.40 V | 0.361 | 0.376 | 0.343 | 0.343 | `channel` |
-| V(in) - vref, no leakage | 50 mV or more | 76.8 | 86.2 | 169.0 | 76.4 | `channel` |
-| Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 5.25 | 5.73 | 4.92 | 4.78 | `rise` |
-| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 276 | 257 | 246 | 294 | `noise` |
-| ENC with 75 nA leakage (stretch) | 500 e- or less | 560 | 1187 | 2764 | 499 | `noise` |
-| Gain error after trim (code chosen) | 2% or less | 0.46 (5) | 0.16 (1) | 0.62 (2) | 0.60 (9) | `trim` |
-| Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.62 | **7.04** | 7.19 | 8.20 | `trim` |
-| Largest trim step, AC at 1 MHz | below 2% | **2.16** | **2.16** | **2.30** | **2.06** | `steps` |
-| INL, code 0, 2 to 30 fC | 1% or less | 0.15 | 0.68 | 0.57 | 0.29 | `inl` |
-| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.017 | 0.055 | 0.009 | 0.008 | `leak` |
-| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 3.2 | 7.1 | `leak` |
-| Recovery to 20 mV after the step | 5 ms or less | 1.39 | 2.91 | 2.68 | 0.57 | `leak` |
-| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.96 | 2.22 | 2.35 | 1.93 | `fall` |
-| Undershoot after 30 fC on 1 uA | 5 mV or less | **8.21** | **6.41** | **19.2** | **10.5** | `pulse` |
-| Pulse shape on 1 uA against none, 20 us | 2% or less | **2.49** | **3.14** | **3.23** | **2.17** | `pulse` |
-| Phase margin, code 0 / code 15 | 55 deg or more | 91.0 / 89.0 | 91.2 / 88.9 | 90.7 / 88.7 | 91.7 / 89.8 | `loop` |
-| Start-up settling from zero | 5 ms or less | 0.08 | 1.02 | 4.02 | 0.47 | `startup` |
-| Start-up final level against vref | 5 mV or less | 0.19 | 3.14 | **7.75** | 0.07 | `startup` |
-| Supply power | 4 mW or less | 2.48 | | | | `power` |
-| Model rise time against the transistors | 15% or less | 0.45 | 0.79 | 1.26 | 0.57 | `model` |
-| Return 8 us after 2 fC / 30 fC | 1% or less | 0.003 / 0.011 | 0.60 / 0.89 | 0.94 / 0.24 | 0.04 / 0.02 | `reset` |
-| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.30 | 3.28 | 2.49 | 1.87 | `burst` |
+| Baseline, no leakage | 0.30 to 0.40 V | 0.357 | 0.373 | 0.340 | 0.339 | `channel` |
+| V(in) - vref, no leakage | 50 mV or more | 77.9 | 87.6 | 169.9 | 77.9 | `channel` |
+| Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 4.13 | 4.53 | 3.79 | 3.75 | `rise` |
+| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 287 | 264 | 251 | 308 | `noise` |
+| ENC with 75 nA leakage (stretch) | 500 e- or less | **578** | **1226** | **2795** | **512** | `noise` |
+| Gain error after trim (code chosen) | 2% or less | 0.41 (7) | 0.37 (1) | 0.34 (3) | 0.17 (12) | `trim` |
+| Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.85 | 7.22 | 7.38 | 8.49 | `trim` |
+| Largest trim step, Im(1/Z) at 1 MHz | 2% or less | 1.69 | 1.69 | 1.80 | 1.71 | `steps` |
+| INL, code 0, 2 to 30 fC | 1% or less | 0.13 | 0.52 | 0.49 | 0.26 | `inl` |
+| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.018 | 0.059 | 0.008 | 0.010 | `leak` |
+| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 3.2 | 7.4 | `leak` |
+| Recovery to 20 mV after the step | 5 ms or less | 1.38 | 2.90 | 2.68 | 0.57 | `leak` |
+| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.97 | 2.22 | 2.36 | 1.95 | `fall` |
+| Undershoot after 30 fC on 1 uA | 5 mV or less | **9.59** | **6.84** | **18.18** | **12.90** | `pulse` |
+| Pulse shape on 1 uA against none, 20 us | 2% or less | **3.50** | **4.55** | **4.43** | **2.93** | `pulse` |
+| Phase margin, code 0 / code 15 | 55 deg or more | 90.4 / 89.0 | 90.3 / 88.8 | 89.6 / 88.4 | 91.5 / 90.0 | `loop` |
+| Start-up settling from zero | 5 ms or less | 0.09 | 0.78 | 4.00 | 0.62 | `startup` |
+| Start-up final level against vref | 5 mV or less | 0.29 | 2.81 | **7.56** | 0.08 | `startup` |
+| Supply power | 4 mW or less | 2.47 |  |  |  | `power` |
+| Model rise time against the transistors | 15% or less | 1.10 | 0.57 | 0.49 | 0.68 | `model` |
+| Return 8 us after 2 fC / 30 fC | 1% or less | 0.02 / 0.01 | 0.21 / 0.41 | 0.60 / 0.54 | 0.04 / 0.02 | `reset` |
+| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.18 | 3.31 | 2.45 | 1.72 | `burst` |
 
-Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.336 to 0.387 V and the trimmed gain error 0.75% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5 (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
+Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing, and the rise time of 3.75 to 4.53 ns misses the 3 ns stretch goal. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.330 to 0.375 V and the trimmed gain error 0.75% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5 (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
 
 ## Behavioural model
 
-`model/herlume.va` is a continuous-time Verilog-A model of the channel, compiled by `make model` with OpenVAF. It is a charge integrator with the reset time constant, two closed-loop poles, and a leakage loop with its crossover at rest and at 1 uA, its range, its large-signal help and its clamps. The `model` bench (`python3 -m herlume.model`) runs the transistor channel at the corner on the rise bench, an AC run of the loop, a DC sweep of the loop block and a leakage step, fits the model's parameters, writes them to `model_parameters.json`, and runs the model on the rise bench's stimulus. In the sign-off run of the results table the model's rise times agree with the transistors' within 1.3% at the four corners. `make model-linearity`, `make model-trains` and `make model-step` run the long records on the model, and `doc/records.rst` holds their results.
+`model/herlume.va` is a continuous-time Verilog-A model of the channel, compiled by `make model` with OpenVAF. It is a charge integrator with the reset time constant, two closed-loop poles, and a leakage loop with its crossover at rest and at 1 uA, its range, its large-signal help and its clamps. The `model` bench (`python3 -m herlume.model`) runs the transistor channel at the corner on the rise bench, an AC run of the loop, a DC sweep of the loop block and a leakage step, fits the model's parameters, writes them to `model_parameters.json`, and runs the model on the rise bench's stimulus. In the sign-off run of the results table the model's rise times agree with the transistors' within 1.1% at the four corners. `make model-linearity`, `make model-trains` and `make model-step` run the long records on the model, and `doc/records.rst` holds their results.
 
 The planted fault `tests/faults/input_width_dropped.patch` enters the core's input device ten times too narrow and draws it to match, so LVS still matches and the extracted core carries the narrow device. The model's fitted poles move with the transistors, and the rise bench misses its row at typ (9.1 ns).
 
@@ -97,9 +97,9 @@ The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (78.
 | Plate time constant (ns) | 0.3 or less | 0.092 | 0.178 | 0.272 | 0.044 |
 | Largest step of Cf, block bench (%) | | 1.95 | 1.94 | 1.94 | 1.96 |
 | Load on `out` beside Cf, codes 0 / 15 (fF) | | 47 / 252 | 48 / 266 | 48 / 265 | 47 / 238 |
-| Largest step of the channel, `steps` bench (%) | 2 or less | 1.66 | 1.69 | 1.80 | 1.58 |
+| Largest step of the channel, `steps` bench (%) | 2 or less | 1.69 | 1.69 | 1.80 | 1.71 |
 
-The channel's figures come from `signoff sim signoff/herlume.toml steps` at each corner on the same commit, with the feedback array, reset chain and bias extracted and the core and the leakage loop on their schematics. The channel bench gives 7.90 mV/fC at code 8 at typ, and the rise bench 5.47 ns at slow_hot.
+The channel's steps come from the `steps` bench in the CI run of the results table, on the extracted core, as the feedback capacitance from the imaginary part of 1/Z at each code. There the channel bench gives 7.85 mV/fC at code 8 at typ, and the rise bench 4.53 ns at slow_hot.
 
 The reset chain is drawn by `layout/reset_fb.py` (11.9 x 12.9 um). Its 11 units lie in rows 1 um apart and are linked end to end as a serpentine, with `in` at the lower left and `out` at the upper right, and their gates join on a Metal2 spine. `signoff run signoff/reset_fb.toml` finds it DRC clean and LVS matched, and the extraction adds 12.7 fF of wiring, almost all of it from `vgr` to `vss`, and nothing from `out` to `in`. `make plots` also redraws `doc/layout_reset_fb.png`.
 
@@ -173,11 +173,11 @@ Run the tests, pytest first and then `signoff run` on every configuration in `si
 make test
 ```
 
-`make` builds the netlists under `build/netlist/`, the register's Icarus image and its d_cosim view under `build/cosim/`, the tester pin sources of the benches under `build/stimuli/`, the drawn layouts under `build/layout/`, and the compiled channel model under `build/model/`.
+`make` builds the netlists under `build/netlist/`, the register's Icarus image and its d_cosim view under `build/cosim/`, the tester pin sources of the benches under `build/stimuli/`, the drawn layouts under `build/layout/`, the core's extracted netlist with its fingers merged under `build/merged/`, and the compiled channel model under `build/model/`.
 
 The records too long for CI are make targets, and `doc/records.rst` holds their results: `make mismatch32`, `make crossings` and `make extracted` on the transistors, `make model-linearity`, `make model-trains` and `make model-step` on the model, and `make enc-leakage` for ENC against leakage. `make datasheet-plots PLOT_SOURCE="..."` redraws the datasheet's plots from the last `signoff run signoff/herlume.toml` and `make enc-leakage`, and `make plots` the layout plots.
 
-On a clean clone of commit "List the model records, the ENC sweep and the plot targets in the README" with an empty HOME, `.ci/run` (which calls `make test`) took 5.9 min on 8 cores and 36 CPU-minutes. pytest passed 342 tests, the four planted faults were caught, and the run ended SIGNOFF OPEN for `csa_core`, `feedback_array` and `herlume` (on the rows in `signoff/pending`) and SIGNOFF PASS for `reset_fb`.
+On a clean clone of commit "Record the crossings on the merged core and say that make extracted predates the merge" with an empty HOME, `.ci/run` (which calls `make test`) took 6.5 min on 8 cores. pytest passed 362 tests, the four planted faults were caught, and the run ended SIGNOFF OPEN for `csa_core` and `herlume` (on the rows in `signoff/pending`) and SIGNOFF PASS for `feedback_array` and `reset_fb`.
 
 ## Trim procedure
 
