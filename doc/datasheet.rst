@@ -325,8 +325,10 @@ another.
 
 Over 8 fixed-seed mismatch samples at typ the baseline lies between 0.330
 and 0.375 V and the gain error after trim is 0.75% or less. The spread of
-the code-8 gain before trim is 0.26% (sigma over mean). ``make mismatch32``
-gives the same figures over 32 samples (``doc/records.rst``).
+the code-8 gain before trim is 0.26% (sigma over mean). Over 32 samples
+(``make mismatch32``, ``doc/records.rst``) the baseline lies between 0.329
+and 0.380 V with a sigma of 11.7 mV, the trimmed gain error is 0.75% or less
+and INL 0.35% or less.
 
 The stretch goals gate nothing. The rise time is 3.75 to 4.53 ns against the
 stretch goal of 3 ns. ENC with 75 nA of leakage is 578 e- at typ, 1226 at
@@ -357,8 +359,8 @@ acts as a distributed line.
 
 ENC rises with the leakage's shot noise and with the loop's own noise at
 its output current. Between 25 and 150 nA, depending on the corner, the
-loop's second output path turns on and ENC rises steeply, to 4,170 to
-4,630 e- at 200 nA. The sweep is ``make enc-leakage`` (an estimate from
+loop's second output path turns on and ENC rises steeply, to 4,230 to
+4,720 e- at 200 nA. The sweep is ``make enc-leakage`` (an estimate from
 ``.noise``, source mixed), and at 0 and 75 nA it gives the ``noise`` bench's
 figures. At the 1 uA end of the leakage range the noise is therefore far
 above the 350 e- that the specification states with no leakage.

@@ -981,3 +981,15 @@ while the same deck with the capacitor on ``vgr`` had run. With time steps
 of 1 us at most, instead of 2 us, it runs at every corner, and the rise
 agreement is 0.49 to 1.10%. Tighter current and voltage tolerances alone did
 not help.
+
+Trim centre at the fast, hot, low-supply crossing
+-------------------------------------------------
+
+In ``make crossings`` the trim codes span 0 to 13, and fast MOS at 85 C and
+1.08 V with worst-case passives ends at code 0 (0.54% off the target) with
+no code to spare. Moving every code up by one needs a centre about 1.9 fF
+lighter, which takes Cf at code 15 at fast_cold from 114.8 fF to about
+112.9 fF, under the 114 fF of the array's own row cf_code15. Both ends can
+only be met together by a wider span, that is heavier units and a lighter
+base, which raises the largest step (1.80% at slow_cold) by the same ratio.
+The array is left as it is, and the crossing stands in ``signoff/pending``.

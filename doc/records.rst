@@ -8,12 +8,12 @@ Mismatch, 32 samples
 
 ``make mismatch32`` runs the channel, trim and INL benches at typ over 32
 fixed-seed mismatch samples (``signoff sim signoff/herlume.toml channel trim
-inl --corner typ --samples 32``). The run below is from commit "Hold bit 0's
-middle node by the junctions of a minimum PMOS instead of the p+ diode, whose
-model stalls the transient when a code change kicks the node, and hold vgr
-with 2.5 pF in reset_bias", with the core, feedback array, reset chain,
-reset bias and bias extracted and the leakage loop from its schematic, as in
-``signoff/herlume.toml``. It took 5.9 min on 8 cores, and no operating point
+inl --corner typ --samples 32``). The run below is from commit
+"Shorten the pseudo-resistors on vgr to 0.15/6.6 um instead of holding vgr
+with 2.5 pF, which made the reset chain a distributed line, and take the
+model bench's leakage steps in 1 us steps", with the core, feedback array, reset chain, reset bias and bias
+extracted and the leakage loop from its schematic, as in
+``signoff/herlume.toml``. It took 6.5 min on 8 cores, and no operating point
 in it needed ngspice's transient fallback.
 
 .. list-table::
@@ -26,37 +26,37 @@ in it needed ngspice's transient fallback.
      - Sigma
    * - Baseline
      - 0.30 to 0.40 V
-     - 0.319 V (sample 31)
-     - 0.386 V (sample 29)
-     - 12.8 mV
+     - 0.329 V (sample 31)
+     - 0.380 V (sample 30)
+     - 11.7 mV
    * - V(in) - vref
      - 50 mV or more
-     - 57.7 mV (sample 30)
-     - 96.5 mV (sample 31)
-     - 7.8 mV
+     - 62.2 mV (sample 30)
+     - 97.3 mV (sample 31)
+     - 7.9 mV
    * - Gain at code 8 before trim
      - reported
-     - 8.05 mV/fC
-     - 8.10 mV/fC
-     - 0.16% of the mean
+     - 7.83 mV/fC
+     - 7.89 mV/fC
+     - 0.25% of the mean
    * - Gain error after trim
      - 2% or less
-     - 0.27% (sample 17)
-     - 0.76% (sample 2)
-     - 0.13%
+     - 0.06% (sample 17)
+     - 0.75% (sample 6)
+     - 0.22%
    * - Code chosen
      -
-     - 8
-     - 9
+     - 7
+     - 7
      -
    * - INL, code 0, 2 to 30 fC
      - 1% or less
-     - 0.19% (sample 32)
-     - 0.76% (sample 24)
-     - 0.14%
+     - 0.03% (sample 7)
+     - 0.35% (sample 8)
+     - 0.08%
 
 Every sample meets the baseline, trim and INL rows. The baseline's sigma of
-12.8 mV is still above the 8 mV that the plan allows for every error besides
+11.7 mV is still above the 8 mV that the plan allows for every error besides
 rppd, and most of it is the offset of the leakage loop's OTA. It stands in
 ``signoff/pending`` under ``baseline_spread``. The earlier run (commit "Feed
 the help mirror diodes of the leakage loop in the dead band, so the
@@ -71,12 +71,12 @@ Crossings
 and reset benches at the six corners of ``benches/crossings.toml``. The MOS
 corner, supply, temperature and passive corner of each are in that file
 (ff, ss: MOS corner; bcs, wcs: resistors and capacitors together).
-``make crossing-NAME`` runs one of them. The run below is from commit "Hold
-bit 0's middle node by the junctions of a minimum PMOS instead of the p+
-diode, whose model stalls the transient when a code change kicks the node,
-and hold vgr with 2.5 pF in reset_bias", with the core, feedback array, reset
-chain, reset bias and bias extracted and the leakage loop from its
-schematic, as in ``signoff/herlume.toml``. It took 2.6 min on 8 cores, and
+``make crossing-NAME`` runs one of them. The run below is from commit
+"Shorten the pseudo-resistors on vgr to 0.15/6.6 um instead of holding vgr
+with 2.5 pF, which made the reset chain a distributed line, and take the
+model bench's leakage steps in 1 us steps", with the core, feedback array,
+reset chain, reset bias and bias extracted and the leakage loop from its
+schematic, as in ``signoff/herlume.toml``. It took 3.1 min on 8 cores, and
 no operating point in it needed ngspice's transient fallback. "not settled"
 means the output was still more than 20 mV from its level before the step
 at the end of the 5 ms window, so the bench gave no figure, and "out off
@@ -98,90 +98,98 @@ vref" that the steps bench refused an operating point with ``out`` more than
      - Start-up (ms), final error (mV)
      - Reset return 2 / 30 fC (%)
    * - ff, 85 C, 1.08 V, bcs
-     - 8.56
+     - 8.27
      - 0.348
      - **25.9**
-     - 5.34
-     - 13, 0.27%
-     - **2.09**
+     - 4.89
+     - 10, 0.46%
+     - 1.61
      - not settled
      - not settled
-     - 4.00, **10.0**
-     - 0.013 / 0.017
+     - 3.99, **9.9**
+     - 0.011 / 0.013
    * - ff, 85 C, 1.08 V, wcs
-     - 7.30
+     - 7.10
      - 0.347
      - **-46.2**
-     - 4.53
-     - 2, 0.22%
+     - 4.22
+     - **0**, 0.54%
      - out off vref
      - not settled
      - not settled
-     - 1.44, **55.5**
+     - 1.43, **55.6**
      - 0.005 / 0.008
    * - ss, 27 C, 1.08 V, bcs
-     - 8.70
-     - **0.293**
+     - 8.59
+     - **0.294**
      - 191.8
-     - 4.97
-     - 14, 0.14%
-     - 1.90
-     - 1.73
+     - 4.79
+     - 13, 0.06%
+     - 1.72
+     - 1.74
      - 1.05
      - 4.99, **12.7**
-     - 0.109 / 0.062
+     - 0.547 / 0.551
    * - ss, 85 C, 1.08 V, bcs
-     - 8.60
-     - 0.306
+     - 8.44
+     - 0.307
      - 155.7
-     - 5.53
-     - 13, 0.19%
-     - 1.87
+     - 5.24
+     - 12, 0.19%
+     - 1.65
      - 2.02
      - 1.35
      - 4.98, **25.5**
-     - 0.142 / 0.118
+     - 0.179 / 0.134
    * - ff, 27 C, 1.32 V, wcs
-     - 7.47
+     - 7.22
      - 0.381
      - **-45.2**
-     - 3.89
-     - 4, 0.46%
+     - 3.57
+     - 2, 0.82%
      - out off vref
      - not settled
      - not settled
-     - 3.09, **52.8**
-     - 0.005 / 0.007
+     - 3.08, **52.8**
+     - 0.006 / 0.007
    * - ff, -40 C, 1.32 V, wcs
-     - 7.47
+     - 7.22
      - **0.413**
      - **1.5**
-     - 3.60
-     - 4, 0.49%
-     - **2.36**
-     - 1.45
-     - 4.41
-     - 3.89, **10.3**
-     - 0.007 / 0.008
+     - 3.28
+     - 2, 0.78%
+     - 1.74
+     - 1.48
+     - 4.42
+     - 3.88, **10.2**
+     - 0.005 / 0.005
 
-Bold figures miss a limit of the specification or of the project's own rows.
-The misses are listed in ``signoff/pending`` under ``crossings``. Compared
-with the previous run (commit "Feed the help mirror diodes of the leakage
-loop in the dead band, so the extracted channel finds its operating point by
-.op", core and loop from their schematics), the rise at every crossing is
-now under 6 ns (6.07, 6.29 and 6.83 ns before at the three slowest), because
-the low-pass resistor on ``out`` is segmented, and every crossing trims with
-a code to spare at each end (codes 2 to 14, code 0 before at fast MOS, 85 C,
-wcs). The leakage loop still does not acquire 1 uA or return after the
-falling step at three fast-MOS crossings, where V(in) is less than 50 mV
-above vref or below it, so the reset chain carries little or no standing
-current out of ``in`` and a loop that only sources cannot regulate. At two
-of them the steps bench finds ``out`` off ``vref``. At the other two
-fast-MOS crossings the largest step reads 2.09 and 2.36%, but there the
-transimpedance at 1 MHz puts the feedback 20 and 28 fF below the value that
-the trim bench's pulse gain at code 8 gives (116.8 and 133.9 fF), while at
-fast_cold the two agree within 1.2 fF. Both crossings have the loop in the
-state that ``loop_sinks`` describes.
+Bold figures miss a limit of the specification or of the project's own rows,
+and a trim code in bold is an end code with no code to spare. The misses are
+listed in ``signoff/pending`` under ``crossings``. Compared with the previous
+run (commit "Feed the help mirror diodes of the leakage loop in the dead
+band, so the extracted channel finds its operating point by .op", core and
+loop from their schematics), the rise at every crossing is now under 5.3 ns
+(6.07, 6.29 and 6.83 ns before at the three slowest), because the low-pass
+resistor on ``out`` is segmented, and the largest trim step is 1.61 to 1.74%
+where the bench could run. The trim codes span 0 to 13, so fast MOS at 85 C
+and 1.08 V with worst-case passives still ends at code 0 with no code to
+spare, within 0.54% of the target. Every code higher by one would need a
+centre about 1.9 fF lighter, which would take Cf at code 15 at fast_cold
+below the 114 fF of the array's own row. The leakage loop still does not
+acquire 1 uA or return after the falling step at three fast-MOS crossings,
+where V(in) is less than 50 mV above vref or below it, so the reset chain
+carries little or no standing current out of ``in`` and a loop that only
+sources cannot regulate. At two of them the steps bench finds ``out`` off
+``vref``.
+
+A run of the same crossings with 2.5 pF on ``vgr`` (commit "Hold bit 0's
+middle node by the junctions of a minimum PMOS instead of the p+ diode,
+whose model stalls the transient when a code change kicks the node, and hold
+vgr with 2.5 pF in reset_bias") read the largest step as 2.09 and 2.36% at
+two fast-MOS crossings, because the chain with its gates held acts as a
+distributed line whose admittance at 1 MHz shifts the imaginary part of
+1/Z. That capacitor is no longer in the design (``doc/design_notes.rst``).
 
 Channel on the extracted core
 -----------------------------
