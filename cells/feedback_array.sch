@@ -6,11 +6,11 @@ S {}
 E {}
 T {Feedback capacitor array} 0 -160 0 0 0.5 0.5 {}
 T {Base Cf} 160 -50 0 0 0.3 0.3 {}
-T {5.65 um each, one on each side of the
-trim row. 112.7 fF at the trim centre
-puts 8.0 mV/fC between codes 7 and 8
-at typ and keeps Cf at code 15 above
-114 fF at the bcs corners.} 160 200 0 0 0.2 0.2 {}
+T {5.59 um each, one on each side of the
+trim row. The trim centre sits one code
+low, so the fast, hot, low-supply wcs
+crossing trims at code 1, and Cf at
+code 15 stays above 114 fF at bcs.} 160 200 0 0 0.2 0.2 {}
 T {Each MIM hides the kit's C= display
 (text_size_5), because it cannot read
 sizes with unit suffixes.} 160 880 0 0 0.2 0.2 {}
@@ -20,10 +20,10 @@ code is static while
 events are measured
 and the register
 drives one gate per bit} 1050 70 0 0 0.2 0.2 {}
-T {1.6 um, a little larger
+T {1.64 um, a little larger
 than a unit, because mid0
 carries about 2.4 fF to
-ground. 1.92 fF drawn.} 890 395 0 0 0.2 0.2 {}
+ground. 2.01 fF drawn.} 890 395 0 0 0.2 0.2 {}
 T {Minimum PMOS, drain and
 source on mid0, gate and
 well on vdd: its junction
@@ -33,8 +33,8 @@ channel to shunt it at
 runs where the kit's
 antenna diodes stall.} 530 480 0 0 0.2 0.2 {}
 T {Bit 1, 1 unit} 1260 -50 0 0 0.3 0.3 {}
-T {1.49 um units, about
-3.8 fF drawn. Bit k has
+T {1.53 um units, about
+4.0 fF drawn. Bit k has
 2^(k-1) copies, each with
 its own gate and clamp.} 1330 480 0 0 0.2 0.2 {}
 T {L 0.4 um: no dead band
@@ -405,8 +405,8 @@ C {ipin.sym} 0 190 0 0 {name=p5 lab=code2}
 C {ipin.sym} 0 230 0 0 {name=p6 lab=code3}
 C {iopin.sym} 0 0 0 1 {name=p7 lab=vdd}
 C {iopin.sym} 0 1040 0 1 {name=p8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CB0 model=cap_cmim w=5.65u l=5.65u m=1 spiceprefix=X text_size_5=0.01}
-C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CB1 model=cap_cmim w=5.65u l=5.65u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CB0 model=cap_cmim w=5.59u l=5.59u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CB1 model=cap_cmim w=5.59u l=5.59u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_pmos.sym} 770 90 0 0 {name=MPA0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 770 210 0 0 {name=MNA0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 90 0 0 {name=MPB0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -415,8 +415,8 @@ C {lab_pin.sym} 710 150 0 0 {name=l1 sig_type=std_logic lab=code0}
 C {lab_wire.sym} 860 150 0 0 {name=l2 sig_type=std_logic lab=off0}
 C {lab_pin.sym} 1030 150 0 1 {name=l3 sig_type=std_logic lab=on0}
 C {lab_pin.sym} 750 270 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=CT0_0 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X text_size_5=0.01}
-C {sg13g2_pr/cap_cmim.sym} 870 500 2 0 {name=CT0_1 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=CT0_0 model=cap_cmim w=1.64u l=1.64u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 870 500 2 0 {name=CT0_1 model=cap_cmim w=1.64u l=1.64u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_pmos.sym} 710 440 0 0 {name=MD0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 730 410 0 1 {name=l900 sig_type=std_logic lab=mid0}
 C {lab_pin.sym} 690 440 0 0 {name=l901 sig_type=std_logic lab=vdd}
@@ -444,7 +444,7 @@ C {sg13g2_pr/cap_cmim.sym} 1560 830 0 0 {name=CL1 model=cap_cmim w=3.6u l=3.6u m
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 930 0 0 {name=ML1 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 930 0 0 {name=l15 sig_type=std_logic lab=on1}
 C {lab_wire.sym} 1560 880 0 0 {name=l16 sig_type=std_logic lab=load1}
-C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=CT1_0 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=CT1_0 model=cap_cmim w=1.53u l=1.53u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 650 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1470 650 2 0 {name=MTN1 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 650 2 1 {name=MTP1 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -464,7 +464,7 @@ C {sg13g2_pr/cap_cmim.sym} 2080 830 0 0 {name=CL2 model=cap_cmim w=5.11u l=5.11u
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 930 0 0 {name=ML2 l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 930 0 0 {name=l25 sig_type=std_logic lab=on2}
 C {lab_wire.sym} 2080 880 0 0 {name=l26 sig_type=std_logic lab=load2}
-C {sg13g2_pr/cap_cmim.sym} 1820 400 0 0 {name=CT2_0 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 1820 400 0 0 {name=CT2_0 model=cap_cmim w=1.53u l=1.53u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 650 0 0 {name=MC2_0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1990 650 2 0 {name=MTN2_0 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2170 650 2 1 {name=MTP2_0 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -472,7 +472,7 @@ C {lab_pin.sym} 1750 650 0 0 {name=l27 sig_type=std_logic lab=off2}
 C {lab_pin.sym} 2040 650 0 1 {name=l28 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 2120 650 0 0 {name=l29 sig_type=std_logic lab=off2}
 C {lab_wire.sym} 1895 570 0 0 {name=l30 sig_type=std_logic lab=plate2_0}
-C {sg13g2_pr/cap_cmim.sym} 2340 400 0 0 {name=CT2_1 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 2340 400 0 0 {name=CT2_1 model=cap_cmim w=1.53u l=1.53u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 650 0 0 {name=MC2_1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2510 650 2 0 {name=MTN2_1 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2690 650 2 1 {name=MTP2_1 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -492,7 +492,7 @@ C {sg13g2_pr/cap_cmim.sym} 3120 830 0 0 {name=CL3 model=cap_cmim w=7.25u l=7.25u
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 930 0 0 {name=ML3 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3040 930 0 0 {name=l39 sig_type=std_logic lab=on3}
 C {lab_wire.sym} 3120 880 0 0 {name=l40 sig_type=std_logic lab=load3}
-C {sg13g2_pr/cap_cmim.sym} 2860 400 0 0 {name=CT3_0 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 2860 400 0 0 {name=CT3_0 model=cap_cmim w=1.53u l=1.53u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 650 0 0 {name=MC3_0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3030 650 2 0 {name=MTN3_0 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3210 650 2 1 {name=MTP3_0 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -500,7 +500,7 @@ C {lab_pin.sym} 2790 650 0 0 {name=l41 sig_type=std_logic lab=off3}
 C {lab_pin.sym} 3080 650 0 1 {name=l42 sig_type=std_logic lab=on3}
 C {lab_pin.sym} 3160 650 0 0 {name=l43 sig_type=std_logic lab=off3}
 C {lab_wire.sym} 2935 570 0 0 {name=l44 sig_type=std_logic lab=plate3_0}
-C {sg13g2_pr/cap_cmim.sym} 3380 400 0 0 {name=CT3_1 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 3380 400 0 0 {name=CT3_1 model=cap_cmim w=1.53u l=1.53u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3360 650 0 0 {name=MC3_1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3550 650 2 0 {name=MTN3_1 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3730 650 2 1 {name=MTP3_1 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -508,7 +508,7 @@ C {lab_pin.sym} 3310 650 0 0 {name=l45 sig_type=std_logic lab=off3}
 C {lab_pin.sym} 3600 650 0 1 {name=l46 sig_type=std_logic lab=on3}
 C {lab_pin.sym} 3680 650 0 0 {name=l47 sig_type=std_logic lab=off3}
 C {lab_wire.sym} 3455 570 0 0 {name=l48 sig_type=std_logic lab=plate3_1}
-C {sg13g2_pr/cap_cmim.sym} 3900 400 0 0 {name=CT3_2 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 3900 400 0 0 {name=CT3_2 model=cap_cmim w=1.53u l=1.53u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3880 650 0 0 {name=MC3_2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4070 650 2 0 {name=MTN3_2 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4250 650 2 1 {name=MTP3_2 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -516,7 +516,7 @@ C {lab_pin.sym} 3830 650 0 0 {name=l49 sig_type=std_logic lab=off3}
 C {lab_pin.sym} 4120 650 0 1 {name=l50 sig_type=std_logic lab=on3}
 C {lab_pin.sym} 4200 650 0 0 {name=l51 sig_type=std_logic lab=off3}
 C {lab_wire.sym} 3975 570 0 0 {name=l52 sig_type=std_logic lab=plate3_2}
-C {sg13g2_pr/cap_cmim.sym} 4420 400 0 0 {name=CT3_3 model=cap_cmim w=1.49u l=1.49u m=1 spiceprefix=X text_size_5=0.01}
+C {sg13g2_pr/cap_cmim.sym} 4420 400 0 0 {name=CT3_3 model=cap_cmim w=1.53u l=1.53u m=1 spiceprefix=X text_size_5=0.01}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 650 0 0 {name=MC3_3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4590 650 2 0 {name=MTN3_3 l=0.4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4770 650 2 1 {name=MTP3_3 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -17,9 +17,9 @@ def mim(side):
 
 # Unit grid: one row of trim units in a ring of dummies
 PITCH = 3.6
-UNIT = 1.49
-SERIES_UNIT = 1.6
-BASE = 5.65
+UNIT = 1.53
+SERIES_UNIT = 1.64
+BASE = 5.59
 COLUMNS, ROWS = 10, 3
 PATCH = 1.9
 
@@ -337,7 +337,7 @@ label("out", "Metal2", OUT_RIGHT - 1.0, OUT_HIGH[0], OUT_RIGHT, OUT_HIGH[1])
 for x in base_x:
     strap_x = x + BASE / 2
     box(top, "Metal4", strap_x - 0.3, OUT_HIGH[0], strap_x + 0.3, base_y + BASE - 0.3)
-    for dy in (0.4, 1.4, 2.4, 3.4, 4.4, 5.2):
+    for dy in (0.4, 1.4, 2.4, 3.4, 4.4, BASE - 0.45):
         cut(top, "Via4", strap_x, base_y + dy)
     y = sum(OUT_HIGH) / 2
     cut(top, "Via3", strap_x, y)
