@@ -22,7 +22,7 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 | Block | File | Contents |
 |---|---|---|
 | `csa_core` | `cells/csa_core.sch`, `layout/csa_core.py` | Folded cascode: input NMOS M1 (1.5 mA), input cascode M3, PMOS fold source M4, low-current PMOS cascode M2 (150 uA), cascoded NMOS sink, dominant pole at `out`, bias decoupling |
-| `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of two 5.65 um cap_cmim, binary trim bits of 1, 2 and 4 units of 1.49 um (about 3.8 fF drawn) and a least significant bit of two 1.6 um units in series (1.9 fF), whose middle node rests on the junctions of a minimum PMOS to `vdd`, a long-channel transmission gate and a clamp under every unit, CL bank of 10 to 80 fF switched by the same code, code inverters |
+| `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of two 5.59 um cap_cmim, binary trim bits of 1, 2 and 4 units of 1.53 um (about 4.0 fF drawn) and a least significant bit of two 1.64 um units in series (2.0 fF), whose middle node rests on the junctions of a minimum PMOS to `vdd`, a long-channel transmission gate and a clamp under every unit, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
 | `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref`, and three 0.15/6.6 um PMOS pseudo-resistors to `vgr` |
 | `leak_comp` | `cells/leak_comp.sch` | Split-pair OTA from `out` against `vref`, cap_cmim Miller integrator, two output paths into `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass (its 5.8 mm rppd in 21 segments, the first 36 um) with 5 nA keeping its mirror diodes defined, power-on preset from `preset_n`; no logic inside the loop |
@@ -87,17 +87,17 @@ The planted fault `tests/faults/input_width_dropped.patch` enters the core's inp
 
 ## Layout
 
-The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (78.4 x 36.3 um). Its eight trim units stand in one row, mirror-symmetric about the middle (3 2 3 1 0 3 2 3), inside a ring of dummy units. Bit 0's second unit takes the ring slot below its first, the two share one bottom plate, and a minimum PMOS in an n-well island under them, with its drain and source on that node and its gate on `vdd`, holds the node at `vdd` through its junctions. Each unit drops its plate straight down into its own transmission gate and clamp, between `vss` shields at the column boundaries, so every unit is wired alike. The base capacitors stand one on each side, `in` runs on a TopMetal2 band along the row, and the code inverters, load switches and CL bank sit to the right of the gates. `signoff run signoff/feedback_array.toml` on commit "Hold bit 0's middle node by the junctions of a minimum PMOS instead of the p+ diode, whose model stalls the transient when a code change kicks the node, and hold vgr with 2.5 pF in reset_bias" ends in SIGNOFF PASS: DRC clean, LVS matched, and the rows below met on the extracted array. The extraction adds 161 fF of wiring in all and 0.83 fF from `in` to `out`, against the 2 fF budget. `make plots` redraws `doc/layout_feedback_array.png` from the built layout.
+The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (78.3 x 36.4 um). Its eight trim units stand in one row, mirror-symmetric about the middle (3 2 3 1 0 3 2 3), inside a ring of dummy units. Bit 0's second unit takes the ring slot below its first, the two share one bottom plate, and a minimum PMOS in an n-well island under them, with its drain and source on that node and its gate on `vdd`, holds the node at `vdd` through its junctions. Each unit drops its plate straight down into its own transmission gate and clamp, between `vss` shields at the column boundaries, so every unit is wired alike. The base capacitors stand one on each side, `in` runs on a TopMetal2 band along the row, and the code inverters, load switches and CL bank sit to the right of the gates. `signoff run signoff/feedback_array.toml` on commit "Widen the trim span to +/-13.4% with 1.53 um units and 1.64 um units for bit 0, and lighten the base to 5.59 um, so every crossing trims with a code to spare at each end" ends in SIGNOFF PASS: DRC clean, LVS matched, and the rows below met on the extracted array. The extraction adds 162 fF of wiring in all, and the drawn wiring adds 0.85 fF to Cf at typ (96.38 fF extracted against 95.53 fF on the schematic at code 0), against the 2 fF budget. `make plots` redraws `doc/layout_feedback_array.png` from the built layout.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Cf at code 0 (fF) | 85 to 110 | 98.4 | 108.0 | 108.0 | 88.8 |
-| Cf at code 15 (fF) | 114 to 145 | 126.9 | 139.0 | 139.0 | 114.8 |
-| Trim span (%) | +/-12 or more | +/-12.64 | +/-12.55 | +/-12.55 | +/-12.76 |
-| Plate time constant (ns) | 0.3 or less | 0.092 | 0.178 | 0.272 | 0.044 |
-| Largest step of Cf, block bench (%) | | 1.95 | 1.94 | 1.94 | 1.96 |
-| Load on `out` beside Cf, codes 0 / 15 (fF) | | 47 / 252 | 48 / 266 | 48 / 265 | 47 / 238 |
-| Largest step of the channel, `steps` bench (%) | 2 or less | 1.69 | 1.69 | 1.80 | 1.71 |
+| Cf at code 0 (fF) | 85 to 110 | 96.4 | 105.8 | 105.7 | 87.0 |
+| Cf at code 15 (fF) | 114 to 145 | 126.3 | 138.3 | 138.3 | 114.2 |
+| Trim span (%) | +/-12 or more | +/-13.43 | +/-13.34 | +/-13.34 | +/-13.55 |
+| Plate time constant (ns) | 0.3 or less | 0.094 | 0.181 | 0.277 | 0.044 |
+| Largest step of Cf, block bench (%) | | 2.08 | 2.07 | 2.08 | 2.10 |
+| Load on `out` beside Cf, codes 0 / 15 (fF) | | 47 / 253 | 48 / 267 | 48 / 266 | 47 / 239 |
+| Largest step of the channel, `steps` bench (%) | 2 or less | STEPS |
 
 The channel's steps come from the `steps` bench in the CI run of the results table, on the extracted core, as the feedback capacitance from the imaginary part of 1/Z at each code. There the channel bench gives 7.85 mV/fC at code 8 at typ, and the rise bench 4.53 ns at slow_hot.
 
