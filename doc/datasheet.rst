@@ -120,9 +120,9 @@ the four sign-off corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V,
 85 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C). The
 slow corners take the worst-case resistors and capacitors and fast_cold the
 best-case ones. The analog figures come from ``signoff run
-signoff/herlume.toml`` in the clean-clone CI run of commit "Record the
-crossings on the merged core and say that make extracted predates the merge"
-(6.5 min on 8 cores for the whole of ``.ci/run``). That run simulates the
+signoff/herlume.toml`` in the clean-clone CI run of commit "Give the README
+the redrawn array's figures" (6.3 min on 8 cores for the whole of
+``.ci/run``). That run simulates the
 transistors with the core amplifier, the feedback array, the reset chain,
 the reset bias and the bias extracted from their layouts, the core's netlist
 with its parallel fingers merged, and the leakage loop, which is not drawn
@@ -145,27 +145,27 @@ the limit. Bold figures miss their limit and are listed in
      - Source
    * - Gain at code 8, 20 fC (mV/fC)
      - 6.8 to 9.2
-     - 7.85
-     - 7.20
-     - 7.37
-     - 8.49
-     - 6%
+     - 7.93
+     - 7.27
+     - 7.44
+     - 8.57
+     - 7%
      - mixed
    * - Gain error after trim (%), code chosen
      - 2 or less
-     - 0.41 (7)
-     - 0.37 (1)
-     - 0.34 (3)
-     - 0.17 (12)
-     - 79%
+     - 0.67 (7)
+     - 0.32 (2)
+     - 0.46 (4)
+     - 0.67 (13)
+     - 66%
      - mixed
    * - Rise time 10-90%, worse of codes 0 and 15 (ns)
      - 6 or less
-     - 4.13
-     - 4.53
-     - 3.79
-     - 3.75
-     - 25%
+     - 4.14
+     - 4.54
+     - 3.81
+     - 3.76
+     - 24%
      - mixed
    * - ENC, no leakage, CR-RC2 200 ns (e- rms)
      - 350 or less
@@ -177,11 +177,11 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - INL, code 0, 2 to 30 fC (%)
      - 1 or less
-     - 0.13
-     - 0.52
-     - 0.49
-     - 0.26
-     - 48%
+     - 0.15
+     - 0.57
+     - 0.56
+     - 0.32
+     - 43%
      - mixed
    * - Baseline, no leakage (V)
      - 0.30 to 0.40
@@ -204,15 +204,15 @@ the limit. Bold figures miss their limit and are listed in
      - 0.0
      - 0.0
      - 3.2
-     - 7.4
+     - 7.3
      - 63%
      - mixed
    * - Phase margin, code 0 / 15 (deg)
      - 55 or more
-     - 90.4 / 89.0
-     - 90.3 / 88.8
-     - 89.6 / 88.4
-     - 91.5 / 90.0
+     - 90.6 / 89.0
+     - 90.5 / 88.8
+     - 89.9 / 88.4
+     - 91.7 / 90.0
      - 61%
      - mixed
    * - Start-up settling (ms)
@@ -233,11 +233,11 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - Model rise time against the transistors (%)
      - 15 or less
-     - 1.10
-     - 0.57
-     - 0.49
-     - 0.68
-     - 93%
+     - 0.82
+     - 0.70
+     - 1.59
+     - 0.74
+     - 89%
      - model and mixed
    * - Code read back after a serial load
      - 3
@@ -266,7 +266,7 @@ the limit. Bold figures miss their limit and are listed in
    * - Recovery after 1 uA to 0, to 20 mV (ms)
      - 5 or less
      - 2.97
-     - 2.22
+     - 2.23
      - 2.36
      - 1.95
      - 41%
@@ -274,17 +274,17 @@ the limit. Bold figures miss their limit and are listed in
    * - Return 8 us after 2 fC / 30 fC (%)
      - 1 or less
      - 0.02 / 0.01
-     - 0.21 / 0.41
-     - 0.60 / 0.54
+     - 0.19 / 0.39
+     - 0.60 / 0.58
      - 0.04 / 0.02
      - 40%
      - mixed
    * - Baseline 20 us after four 30 fC pulses at 1 uA (mV)
      - 15 or less
-     - 2.18
-     - 3.31
-     - 2.45
-     - 1.72
+     - 2.16
+     - 3.30
+     - 2.43
+     - 1.70
      - 78%
      - mixed
    * - Start-up final level against vref (mV)
@@ -297,43 +297,43 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - Undershoot after 30 fC on 1 uA (mV)
      - 5 or less
-     - **9.59**
-     - **6.84**
-     - **18.18**
-     - **12.90**
-     - -264%
+     - **9.77**
+     - **7.01**
+     - **18.54**
+     - **13.10**
+     - -271%
      - mixed
    * - Pulse shape on 1 uA against none, 20 us (%)
      - 2 or less
      - **3.50**
      - **4.55**
-     - **4.43**
+     - **4.40**
      - **2.93**
-     - -127%
+     - -128%
      - mixed
    * - Largest trim step (%)
      - 2 or less
-     - 1.69
-     - 1.69
+     - 1.81
      - 1.80
-     - 1.71
-     - 10%
+     - 1.92
+     - 1.82
+     - 4%
      - mixed
 
 Every figure in this datasheet comes from that run unless its section names
 another.
 
 Over 8 fixed-seed mismatch samples at typ the baseline lies between 0.330
-and 0.375 V and the gain error after trim is 0.75% or less. The spread of
-the code-8 gain before trim is 0.26% (sigma over mean). Over 32 samples
+and 0.375 V and the gain error after trim is 0.79% or less. The spread of
+the code-8 gain before trim is 0.32% (sigma over mean). Over 32 samples
 (``make mismatch32``, ``doc/records.rst``) the baseline lies between 0.329
-and 0.380 V with a sigma of 11.7 mV, the trimmed gain error is 0.75% or less
-and INL 0.35% or less.
+and 0.380 V with a sigma of 11.7 mV, the trimmed gain error is 0.79% or less
+and INL 0.41% or less.
 
-The stretch goals gate nothing. The rise time is 3.75 to 4.53 ns against the
-stretch goal of 3 ns. ENC with 75 nA of leakage is 578 e- at typ, 1226 at
-slow_hot, 2795 at slow_cold and 512 at fast_cold, against 500 e-. The gain at
-code 8 before trim is 7.22 to 8.49 mV/fC, inside the stretch window of 7.04
+The stretch goals gate nothing. The rise time is 3.76 to 4.54 ns against the
+stretch goal of 3 ns. ENC with 75 nA of leakage is 578 e- at typ, 1225 at
+slow_hot, 2796 at slow_cold and 512 at fast_cold, against 500 e-. The gain at
+code 8 before trim is 7.29 to 8.57 mV/fC, inside the stretch window of 7.04
 to 8.96.
 
 The trim register is judged on its RTL and on its routed netlist, at no
@@ -351,7 +351,7 @@ Main curves
 
 The output pulse for 20 fC at codes 0 and 15 at typ is shown with the
 behavioural model's pulse on the same stimulus. The model's rise time is
-within 1.1% of the transistors'. Its single reset time constant decays
+within 0.9% of the transistors'. Its single reset time constant decays
 faster over the first microsecond than the transistors' reset chain, which
 acts as a distributed line.
 
@@ -359,7 +359,7 @@ acts as a distributed line.
 
 ENC rises with the leakage's shot noise and with the loop's own noise at
 its output current. Between 25 and 150 nA, depending on the corner, the
-loop's second output path turns on and ENC rises steeply, to 4,230 to
+loop's second output path turns on and ENC rises steeply, to 4,220 to
 4,720 e- at 200 nA. The sweep is ``make enc-leakage`` (an estimate from
 ``.noise``, source mixed), and at 0 and 75 nA it gives the ``noise`` bench's
 figures. At the 1 uA end of the leakage range the noise is therefore far
@@ -367,8 +367,8 @@ above the 350 e- that the specification states with no leakage.
 
 .. image:: plot_enc.png
 
-The gain falls with the trim code by about 1.3 to 1.8% a step. The code that
-brings a channel to 8.0 mV/fC lies between 1 (slow_hot) and 12 (fast_cold).
+The gain falls with the trim code by about 1.4 to 1.9% a step. The code that
+brings a channel to 8.0 mV/fC lies between 2 (slow_hot) and 13 (fast_cold).
 
 .. image:: plot_trim.png
 
@@ -402,7 +402,7 @@ on a production tester.
    range, or on a gain that does not fall as the code rises. A target
    outside the range returns the end code with a warning.
 
-The search takes four codes. At the four corners it ends within 0.41% of
+The search takes four codes. At the four corners it ends within 0.67% of
 8.0 mV/fC.
 
 Serial port
@@ -464,7 +464,7 @@ on the error behind a 30 us low-pass and is dead between about -15 and
 The loop only sources current. It therefore needs ``in`` above ``vref``,
 which the standing current through the reset chain provides at every
 corner (78 to 170 mV). A 30 fC pulse on 1 uA of leakage leaves an
-undershoot of 6.8 to 18.2 mV, mostly from the reset chain's gate, which the
+undershoot of 7.0 to 18.5 mV, mostly from the reset chain's gate, which the
 pulse kicks. These misses are listed in ``signoff/pending``.
 
 Behavioural model
@@ -501,7 +501,7 @@ signoff/herlume.toml model --corner NAME``), which writes them to
    * - ``upper_v``, ``lower_v`` and their ``_decade``
      - clamp levels at 1 uA and their volts per decade
 
-The model follows the transistors' rise time within 1.1% at the four
+The model follows the transistors' rise time within 1.6% at the four
 corners. Its help slews at one mean rate, so it recovers from the rising
 leakage step faster than the transistors and from the falling one slower
 (``doc/records.rst``).
@@ -522,9 +522,9 @@ Layout
      - 25,544
      - 477
    * - ``feedback_array``
-     - 78.4 x 36.3
-     - 2,847
-     - 161 in all, 0.83 on Cf
+     - 78.3 x 36.4
+     - 2,848
+     - 162 in all, 0.85 on Cf
    * - ``reset_fb``
      -
      - 153

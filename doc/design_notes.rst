@@ -875,8 +875,9 @@ it was redrawn with a least significant bit below one MIM unit (next entry).
 Feedback array with a least significant bit below one unit
 ----------------------------------------------------------
 
-The array is now one row of eight 1.49 um units (about 3.8 fF drawn): bits 1
-to 3 are 1, 2 and 4 of them, and bit 0 is two 1.6 um units in series, one
+The array is now one row of eight units, 1.49 um at first (about 3.8 fF
+drawn) and 1.53 um since the entry on the trim centre: bits 1 to 3 are 1, 2
+and 4 of them, and bit 0 is two slightly larger units in series, one
 in the row and its partner in the ring below it, with their bottom plates
 joined as ``mid0``. Every unit has its own gate and clamp directly under it.
 The figures below come from ``signoff sim`` of the block bench on the
@@ -985,11 +986,17 @@ not help.
 Trim centre at the fast, hot, low-supply crossing
 -------------------------------------------------
 
-In ``make crossings`` the trim codes span 0 to 13, and fast MOS at 85 C and
-1.08 V with worst-case passives ends at code 0 (0.54% off the target) with
-no code to spare. Moving every code up by one needs a centre about 1.9 fF
-lighter, which takes Cf at code 15 at fast_cold from 114.8 fF to about
-112.9 fF, under the 114 fF of the array's own row cf_code15. Both ends can
-only be met together by a wider span, that is heavier units and a lighter
-base, which raises the largest step (1.80% at slow_cold) by the same ratio.
-The array is left as it is, and the crossing stands in ``signoff/pending``.
+In ``make crossings`` the trim codes spanned 0 to 13, and fast MOS at 85 C
+and 1.08 V with worst-case passives ended at code 0 (0.54% off the target)
+with no code to spare. Moving every code up by one needs a centre about
+1.9 fF lighter, which alone would take Cf at code 15 at fast_cold from
+114.8 fF to about 112.9 fF, under the 114 fF of the array's own row
+cf_code15. The span is therefore wider as well: units of 1.53 um instead of
+1.49 um, bit 0's units 1.64 um instead of 1.6 um, and base capacitors of
+5.59 um instead of 5.65 um. On the extracted array (``signoff run
+signoff/feedback_array.toml``) Cf at code 15 is 114.2 fF at fast_cold and
+138.3 fF at slow_hot, and the span +/-13.3 to 13.5%. That crossing now trims
+at code 1 and the slowest, ss at 27 C and 1.08 V with best-case passives, at
+code 13 (``signoff sim benches/crossings.toml trim``). The price is a larger
+step: the ``steps`` bench gives 1.80 to 1.92% at the four corners, against
+1.69 to 1.80% before.

@@ -306,7 +306,7 @@ names another run.
        with 274 fF, and the rise at slow_hot was 5.73 ns.
      - major
      - The resistor is a 36 um first segment and twenty of 288 um. The rise
-       at slow_hot is 4.53 ns and the phase margin 90.3 degrees in the CI run
+       at slow_hot is 4.54 ns and the phase margin 90.5 degrees in the CI run
        of the README's results, and the crossover 60 MHz (``loop`` bench).
      - row rise_time at every corner, ``make crossings``
    * - D2
@@ -316,7 +316,7 @@ names another run.
      - major
      - ``vcp`` 11 to 23 mV higher from a shorter diode, ``vbc`` 47 mV lower
        below a new drop R6, ``vcn`` 24 to 50 mV higher. INL at slow_hot is
-       0.52%, and 0.78% with the baseline near 0.40 V. The 50 mV margin on
+       0.57%, and 0.78% with the baseline near 0.40 V. The 50 mV margin on
        M2 and M5C over the whole range is out of reach at 1.08 V, because
        Vdsat stays at 0.13 V or more at 85 C (design notes, headroom of the
        output stack). The open-loop gain rows stay open with three attempts.
@@ -327,9 +327,10 @@ names another run.
        significant bit may be (1.82 to 2.15 fF), so the trim steps reached
        2.3%.
      - major
-     - Bits 1 to 3 are 1, 2 and 4 units of 1.49 um, bit 0 two 1.6 um units
-       in series (1.92 fF at typ) whose middle node rests on the junctions
-       of a minimum PMOS to ``vdd``. Largest channel step 1.69 to 1.80%.
+     - Bits 1 to 3 are 1, 2 and 4 units of 1.53 um, bit 0 two 1.64 um units
+       in series (2.01 fF at typ) whose middle node rests on the junctions
+       of a minimum PMOS to ``vdd``. Largest channel step 1.80 to 1.92%, and
+       every corner and crossing trims with a code to spare at each end.
      - row trim_step at every corner, rows of ``signoff/feedback_array.toml``
    * - D4
      - Plate lines coupled 8 to 29 fF to each other, so the plate time
@@ -337,7 +338,7 @@ names another run.
      - major
      - One row of units, each plate straight down into its own gate, ``vss``
        shields at the column boundaries, every unit wired alike. The time
-       constant is 0.27 ns at slow_cold.
+       constant is 0.28 ns at slow_cold.
      - row plate_time_constant of ``signoff/feedback_array.toml``
    * - D5
      - The steps bench read the transimpedance magnitude at 1 MHz, where Rf

@@ -8,13 +8,11 @@ Mismatch, 32 samples
 
 ``make mismatch32`` runs the channel, trim and INL benches at typ over 32
 fixed-seed mismatch samples (``signoff sim signoff/herlume.toml channel trim
-inl --corner typ --samples 32``). The run below is from commit
-"Shorten the pseudo-resistors on vgr to 0.15/6.6 um instead of holding vgr
-with 2.5 pF, which made the reset chain a distributed line, and take the
-model bench's leakage steps in 1 us steps", with the core, feedback array, reset chain, reset bias and bias
-extracted and the leakage loop from its schematic, as in
-``signoff/herlume.toml``. It took 6.5 min on 8 cores, and no operating point
-in it needed ngspice's transient fallback.
+inl --corner typ --samples 32``). The run below is from commit "Give the
+README the redrawn array's figures", with the core, feedback array, reset
+chain, reset bias and bias extracted and the leakage loop from its
+schematic, as in ``signoff/herlume.toml``. It took 5.8 min on 8 cores, and
+no operating point in it needed ngspice's transient fallback.
 
 .. list-table::
    :header-rows: 1
@@ -36,24 +34,24 @@ in it needed ngspice's transient fallback.
      - 7.9 mV
    * - Gain at code 8 before trim
      - reported
-     - 7.83 mV/fC
-     - 7.89 mV/fC
+     - 7.90 mV/fC
+     - 7.97 mV/fC
      - 0.25% of the mean
    * - Gain error after trim
      - 2% or less
-     - 0.06% (sample 17)
-     - 0.75% (sample 6)
-     - 0.22%
+     - 0.33% (sample 17)
+     - 0.79% (sample 3)
+     - 0.14%
    * - Code chosen
      -
      - 7
-     - 7
+     - 8
      -
    * - INL, code 0, 2 to 30 fC
      - 1% or less
-     - 0.03% (sample 7)
-     - 0.35% (sample 8)
-     - 0.08%
+     - 0.04% (sample 7)
+     - 0.41% (sample 8)
+     - 0.09%
 
 Every sample meets the baseline, trim and INL rows. The baseline's sigma of
 11.7 mV is still above the 8 mV that the plan allows for every error besides
@@ -71,12 +69,10 @@ Crossings
 and reset benches at the six corners of ``benches/crossings.toml``. The MOS
 corner, supply, temperature and passive corner of each are in that file
 (ff, ss: MOS corner; bcs, wcs: resistors and capacitors together).
-``make crossing-NAME`` runs one of them. The run below is from commit
-"Shorten the pseudo-resistors on vgr to 0.15/6.6 um instead of holding vgr
-with 2.5 pF, which made the reset chain a distributed line, and take the
-model bench's leakage steps in 1 us steps", with the core, feedback array,
+``make crossing-NAME`` runs one of them. The run below is from commit "Give
+the README the redrawn array's figures", with the core, feedback array,
 reset chain, reset bias and bias extracted and the leakage loop from its
-schematic, as in ``signoff/herlume.toml``. It took 3.1 min on 8 cores, and
+schematic, as in ``signoff/herlume.toml``. It took 2.6 min on 8 cores, and
 no operating point in it needed ngspice's transient fallback. "not settled"
 means the output was still more than 20 mV from its level before the step
 at the end of the 5 ms window, so the bench gave no figure, and "out off
@@ -98,98 +94,92 @@ vref" that the steps bench refused an operating point with ``out`` more than
      - Start-up (ms), final error (mV)
      - Reset return 2 / 30 fC (%)
    * - ff, 85 C, 1.08 V, bcs
-     - 8.27
+     - 8.35
      - 0.348
      - **25.9**
-     - 4.89
-     - 10, 0.46%
-     - 1.61
+     - 4.91
+     - 11, 0.24%
+     - 1.72
      - not settled
      - not settled
      - 3.99, **9.9**
      - 0.011 / 0.013
    * - ff, 85 C, 1.08 V, wcs
-     - 7.10
+     - 7.17
      - 0.347
      - **-46.2**
-     - 4.22
-     - **0**, 0.54%
+     - 4.23
+     - 1, 0.52%
      - out off vref
      - not settled
      - not settled
      - 1.43, **55.6**
      - 0.005 / 0.008
    * - ss, 27 C, 1.08 V, bcs
-     - 8.59
+     - 8.67
      - **0.294**
      - 191.8
-     - 4.79
-     - 13, 0.06%
-     - 1.72
+     - 4.82
+     - 13, 0.62%
+     - 1.84
      - 1.74
      - 1.05
      - 4.99, **12.7**
-     - 0.547 / 0.551
+     - 0.529 / 0.539
    * - ss, 85 C, 1.08 V, bcs
-     - 8.44
+     - 8.52
      - 0.307
      - 155.7
-     - 5.24
-     - 12, 0.19%
-     - 1.65
+     - 5.26
+     - 12, 0.44%
+     - 1.76
      - 2.02
      - 1.35
      - 4.98, **25.5**
-     - 0.179 / 0.134
+     - 0.183 / 0.141
    * - ff, 27 C, 1.32 V, wcs
-     - 7.22
+     - 7.29
      - 0.381
      - **-45.2**
-     - 3.57
-     - 2, 0.82%
+     - 3.59
+     - 2, 0.77%
      - out off vref
      - not settled
      - not settled
      - 3.08, **52.8**
      - 0.006 / 0.007
    * - ff, -40 C, 1.32 V, wcs
-     - 7.22
+     - 7.30
      - **0.413**
      - **1.5**
-     - 3.28
-     - 2, 0.78%
-     - 1.74
+     - 3.29
+     - 2, 0.81%
+     - 1.85
      - 1.48
      - 4.42
      - 3.88, **10.2**
      - 0.005 / 0.005
 
-Bold figures miss a limit of the specification or of the project's own rows,
-and a trim code in bold is an end code with no code to spare. The misses are
-listed in ``signoff/pending`` under ``crossings``. Compared with the previous
-run (commit "Feed the help mirror diodes of the leakage loop in the dead
-band, so the extracted channel finds its operating point by .op", core and
-loop from their schematics), the rise at every crossing is now under 5.3 ns
-(6.07, 6.29 and 6.83 ns before at the three slowest), because the low-pass
-resistor on ``out`` is segmented, and the largest trim step is 1.61 to 1.74%
-where the bench could run. The trim codes span 0 to 13, so fast MOS at 85 C
-and 1.08 V with worst-case passives still ends at code 0 with no code to
-spare, within 0.54% of the target. Every code higher by one would need a
-centre about 1.9 fF lighter, which would take Cf at code 15 at fast_cold
-below the 114 fF of the array's own row. The leakage loop still does not
-acquire 1 uA or return after the falling step at three fast-MOS crossings,
-where V(in) is less than 50 mV above vref or below it, so the reset chain
-carries little or no standing current out of ``in`` and a loop that only
-sources cannot regulate. At two of them the steps bench finds ``out`` off
-``vref``.
+Bold figures miss a limit of the specification or of the project's own rows.
+The misses are listed in ``signoff/pending`` under ``crossings``. Compared
+with the previous run (commit "Feed the help mirror diodes of the leakage
+loop in the dead band, so the extracted channel finds its operating point by
+.op", core and loop from their schematics), the rise at every crossing is
+now under 5.3 ns (6.07, 6.29 and 6.83 ns before at the three slowest),
+because the low-pass resistor on ``out`` is segmented, the largest trim step
+is 1.72 to 1.85% where the bench could run, and every crossing trims with a
+code to spare at each end (codes 1 to 13, code 0 before at fast MOS, 85 C,
+wcs). The leakage loop still does not acquire 1 uA or return after the
+falling step at three fast-MOS crossings, where V(in) is less than 50 mV
+above vref or below it, so the reset chain carries little or no standing
+current out of ``in`` and a loop that only sources cannot regulate. At two
+of them the steps bench finds ``out`` off ``vref``.
 
-A run of the same crossings with 2.5 pF on ``vgr`` (commit "Hold bit 0's
-middle node by the junctions of a minimum PMOS instead of the p+ diode,
-whose model stalls the transient when a code change kicks the node, and hold
-vgr with 2.5 pF in reset_bias") read the largest step as 2.09 and 2.36% at
-two fast-MOS crossings, because the chain with its gates held acts as a
-distributed line whose admittance at 1 MHz shifts the imaginary part of
-1/Z. That capacitor is no longer in the design (``doc/design_notes.rst``).
+Two earlier runs on the extracted core differed: with 2.5 pF
+on ``vgr`` the steps bench read 2.09 and 2.36% at two fast-MOS crossings,
+because the chain with its gates held acts as a distributed line, and with
+the narrower span of 1.49 um units the fast, hot, low-supply crossing with
+worst-case passives trimmed at code 0.
 
 Channel on the extracted core
 -----------------------------
