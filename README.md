@@ -113,7 +113,7 @@ The chain's gate bias is drawn as two blocks of its own. `layout/reset_bias.py` 
 | `reset_bias` | 352.2 um2 | 20.4 fF |
 | `bias` | 2697.0 um2 | 129.6 fF |
 
-The row takes Rf seen from `out` with `in` held at 0.45 V, on the channel's bias with `iref` of 10 uA. On the extracted blocks it is 5.68 MOhm at typ, 8.94 MOhm at slow_hot, 8.35 MOhm at slow_cold and 3.49 MOhm at fast_cold, inside the window of 3 to 13.3 MOhm, so the row is met. These equal the schematic figures to three digits, because the extraction adds only capacitance and the row is taken at 1 mHz.
+The row takes Rf seen from `out` with `in` held at 0.45 V, on the channel's bias with `iref` of 10 uA. On the extracted blocks it is 5.67 MOhm at typ, 8.93 MOhm at slow_hot, 8.35 MOhm at slow_cold and 3.48 MOhm at fast_cold (CI run of the results table), inside the window of 3 to 13.3 MOhm, so the row is met. These equal the schematic figures to three digits, because the extraction adds only capacitance and the row is taken at 1 mHz.
 
 The core amplifier is drawn by `layout/csa_core.py` (162.7 x 157.0 um, most of it the bias decoupling MIMs, which sit above the devices). The devices stand in three rows in the order of the current, the NMOS row over the `vss` rail and the two halves of the fold source M4 under the `vdd` rail, and `in` leaves M1's gate strap on the left, away from `out` on the right. `signoff run signoff/csa_core.toml` finds it DRC clean and LVS matched and simulates the extracted core at the four corners. The extraction adds 477 fF of wiring capacitance in all, 19.7 fF on `in`, none from `out` to `in`, and 116 fF on the fold node `fc`. Its open-loop gain misses the 66 dB budget (see `signoff/pending`). `make plots` redraws `doc/layout_csa_core.png`.
 
