@@ -41,8 +41,9 @@ setplot const
 let code = op1.code
 
 * Write the transimpedance at each code. The imaginary part of its inverse is
-* Cf with the finite-gain loss, whereas its magnitude at 1 MHz, only a few
-* times above the RfCf corner, still carries some of Rf.
+* the feedback capacitance, whereas its magnitude at 1 MHz, only a few times
+* above the RfCf corner, still carries some of Rf. A reset chain whose gates
+* are held would add its own line admittance here.
 let supply = @vsupply[dc]
 while code < 16
   let level0 = (code - 2 * floor(code / 2)) * supply

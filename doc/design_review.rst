@@ -344,8 +344,8 @@ names another run.
      - The steps bench read the transimpedance magnitude at 1 MHz, where Rf
        still dilutes each step (2.16 against about 2.22% at typ).
      - minor
-     - Each step from the imaginary part of 1/Z, which is Cf with the
-       finite-gain loss at any frequency.
+     - Each step from the imaginary part of 1/Z, which Rf does not touch
+       while the chain's gates float.
      - ``tests/test_bench.py`` (a record with 2% steps that the magnitude
        reads as 1.97%), row trim_step
    * - D6

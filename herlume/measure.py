@@ -216,8 +216,8 @@ def trim_steps_percent(gains):
 def feedback_capacitance(frequency, impedances):
     """Capacitance of the feedback from the closed-loop transimpedance.
 
-    Rf sits in parallel with Cf, so the imaginary part of 1/Z over omega is
-    Cf alone at any frequency, whereas |Z| mixes in Rf near the RfCf corner.
+    A resistive Rf in parallel with Cf leaves the imaginary part of 1/Z over
+    omega to Cf alone, whereas |Z| mixes in Rf near the RfCf corner.
     """
     try:
         impedances = np.asarray(impedances, dtype=complex)

@@ -11,7 +11,6 @@ import numpy as np
 
 from herlume import measure
 from herlume.bench import RecordError, read_impedances, read_record, vector
-from herlume.measure import feedback_capacitance
 
 CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
 COLOURS = {"typ": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue", "fast_cold": "tab:green"}
@@ -120,7 +119,7 @@ def trim(plt, run, output, source):
     figure, axes = new_figure(plt, "Gain against trim code")
     for corner in CORNERS:
         frequency, impedances = read_impedances(os.path.join(bench_folder(run, "steps", corner), "steps.txt"))
-        gains = 1.0 / feedback_capacitance(frequency, impedances)
+        gains = 1.0 / measure.feedback_capacitance(frequency, impedances)
         channel = printed_figures(bench_folder(run, "channel", corner))
         if "gain_mv_fc" not in channel:
             raise PlotError(f"the channel bench at {corner} printed no gain_mv_fc")

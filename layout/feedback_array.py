@@ -114,15 +114,15 @@ lanes.append((SERIES_COLUMN, 0, plate0_x, LANDING_Y + 0.2))
 # DC path of mid0: a minimum PMOS in an n-well island on vdd, under the lower
 # unit, with drain and source strapped together and stacked up to mid0, so
 # only its junctions hold mid0 at vdd
-diode_x, diode_y = sx - 0.5, sy + 0.3
-pmos_x, pmos_y = diode_x - 0.15, diode_y - 0.15
+stack_x, stack_y = sx - 0.5, sy + 0.3
+pmos_x, pmos_y = stack_x - 0.15, stack_y - 0.15
 place(pcell("pmos", w="0.15u", l="0.13u", ng=1), pmos_x, pmos_y)
 box(top, "Metal1", pmos_x + 0.07, pmos_y + 0.02, pmos_x + 0.8, pmos_y + 0.28)
 for level in range(1, 5):
-    cut(top, f"Via{level}", diode_x, diode_y)
+    cut(top, f"Via{level}", stack_x, stack_y)
 for level in range(1, 5):
-    box(top, f"Metal{level}", diode_x - 0.2, diode_y - 0.2, diode_x + 0.2, diode_y + 0.2)
-verticals.append((diode_x, 0.4, diode_y - 0.2, diode_y + 0.2, "mid0"))
+    box(top, f"Metal{level}", stack_x - 0.2, stack_y - 0.2, stack_x + 0.2, stack_y + 0.2)
+verticals.append((stack_x, 0.4, stack_y - 0.2, stack_y + 0.2, "mid0"))
 
 # its gate contacted above the channel and strapped to the well's vdd
 gate_x = pmos_x + 0.435
@@ -132,16 +132,16 @@ cut(top, "Cont", gate_x, pmos_y + 0.85, 0.16)
 box(top, "Metal1", gate_x - 0.15, pmos_y + 0.7, gate_x + 0.15, pmos_y + 1.0)
 
 # well tap of the island, fed by a riser from the vdd rail
-well_tap_x = diode_x - 2.15
-vdd_riser = diode_x - 0.75
-place(pcell("ntap1", w="1u", l="0.78u"), well_tap_x, diode_y - 0.39)
-box(top, "NWell", well_tap_x - 0.24, diode_y - 0.63, diode_x + 1.15, diode_y + 0.63)
-box(top, "Metal1", well_tap_x + 0.9, diode_y - 0.2, vdd_riser + 0.2, diode_y + 0.2)
-box(top, "Metal1", vdd_riser - 0.15, diode_y - 0.2, vdd_riser + 0.15, pmos_y + 1.0)
+well_tap_x = stack_x - 2.15
+vdd_riser = stack_x - 0.75
+place(pcell("ntap1", w="1u", l="0.78u"), well_tap_x, stack_y - 0.39)
+box(top, "NWell", well_tap_x - 0.24, stack_y - 0.63, stack_x + 1.15, stack_y + 0.63)
+box(top, "Metal1", well_tap_x + 0.9, stack_y - 0.2, vdd_riser + 0.2, stack_y + 0.2)
+box(top, "Metal1", vdd_riser - 0.15, stack_y - 0.2, vdd_riser + 0.15, pmos_y + 1.0)
 box(top, "Metal1", vdd_riser - 0.15, pmos_y + 0.7, gate_x + 0.15, pmos_y + 1.0)
-cut(top, "Via1", vdd_riser, diode_y)
-cut(top, "Via2", vdd_riser, diode_y)
-box(top, "Metal2", vdd_riser - 0.2, diode_y - 0.2, vdd_riser + 0.2, diode_y + 0.2)
+cut(top, "Via1", vdd_riser, stack_y)
+cut(top, "Via2", vdd_riser, stack_y)
+box(top, "Metal2", vdd_riser - 0.2, stack_y - 0.2, vdd_riser + 0.2, stack_y + 0.2)
 
 # Base capacitors, one on each side of the grid
 BASE_GAP = 1.4
@@ -353,8 +353,8 @@ box(top, "NWell", RAIL_LEFT - 0.3, SW_Y + P_TOP - UNIT_WIDTH_P - 0.5, switch_rig
 label("vss", "Metal1", switch_right - 1.0, VSS_RAIL[0], switch_right, VSS_RAIL[1])
 label("vdd", "Metal1", switch_right - 1.0, VDD_RAIL[0], switch_right, VDD_RAIL[1])
 
-# vdd riser of the diode's well
-vertical(vdd_riser, sum(VDD_RAIL) / 2 - 0.2, diode_y + 0.2, width=0.3, net="vdd")
+# vdd riser of the mid0 well island
+vertical(vdd_riser, sum(VDD_RAIL) / 2 - 0.2, stack_y + 0.2, width=0.3, net="vdd")
 cut(top, "Via1", vdd_riser, sum(VDD_RAIL) / 2)
 cut(top, "Via2", vdd_riser, sum(VDD_RAIL) / 2)
 box(top, "Metal2", vdd_riser - 0.2, VDD_RAIL[0], vdd_riser + 0.2, VDD_RAIL[1])
