@@ -948,9 +948,10 @@ With the core extracted, the reset bench at slow_cold returned 1.04% of a
 couples through the chain's gate capacitance into ``vgr``, which the three
 pseudo-resistors leave floating at high frequency, and Rf follows ``vgr``
 until the pseudo-resistors let it back. The figures below come from the
-``reset``, ``pulse``, ``noise``, ``steps``, ``trim`` and ``model`` benches,
-on copies of ``reset_bias`` in a development run folder, and from the
-clean-clone CI run of the capacitor.
+``reset``, ``pulse``, ``noise``, ``steps``, ``trim`` and ``model`` benches
+with the core, feedback array and reset chain extracted, on schematic copies
+of ``reset_bias`` in a development run folder, and from the clean-clone CI
+run of the capacitor (extracted ``reset_bias``).
 
 - 2.5 pF of cap_cmim from ``vgr`` to ``vss``, drawn above the block, gave a
   return of 0.30% (2 fC) and 0.29% (30 fC) at slow_cold and cut the
@@ -980,7 +981,8 @@ With the pseudo-resistors shortened, the model bench's leakage-step run at
 slow_cold stopped 25 us after the falling step on "timestep too small",
 while the same deck with the capacitor on ``vgr`` had run. With time steps
 of 1 us at most, instead of 2 us, it runs at every corner, and the rise
-agreement is 0.49 to 1.10%. Tighter current and voltage tolerances alone did
+agreement is 0.70 to 1.59% in the clean-clone CI run of commit "Give the
+README the redrawn array's figures" (extracted core and blocks). Tighter current and voltage tolerances alone did
 not help.
 
 Trim centre at the fast, hot, low-supply crossing
