@@ -6,10 +6,6 @@ S {}
 E {}
 C {lab_pin.sym} 60 -80 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 60 420 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 -80 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 420 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1840 -80 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1840 420 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2540 -80 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2540 460 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 820 0 0 {name=l9 sig_type=std_logic lab=vdd}
@@ -26,39 +22,16 @@ C {lab_pin.sym} 940 1720 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 2220 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 1720 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 2240 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2440 1720 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2440 2220 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 1160 0 1 {name=l25 sig_type=std_logic lab=cgl}
 C {lab_pin.sym} 400 1000 0 1 {name=l26 sig_type=std_logic lab=cgu}
 C {lab_pin.sym} 400 1060 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2320 1160 0 1 {name=l28 sig_type=std_logic lab=pdel}
 C {lab_pin.sym} 1840 1160 0 1 {name=l29 sig_type=std_logic lab=filt}
-C {lab_pin.sym} 2100 130 0 1 {name=l30 sig_type=std_logic lab=vint}
-C {lab_pin.sym} 2100 190 0 1 {name=l31 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 3380 300 0 1 {name=l32 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1920 240 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1920 270 0 1 {name=l34 sig_type=std_logic lab=m2s}
-C {lab_pin.sym} 2520 1930 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2520 1900 0 1 {name=l36 sig_type=std_logic lab=m2rd}
-C {lab_pin.sym} 2480 1930 0 0 {name=l37 sig_type=std_logic lab=v1p}
-C {lab_pin.sym} 2520 1960 0 1 {name=l38 sig_type=std_logic lab=m2rs}
-C {lab_pin.sym} 2480 2030 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1880 330 0 0 {name=l40 sig_type=std_logic lab=preset_n}
-C {lab_pin.sym} 1100 130 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 160 0 0 {name=l42 sig_type=std_logic lab=adc}
-C {lab_pin.sym} 1140 130 0 1 {name=l43 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1100 100 0 0 {name=l44 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 960 130 0 0 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 960 160 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 1980 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 2010 0 1 {name=l48 sig_type=std_logic lab=plev}
 C {lab_pin.sym} 1900 1950 0 1 {name=l49 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 120 30 0 1 {name=l50 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 1300 130 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 160 0 1 {name=l52 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 1260 130 0 0 {name=l53 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1440 130 0 1 {name=l54 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1440 160 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1340 1060 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1340 1030 0 1 {name=l57 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1340 1090 0 1 {name=l58 sig_type=std_logic lab=out}
@@ -76,12 +49,6 @@ C {lab_pin.sym} 120 1200 0 1 {name=l69 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 80 1230 0 0 {name=l70 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2140 900 0 0 {name=l71 sig_type=std_logic lab=preset_n}
 C {lab_pin.sym} 2140 1100 0 0 {name=l72 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 2720 1830 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 2100 0 1 {name=l74 sig_type=std_logic lab=mfe}
-C {lab_pin.sym} 2680 2130 0 0 {name=l75 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 2820 2030 0 0 {name=l76 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 2720 2030 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2680 2030 0 0 {name=l78 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2620 930 0 1 {name=l79 sig_type=std_logic lab=ha}
 C {lab_pin.sym} 2580 900 0 0 {name=l80 sig_type=std_logic lab=ibc}
 C {lab_pin.sym} 2820 930 0 1 {name=l81 sig_type=std_logic lab=hb}
@@ -91,11 +58,9 @@ C {lab_pin.sym} 2580 1030 0 0 {name=l84 sig_type=std_logic lab=filt}
 C {lab_pin.sym} 2820 1030 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 1060 0 1 {name=l86 sig_type=std_logic lab=hdb}
 C {lab_pin.sym} 2780 1030 0 0 {name=l87 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1320 1830 0 1 {name=l88 sig_type=std_logic lab=hnd}
 C {lab_pin.sym} 1160 1830 0 1 {name=l89 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1120 1800 0 0 {name=l90 sig_type=std_logic lab=ibc}
 C {lab_pin.sym} 980 2130 0 0 {name=l91 sig_type=std_logic lab=hda}
-C {lab_pin.sym} 1460 1830 0 1 {name=l92 sig_type=std_logic lab=adc}
 C {lab_pin.sym} 980 1800 0 0 {name=l93 sig_type=std_logic lab=pbh}
 C {lab_pin.sym} 1160 2000 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 2000 0 0 {name=l95 sig_type=std_logic lab=vb2}
@@ -113,15 +78,6 @@ C {lab_pin.sym} 2920 1230 0 0 {name=l106 sig_type=std_logic lab=hda}
 C {lab_pin.sym} 3060 1230 0 0 {name=l107 sig_type=std_logic lab=hdb}
 C {lab_pin.sym} 580 300 0 1 {name=l108 sig_type=std_logic lab=preset}
 C {lab_pin.sym} 540 330 0 0 {name=l109 sig_type=std_logic lab=preset_n}
-C {lab_pin.sym} 1920 30 0 1 {name=l110 sig_type=std_logic lab=ml2}
-C {lab_pin.sym} 1880 0 0 0 {name=l111 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 2480 1800 0 0 {name=l112 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 1920 110 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1880 110 0 0 {name=l114 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1100 300 0 0 {name=l115 sig_type=std_logic lab=ad}
-C {lab_pin.sym} 1100 260 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 300 0 1 {name=l117 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1300 260 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2960 300 0 1 {name=l119 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2920 330 0 0 {name=l120 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 260 300 0 1 {name=l121 sig_type=std_logic lab=nref}
@@ -140,10 +96,6 @@ C {lab_pin.sym} 1860 2080 0 0 {name=l133 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2080 1980 0 1 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 2010 0 1 {name=l135 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 2040 1980 0 0 {name=l136 sig_type=std_logic lab=preset_n}
-C {lab_pin.sym} 2980 1900 0 1 {name=l137 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2980 1870 0 1 {name=l138 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 2940 1900 0 0 {name=l139 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1180 0 0 0 {name=l140 sig_type=std_logic lab=ibc}
 C {lab_pin.sym} 2960 0 0 1 {name=l141 sig_type=std_logic lab=ibc}
 C {lab_pin.sym} 400 30 0 1 {name=l142 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 400 200 0 1 {name=l143 sig_type=std_logic lab=vss}
@@ -161,20 +113,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 2 1 {name=MPN w=1u l=2u ng=1 m=1 model=sg13
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 330 0 0 {name=MNN w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 330 0 0 {name=MI1 w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 2 1 {name=MI2 w=0.6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 2 1 {name=MT w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 130 2 0 {name=MA1 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 130 2 0 {name=MA2 w=4.65u l=2u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 130 2 1 {name=MB1 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 130 2 1 {name=MB2 w=4.65u l=2u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 330 0 1 {name=MNA w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 260 0 1 {name=MNAC w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=MNBC w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 330 0 0 {name=MNB w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 240 0 0 {name=M2 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 330 0 0 {name=M2S w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 2 1 {name=ML2 w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 110 2 1 {name=ML2S w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2100 160 0 0 {name=CINT model=cap_cmim w=141u l=141u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2600 40 0 0 {name=RA w=0.5u l=96u model=rppd body=vss spiceprefix=X b=19 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2580 180 2 1 {name=MOA w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2800 40 0 0 {name=RAR w=0.5u l=96u model=rppd body=vss spiceprefix=X b=19 m=1}
@@ -229,24 +167,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 540 1800 2 1 {name=MHPO w=0.15u l=10u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2130 0 0 {name=MHNM w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1800 2 1 {name=MHNS w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1800 2 1 {name=MHNF w=0.15u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 2000 0 0 {name=MHNX w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1800 2 1 {name=MHND w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1800 2 1 {name=MHNO w=0.45u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 2000 0 0 {name=MHNX w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1900 1840 0 0 {name=RAP w=0.5u l=9.8u model=rppd body=vss spiceprefix=X b=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1980 2 1 {name=MAP w=100u l=2u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2080 0 0 {name=MPS w=1.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2080 0 0 {name=MPS w=1.75u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2160 0 0 {name=MPE w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1980 2 1 {name=MPV w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1930 0 0 {name=M2R w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2030 0 0 {name=M2RS w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1800 2 1 {name=ML2R w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1830 0 0 {name=MF w=4u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2030 0 0 {name=MFS w=8u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2130 0 0 {name=MFE w=8u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 2030 0 0 {name=MFK w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1900 0 0 {name=MPW w=0.3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 3380 330 0 0 {name=CW1 value=10f}
-C {capa.sym} 2220 300 0 0 {name=CW2 value=5f}
 N 120 30 100 30 {}
 N 100 30 80 30 {}
 N 80 30 80 0 {}
@@ -284,61 +211,6 @@ N 580 -30 580 -80 {}
 N 580 0 580 -30 {}
 N 60 -80 680 -80 {}
 N 60 420 680 420 {}
-N 1220 30 1220 70 {}
-N 1220 70 1100 70 {}
-N 1100 70 1100 100 {}
-N 1220 70 1300 70 {}
-N 1300 70 1300 100 {}
-N 1100 70 960 70 {}
-N 960 70 960 100 {}
-N 1300 70 1440 70 {}
-N 1440 70 1440 100 {}
-N 1000 130 1000 115 {}
-N 1000 115 1140 115 {}
-N 1140 115 1140 130 {}
-N 1260 130 1260 115 {}
-N 1260 115 1400 115 {}
-N 1400 115 1400 130 {}
-N 1100 160 1100 230 {}
-N 1300 160 1300 230 {}
-N 1100 290 1100 300 {}
-N 1300 290 1300 300 {}
-N 1100 300 1120 300 {}
-N 1120 300 1140 300 {}
-N 1140 300 1140 330 {}
-N 1100 230 1120 230 {}
-N 1120 230 1140 230 {}
-N 1140 230 1140 260 {}
-N 1140 260 1160 260 {}
-N 1140 330 1200 330 {}
-N 1200 330 1260 330 {}
-N 1160 260 1260 260 {}
-N 1220 -30 1220 -80 {}
-N 1220 0 1220 -30 {}
-N 1100 360 1100 420 {}
-N 1100 330 1100 360 {}
-N 1300 360 1300 420 {}
-N 1300 330 1300 360 {}
-N 920 -80 1540 -80 {}
-N 920 420 1540 420 {}
-N 1920 30 1920 80 {}
-N 1920 140 1920 210 {}
-N 1920 270 1920 300 {}
-N 2100 130 2000 130 {}
-N 2000 130 2000 180 {}
-N 2100 190 2100 215 {}
-N 2100 215 1860 215 {}
-N 1860 215 1860 240 {}
-N 1860 240 1880 240 {}
-N 1920 180 2220 180 {}
-N 2220 180 2220 270 {}
-N 1920 -30 1920 -80 {}
-N 1920 0 1920 -30 {}
-N 1920 360 1920 420 {}
-N 1920 330 1920 360 {}
-N 2220 330 2220 420 {}
-N 1840 -80 2360 -80 {}
-N 1840 420 2360 420 {}
 N 2600 70 2600 150 {}
 N 2800 70 2800 150 {}
 N 2560 180 2540 180 {}
@@ -362,7 +234,6 @@ N 2920 260 3080 260 {}
 N 3080 260 3080 30 {}
 N 3120 0 3220 0 {}
 N 2600 210 2600 400 {}
-N 2600 400 3260 400 {}
 N 3260 30 3260 400 {}
 N 2600 10 2600 -80 {}
 N 2800 10 2800 -80 {}
@@ -511,26 +382,12 @@ N 1020 1900 1160 1900 {}
 N 1160 1830 1160 1900 {}
 N 1160 2030 1160 2060 {}
 N 1160 2060 1020 2060 {}
-N 1320 1830 1300 1830 {}
-N 1300 1830 1280 1830 {}
-N 1280 1830 1280 1800 {}
-N 1320 1830 1320 1970 {}
-N 1320 1970 1160 1970 {}
-N 1280 1800 1280 1755 {}
-N 1280 1755 1420 1755 {}
-N 1420 1755 1420 1800 {}
 N 1020 1770 1020 1720 {}
 N 1020 1800 1020 1770 {}
 N 1160 1770 1160 1720 {}
 N 1160 1800 1160 1770 {}
 N 1020 2160 1020 2220 {}
 N 1020 2130 1020 2160 {}
-N 1320 1770 1320 1720 {}
-N 1320 1800 1320 1770 {}
-N 1460 1770 1460 1720 {}
-N 1460 1800 1460 1770 {}
-N 940 1720 1600 1720 {}
-N 940 2220 1600 2220 {}
 N 1900 1870 1900 1950 {}
 N 1900 2010 1880 2010 {}
 N 1880 2010 1860 2010 {}
@@ -546,32 +403,6 @@ N 1900 2190 1900 2240 {}
 N 1900 2160 1900 2190 {}
 N 1840 1720 2260 1720 {}
 N 1840 2240 2260 2240 {}
-N 2520 1830 2520 1900 {}
-N 2520 1960 2520 2000 {}
-N 2520 1860 2600 1860 {}
-N 2600 1860 2600 1830 {}
-N 2600 1830 2680 1830 {}
-N 2720 1860 2720 2000 {}
-N 2720 2060 2720 2100 {}
-N 2720 1930 2860 1930 {}
-N 2860 1930 2860 2000 {}
-N 2480 1930 2460 1930 {}
-N 2460 1930 2460 1890 {}
-N 2460 1890 2640 1890 {}
-N 2640 1890 2640 1930 {}
-N 2640 1930 2720 1930 {}
-N 2860 1930 2980 1930 {}
-N 2520 1770 2520 1720 {}
-N 2520 1800 2520 1770 {}
-N 2520 2060 2520 2220 {}
-N 2520 2030 2520 2060 {}
-N 2720 1800 2720 1720 {}
-N 2720 2160 2720 2220 {}
-N 2720 2130 2720 2160 {}
-N 2860 2060 2860 2220 {}
-N 2860 2030 2860 2060 {}
-N 2440 1720 3100 1720 {}
-N 2440 2220 3100 2220 {}
 T {2/2 ibc diode} 195 -26 0 0 0.25 0.25 {}
 T {1/2 half ibc} 335 -26 0 0 0.25 0.25 {}
 T {1/2 nref diode} 335 304 0 0 0.25 0.25 {}
@@ -581,22 +412,7 @@ T {0.5/2} 475 304 0 0 0.25 0.25 {}
 T {0.6/1} 655 -26 0 0 0.25 0.25 {}
 T {0.3/1 preset inverter} 655 304 0 0 0.25 0.25 {}
 T {Bias and preset inverter} 40 -160 0 0 0.5 0.5 {}
-T {0.15/10 tail 15 nA} 1295 -26 0 0 0.25 0.25 {}
-T {4.65/2 x31 dump} 750 104 0 0 0.25 0.25 {}
-T {0.15/2 1/32 of the pair} 890 104 0 0 0.25 0.25 {}
-T {0.15/2 1/32 of the pair} 1375 104 0 0 0.25 0.25 {}
-T {4.65/2 x31 dump} 1515 104 0 0 0.25 0.25 {}
-T {0.15/10} 890 234 0 0 0.25 0.25 {}
-T {0.15/10 stacked diode} 890 304 0 0 0.25 0.25 {}
-T {0.15/10} 1375 234 0 0 0.25 0.25 {}
-T {0.15/10 mirror} 1375 304 0 0 0.25 0.25 {}
-T {Split-pair OTA (out against vref)} 920 -160 0 0 0.5 0.5 {}
-T {0.5/2 load} 1995 -26 0 0 0.25 0.25 {}
-T {1/1 off in preset} 1995 84 0 0 0.25 0.25 {}
-T {1/2} 1995 214 0 0 0.25 0.25 {}
-T {2/1 off in preset} 1995 304 0 0 0.25 0.25 {}
-T {30 pF Miller} 2195 144 0 0 0.25 0.25 {}
-T {vint wiring} 2315 284 0 0 0.25 0.25 {}
+T {OTA (out against vref), NMOS split pair, PMOS mirror} 920 -160 0 0 0.5 0.5 {}
 T {Second stage and integrator} 1820 -160 0 0 0.5 0.5 {}
 T {0.3 MOhm wcs degeneration} 2695 24 0 0 0.25 0.25 {}
 T {1/2 output device} 2675 154 0 0 0.25 0.25 {}
@@ -651,27 +467,14 @@ T {2/1} 495 1774 0 0 0.25 0.25 {}
 T {0.15/10 into stage1} 635 1774 0 0 0.25 0.25 {}
 T {Positive help, dead below +100 mV} 20 1640 0 0 0.5 0.5 {}
 T {1/2 copy of i_hb} 1095 1774 0 0 0.25 0.25 {}
-T {0.15/4 threshold -15 mV} 1235 1774 0 0 0.25 0.25 {}
 T {1/2 copy of i_ha} 1095 2104 0 0 0.25 0.25 {}
-T {1/1 conducts the excess only} 1235 1974 0 0 0.25 0.25 {}
-T {2/1} 1395 1774 0 0 0.25 0.25 {}
-T {0.45/10 into adc} 1535 1774 0 0 0.25 0.25 {}
 T {Negative help, dead above -15 mV} 920 1640 0 0 0.5 0.5 {}
 T {RA/10} 1995 1824 0 0 0.25 0.25 {}
 T {100/2 x100, 100 x MOA} 1975 1954 0 0 0.25 0.25 {}
-T {1.5/1 preset current} 1975 2054 0 0 0.25 0.25 {}
+T {1.75/1 preset current} 1975 2054 0 0 0.25 0.25 {}
 T {2/1} 1975 2134 0 0 0.25 0.25 {}
 T {2/1 plev to vint} 2155 1954 0 0 0.25 0.25 {}
 T {Preset of vint} 1820 1640 0 0 0.5 0.5 {}
-T {0.5/2 copy of ML2} 2595 1774 0 0 0.25 0.25 {}
-T {1/2 copy of M2} 2595 1904 0 0 0.25 0.25 {}
-T {2/1 copy of M2S} 2595 2004 0 0 0.25 0.25 {}
-T {4/1 x2 follower} 2795 1804 0 0 0.25 0.25 {}
-T {8/1 x4} 2795 2004 0 0 0.25 0.25 {}
-T {8/1 x4 on in preset} 2795 2104 0 0 0.25 0.25 {}
-T {0.5/2 keeps v1p biased} 2935 2004 0 0 0.25 0.25 {}
-T {0.3/2 v1p to stage1} 3055 1874 0 0 0.25 0.25 {}
-T {Preset of stage1 from a follower replica of M2} 2420 1640 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 1800 2 1 {name=MHPK w=0.15u l=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 700 1720 780 1720 {}
 N 780 1770 780 1720 {}
@@ -679,10 +482,171 @@ N 780 1800 780 1770 {}
 C {lab_pin.sym} 740 1800 0 0 {name=l146 sig_type=std_logic lab=ibc}
 C {lab_pin.sym} 780 1830 0 1 {name=l147 sig_type=std_logic lab=hpd}
 T {0.15/30, 5 nA from ibc keeps hpd defined} 795 1774 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 1800 2 1 {name=MHNK w=0.15u l=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1600 1720 1680 1720 {}
-N 1680 1770 1680 1720 {}
-N 1680 1800 1680 1770 {}
-C {lab_pin.sym} 1640 1800 0 0 {name=l148 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 1680 1830 0 1 {name=l149 sig_type=std_logic lab=hnd}
-T {0.15/30, 5 nA from ibc keeps hnd defined} 1695 1774 0 0 0.25 0.25 {}
+C {lab_pin.sym} 920 -80 0 0 {name=l501 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 420 0 0 {name=l502 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 -80 0 0 {name=l503 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 420 0 0 {name=l504 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2440 1720 0 0 {name=l505 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2440 2220 0 0 {name=l506 sig_type=std_logic lab=vss}
+N 920 -80 1100 -80 {}
+N 1100 -80 1300 -80 {}
+N 1300 -80 1460 -80 {}
+N 1460 -80 1540 -80 {}
+N 920 420 1200 420 {}
+N 1200 420 1540 420 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 1 {name=MPA w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MPO w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1100 -30 1100 -80 {}
+N 1300 -30 1300 -80 {}
+C {lab_pin.sym} 1100 0 0 0 {name=l507 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 0 0 1 {name=l508 sig_type=std_logic lab=vdd}
+N 1140 0 1200 0 {}
+N 1200 0 1260 0 {}
+N 1100 30 1100 60 {}
+N 1100 60 1200 60 {}
+N 1200 60 1200 0 {}
+N 1100 60 1100 120 {}
+N 1300 30 1300 80 {}
+N 1300 80 1300 120 {}
+N 1300 80 1560 80 {}
+C {lab_pin.sym} 1100 60 0 0 {name=l509 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1560 80 0 1 {name=l510 sig_type=std_logic lab=stage1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 150 0 1 {name=MA2 w=13.95u l=2u ng=31 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 150 0 1 {name=MA1 w=0.45u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 150 0 0 {name=MB1 w=0.45u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 150 0 0 {name=MB2 w=13.95u l=2u ng=31 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 940 120 940 -80 {}
+N 1460 120 1460 -80 {}
+C {lab_pin.sym} 980 150 0 1 {name=l511 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1140 150 0 1 {name=l512 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1260 150 0 0 {name=l513 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1420 150 0 0 {name=l514 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 940 150 0 0 {name=l515 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 150 0 0 {name=l516 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 150 0 1 {name=l517 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 150 0 1 {name=l518 sig_type=std_logic lab=vss}
+N 940 180 940 220 {}
+N 940 220 1100 220 {}
+N 1100 220 1200 220 {}
+N 1200 220 1300 220 {}
+N 1300 220 1460 220 {}
+N 1460 220 1460 180 {}
+N 1100 180 1100 220 {}
+N 1300 180 1300 220 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 270 0 0 {name=MT w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 350 0 0 {name=MTS w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1200 220 1200 240 {}
+N 1200 300 1200 320 {}
+N 1200 380 1200 420 {}
+C {lab_pin.sym} 1160 270 0 0 {name=l519 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1160 350 0 0 {name=l520 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1200 270 0 1 {name=l521 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 350 0 1 {name=l522 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 220 0 1 {name=l523 sig_type=std_logic lab=tail}
+T {0.5/10 diode} 990 -26 0 0 0.25 0.25 {}
+T {0.5/10 mirror} 1335 -26 0 0 0.25 0.25 {}
+T {13.95/2 x31 dump} 760 124 0 0 0.25 0.25 {}
+T {0.45/2 1/32 of a side} 1010 204 0 0 0.25 0.25 {}
+T {0.45/2 1/32 of a side} 1320 204 0 0 0.25 0.25 {}
+T {13.95/2 x31 dump} 1500 124 0 0 0.25 0.25 {}
+T {0.15/10 x2 in series, tail 16 nA} 1235 314 0 0 0.25 0.25 {}
+N 1840 -80 1920 -80 {}
+N 1920 -80 2360 -80 {}
+N 1840 420 1920 420 {}
+N 1920 420 2220 420 {}
+N 2220 420 2360 420 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=M2S w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 1 {name=M2 w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 250 0 0 {name=ML2 w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 340 0 0 {name=ML2S w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1920 -30 1920 -80 {}
+N 1920 30 1920 70 {}
+N 1920 130 1920 190 {}
+N 1920 190 1920 220 {}
+N 1920 280 1920 310 {}
+N 1920 370 1920 420 {}
+C {lab_pin.sym} 1880 0 0 0 {name=l524 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 1920 0 0 1 {name=l525 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 100 0 0 {name=l526 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 50 0 1 {name=l527 sig_type=std_logic lab=m2s}
+C {lab_pin.sym} 1880 250 0 0 {name=l528 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1920 250 0 1 {name=l529 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 340 0 0 {name=l530 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 1920 340 0 1 {name=l531 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 295 0 1 {name=l532 sig_type=std_logic lab=ml2}
+N 1960 100 2100 100 {}
+N 2100 100 2100 130 {}
+C {lab_pin.sym} 2100 100 0 1 {name=l533 sig_type=std_logic lab=stage1}
+C {sg13g2_pr/cap_cmim.sym} 2100 160 2 0 {name=CINT model=cap_cmim w=141u l=141u m=1 spiceprefix=X}
+N 1920 190 2100 190 {}
+N 2100 190 2220 190 {}
+N 2220 190 2220 270 {}
+C {lab_pin.sym} 2220 190 0 1 {name=l534 sig_type=std_logic lab=vint}
+C {capa.sym} 2220 300 0 0 {name=CW2 value=5f}
+N 2220 330 2220 420 {}
+T {2/1 off in preset} 1995 -26 0 0 0.25 0.25 {}
+T {8/1 wide, so stage1 sits near the mirror diode} 1985 74 0 0 0.25 0.25 {}
+T {0.5/2 load} 1995 224 0 0 0.25 0.25 {}
+T {1/1 off in preset} 1995 314 0 0 0.25 0.25 {}
+T {30 pF Miller} 2195 144 0 0 0.25 0.25 {}
+T {vint wiring} 2315 284 0 0 0.25 0.25 {}
+N 940 1720 1440 1720 {}
+N 940 2220 1440 2220 {}
+C {lab_pin.sym} 1160 1970 0 1 {name=l535 sig_type=std_logic lab=stage1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2000 0 0 {name=MHNXD w=6.45u l=1u ng=43 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1320 1970 1320 1720 {}
+N 1320 2030 1320 2060 {}
+N 1320 2060 1160 2060 {}
+C {lab_pin.sym} 1280 2000 0 0 {name=l536 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} 1320 2000 0 1 {name=l537 sig_type=std_logic lab=vss}
+T {0.15/4 threshold -15 mV} 1235 1774 0 0 0.25 0.25 {}
+T {0.15/1, 1/44 of the excess out of stage1} 1185 1944 0 0 0.25 0.25 {}
+T {6.45/1 x43 dump} 1375 1974 0 0 0.25 0.25 {}
+T {Preset of stage1 from a diode replica of the second stage} 2420 1640 0 0 0.5 0.5 {}
+N 2440 1720 2520 1720 {}
+N 2520 1720 2840 1720 {}
+N 2840 1720 3100 1720 {}
+N 2440 2220 2520 2220 {}
+N 2520 2220 3100 2220 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1800 0 0 {name=M2RS w=16u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1900 0 0 {name=M2R w=64u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2020 0 0 {name=ML2R w=4u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2110 0 0 {name=ML2RS w=8u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2520 1770 2520 1720 {}
+N 2520 1830 2520 1870 {}
+N 2520 1930 2520 1950 {}
+N 2520 1950 2520 1990 {}
+N 2520 2050 2520 2080 {}
+N 2520 2140 2520 2220 {}
+N 2480 1900 2460 1900 {}
+N 2460 1900 2460 1950 {}
+N 2460 1950 2520 1950 {}
+C {lab_pin.sym} 2480 1800 0 0 {name=l538 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 2520 1800 0 1 {name=l539 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 1900 0 1 {name=l540 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 1850 0 1 {name=l541 sig_type=std_logic lab=m2rs}
+C {lab_pin.sym} 2480 2020 0 0 {name=l542 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2520 2020 0 1 {name=l543 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2480 2110 0 0 {name=l544 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 2520 2110 0 1 {name=l545 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 2065 0 1 {name=l546 sig_type=std_logic lab=ml2r}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2820 1900 0 0 {name=MPW w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2520 1950 2840 1950 {}
+N 2840 1950 2840 1930 {}
+N 2840 1870 2840 1850 {}
+C {lab_pin.sym} 2800 1900 0 0 {name=l547 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 2840 1900 0 1 {name=l548 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2840 1850 0 1 {name=l549 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 2700 1950 0 0 {name=l550 sig_type=std_logic lab=v1p}
+T {16/1 x8, copy of M2S, on in preset} 2595 1774 0 0 0.25 0.25 {}
+T {64/1 x8, eight copies of M2} 2595 1874 0 0 0.25 0.25 {}
+T {4/2 x8, eight copies of ML2} 2595 1994 0 0 0.25 0.25 {}
+T {8/1 x8, on in preset} 2595 2084 0 0 0.25 0.25 {}
+T {1/1 v1p to stage1} 2895 1874 0 0 0.25 0.25 {}
+N 2600 400 3260 400 {}
+N 3260 400 3320 400 {}
+N 3320 400 3520 400 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 430 0 0 {name=MBL w=1.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3280 430 3280 460 {}
+C {lab_pin.sym} 3320 430 0 1 {name=l551 sig_type=std_logic lab=vss}
+T {1.5/1 held off, sinks 11 nA at fast 85 C} 3335 384 0 0 0.25 0.25 {}
