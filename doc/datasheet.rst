@@ -101,7 +101,8 @@ Operating conditions
      - the gain and rise time are given for it
    * - Detector leakage
      - 0 to 1 uA
-     - the loop's range is 2.5 uA or more at every corner
+     - the loop's range is 2.5 uA or more at the four sign-off corners and
+       on fast silicon at 85 C
    * - Load on ``out``
      - 0.5 pF
      -
@@ -120,9 +121,10 @@ the four sign-off corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V,
 85 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C). The
 slow corners take the worst-case resistors and capacitors and fast_cold the
 best-case ones. The analog figures come from ``signoff run
-signoff/herlume.toml`` in the clean-clone CI run of commit "Give the README
-the redrawn array's figures" (6.3 min on 8 cores for the whole of
-``.ci/run``). That run simulates the
+signoff/herlume.toml`` in the clean-clone CI run of commit "Keep every
+sub-nanoampere branch of the leakage loop's OTA in PMOS devices and bleed
+in on hot fast silicon, so the loop holds the baseline on fast MOS at
+85 C" (5.4 min on 8 cores for the whole of ``.ci/run``). That run simulates the
 transistors with the core amplifier, the feedback array, the reset chain,
 the reset bias and the bias extracted from their layouts, the core's netlist
 with its parallel fingers merged, and the leakage loop, which is not drawn
@@ -147,81 +149,81 @@ the limit. Bold figures miss their limit and are listed in
      - 6.8 to 9.2
      - 7.93
      - 7.27
-     - 7.44
+     - 7.45
      - 8.57
      - 7%
      - mixed
    * - Gain error after trim (%), code chosen
      - 2 or less
-     - 0.67 (7)
-     - 0.32 (2)
-     - 0.46 (4)
-     - 0.67 (13)
+     - 0.65 (7)
+     - 0.33 (2)
+     - 0.44 (4)
+     - 0.69 (13)
      - 66%
      - mixed
    * - Rise time 10-90%, worse of codes 0 and 15 (ns)
      - 6 or less
-     - 4.14
-     - 4.54
-     - 3.81
-     - 3.76
-     - 24%
+     - 4.26
+     - 4.68
+     - 3.91
+     - 3.87
+     - 22%
      - mixed
    * - ENC, no leakage, CR-RC2 200 ns (e- rms)
      - 350 or less
-     - 287
-     - 264
-     - 251
+     - 289
+     - 273
+     - 254
      - 308
      - 12%
      - mixed
    * - INL, code 0, 2 to 30 fC (%)
      - 1 or less
-     - 0.15
-     - 0.57
-     - 0.56
-     - 0.32
-     - 43%
+     - 0.14
+     - 0.53
+     - 0.55
+     - 0.31
+     - 45%
      - mixed
    * - Baseline, no leakage (V)
      - 0.30 to 0.40
-     - 0.357
-     - 0.373
+     - 0.355
+     - 0.370
      - 0.340
-     - 0.339
-     - 7%
+     - 0.338
+     - 8%
      - mixed
    * - Baseline shift after 0 to 1 uA (mV)
      - 20 or less
-     - 0.02
-     - 0.06
-     - 0.01
-     - 0.01
-     - 100%
+     - 0.23
+     - 0.23
+     - 0.11
+     - 0.15
+     - 99%
      - mixed
    * - Overshoot after the leakage step (%)
      - 20 or less
      - 0.0
      - 0.0
-     - 3.2
-     - 7.3
-     - 63%
+     - 2.0
+     - 4.0
+     - 80%
      - mixed
    * - Phase margin, code 0 / 15 (deg)
      - 55 or more
-     - 90.6 / 89.0
-     - 90.5 / 88.8
-     - 89.9 / 88.4
-     - 91.7 / 90.0
+     - 90.8 / 89.1
+     - 90.7 / 89.0
+     - 90.1 / 88.5
+     - 91.8 / 90.1
      - 61%
      - mixed
    * - Start-up settling (ms)
      - 5 or less
-     - 0.09
-     - 0.78
-     - 4.00
-     - 0.62
-     - 20%
+     - 0.07
+     - 0.07
+     - 4.69
+     - 0.87
+     - 6%
      - mixed
    * - Supply power (mW)
      - 4 or less
@@ -233,10 +235,10 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - Model rise time against the transistors (%)
      - 15 or less
-     - 0.82
-     - 0.70
-     - 1.59
-     - 0.74
+     - 0.71
+     - 1.04
+     - 1.66
+     - 0.92
      - 89%
      - model and mixed
    * - Code read back after a serial load
@@ -258,58 +260,58 @@ the limit. Bold figures miss their limit and are listed in
    * - Recovery after 0 to 1 uA, to 20 mV (ms)
      - 5 or less
      - 1.38
-     - 2.90
+     - 2.84
      - 2.68
-     - 0.57
-     - 42%
+     - 0.56
+     - 43%
      - mixed
    * - Recovery after 1 uA to 0, to 20 mV (ms)
      - 5 or less
-     - 2.97
-     - 2.23
-     - 2.36
+     - 2.34
      - 1.95
-     - 41%
+     - 1.31
+     - 2.17
+     - 53%
      - mixed
    * - Return 8 us after 2 fC / 30 fC (%)
      - 1 or less
      - 0.02 / 0.01
-     - 0.19 / 0.39
-     - 0.60 / 0.58
+     - 0.15 / 0.34
+     - 0.60 / 0.61
      - 0.04 / 0.02
-     - 40%
+     - 39%
      - mixed
    * - Baseline 20 us after four 30 fC pulses at 1 uA (mV)
      - 15 or less
-     - 2.16
-     - 3.30
-     - 2.43
-     - 1.70
-     - 78%
+     - 2.29
+     - 3.09
+     - 2.29
+     - 1.72
+     - 79%
      - mixed
    * - Start-up final level against vref (mV)
      - 5 or less
-     - 0.29
-     - 2.81
-     - **7.56**
-     - 0.08
-     - -51%
+     - 2.30
+     - 2.97
+     - **14.08**
+     - 1.01
+     - -182%
      - mixed
    * - Undershoot after 30 fC on 1 uA (mV)
      - 5 or less
-     - **9.77**
-     - **7.01**
-     - **18.54**
-     - **13.10**
-     - -271%
+     - **9.09**
+     - **6.20**
+     - **17.54**
+     - **12.43**
+     - -251%
      - mixed
    * - Pulse shape on 1 uA against none, 20 us (%)
      - 2 or less
-     - **3.50**
-     - **4.55**
-     - **4.40**
-     - **2.93**
-     - -128%
+     - **2.25**
+     - **2.69**
+     - **2.86**
+     - **2.06**
+     - -43%
      - mixed
    * - Largest trim step (%)
      - 2 or less
@@ -323,16 +325,16 @@ the limit. Bold figures miss their limit and are listed in
 Every figure in this datasheet comes from that run unless its section names
 another.
 
-Over 8 fixed-seed mismatch samples at typ the baseline lies between 0.330
-and 0.375 V and the gain error after trim is 0.79% or less. The spread of
+Over 8 fixed-seed mismatch samples at typ the baseline lies between 0.336
+and 0.378 V and the gain error after trim is 0.79% or less. The spread of
 the code-8 gain before trim is 0.32% (sigma over mean). Over 32 samples
-(``make mismatch32``, ``doc/records.rst``) the baseline lies between 0.329
-and 0.380 V with a sigma of 11.7 mV, the trimmed gain error is 0.79% or less
-and INL 0.41% or less.
+(``make mismatch32``, ``doc/records.rst``) the baseline lies between 0.325
+and 0.380 V with a sigma of 12.0 mV, the trimmed gain error is 0.79% or less
+and INL 0.54% or less.
 
-The stretch goals gate nothing. The rise time is 3.76 to 4.54 ns against the
-stretch goal of 3 ns. ENC with 75 nA of leakage is 578 e- at typ, 1225 at
-slow_hot, 2796 at slow_cold and 512 at fast_cold, against 500 e-. The gain at
+The stretch goals gate nothing. The rise time is 3.87 to 4.68 ns against the
+stretch goal of 3 ns. ENC with 75 nA of leakage is 583 e- at typ, 1239 at
+slow_hot, 2646 at slow_cold and 511 at fast_cold, against 500 e-. The gain at
 code 8 before trim is 7.29 to 8.57 mV/fC, inside the stretch window of 7.04
 to 8.96.
 
@@ -351,7 +353,7 @@ Main curves
 
 The output pulse for 20 fC at codes 0 and 15 at typ is shown with the
 behavioural model's pulse on the same stimulus. The model's rise time is
-within 0.9% of the transistors'. Its single reset time constant decays
+within 0.8% of the transistors'. Its single reset time constant decays
 faster over the first microsecond than the transistors' reset chain, which
 acts as a distributed line.
 
@@ -359,8 +361,8 @@ acts as a distributed line.
 
 ENC rises with the leakage's shot noise and with the loop's own noise at
 its output current. Between 25 and 150 nA, depending on the corner, the
-loop's second output path turns on and ENC rises steeply, to 4,220 to
-4,720 e- at 200 nA. The sweep is ``make enc-leakage`` (an estimate from
+loop's second output path turns on and ENC rises steeply, to 4,010 to
+4,510 e- at 200 nA. The sweep is ``make enc-leakage`` (an estimate from
 ``.noise``, source mixed), and at 0 and 75 nA it gives the ``noise`` bench's
 figures. At the 1 uA end of the leakage range the noise is therefore far
 above the 350 e- that the specification states with no leakage.
@@ -441,30 +443,49 @@ register and leaves the loop as it is, so a register reset during operation
 does not disturb the baseline.
 
 After a supply ramp of 10 us and the release of ``preset_n`` 20 us later,
-``out`` settles within 5 mV of its final level in 0.09 to 4.0 ms. At
-slow_cold the final level is 7.56 mV from ``vref`` after 6 ms, which misses
-the project's own limit of 5 mV, because the fixed preset current falls
-about a quarter below the standing current there within 30 us of the
-release.
+``out`` settles within 5 mV of its final level in 0.07 to 4.7 ms. At
+slow_cold the final level is 14.1 mV from ``vref`` after 6 ms, which misses
+the project's own limit of 5 mV, because the fixed preset current there is
+less than half the standing current at the release, while the bias is
+still settling.
 
 Leakage compensation
 --------------------
 
 The loop compares ``out`` with ``vref`` in a low-transconductance OTA,
-integrates the error on a cap_cmim, and drives a degenerated PMOS device
-that sources current into ``in``. Its crossover is about 50 Hz at the
-standing current and about 1 kHz at 1 uA (24 to 143 Hz and 632 to 2290 Hz
-over the corners, from the model bench's AC runs in the sign-off run, on
-the schematic loop). A clamp from ``out`` to
+integrates the error on a 30 pF cap_cmim, and drives a degenerated PMOS
+device that sources current into ``in``. The OTA's NMOS input pair passes
+1/32 of each side's current, 0.1 to 0.4 nA, into a PMOS mirror, so every
+branch under a nanoampere runs in PMOS devices, whose off current stays
+near 10 pA even on fast silicon at 85 C. Its crossover is about 50 Hz at
+the standing current and about 1 kHz at 1 uA (39 to 139 Hz and 753 to
+2150 Hz over the corners, from the model bench's AC runs in the sign-off
+run, on the schematic loop). Its range is 2.51 to 5.14 uA at the four
+corners (the model bench's DC sweep in the same run). On fast silicon at
+85 C, an operating point of the channel with 2.5 uA of leakage holds
+``out`` within 2 mV of its level with none, at both supplies (a
+development run, not part of CI). A clamp from ``out`` to
 ``in`` above the signal range carries the leakage while the loop acquires a
 step, and a lower clamp holds ``in`` after a falling step. A help path acts
 on the error behind a 30 us low-pass and is dead between about -15 and
 +100 mV, so a signal pulse does not engage it.
 
-The loop only sources current. It therefore needs ``in`` above ``vref``,
-which the standing current through the reset chain provides at every
-corner (78 to 170 mV). A 30 fC pulse on 1 uA of leakage leaves an
-undershoot of 7.0 to 18.5 mV, mostly from the reset chain's gate, which the
+The loop only sources current. At the four sign-off corners the standing
+current through the reset chain keeps ``in`` 78 to 170 mV above ``vref``,
+so the loop's output device always carries current. On fast silicon at
+85 C, V(in) - vref falls to 26 mV at 1.08 V and to -6.8 mV at 1.32 V, and
+the devices on ``in`` leak more. There an NMOS held off from ``in`` to
+``vss`` sinks about 11 nA, so the loop still sources and holds the baseline
+on 0 and 1 uA at both supplies: the shift after the 1 uA step is 0.81 mV at
+1.32 V and 0.84 mV at 1.08 V (``signoff run
+signoff/herlume_fast_hot.toml`` in the CI run above). The same NMOS sinks
+0.9 nA or less at the sign-off corners. On fast silicon with worst-case
+passives V(in) - vref is -46 mV at 85 C and 1.08 V, where the loop holds
+the baseline after the 1 uA step but does not return within 5 ms after the
+step back to zero, and -45 mV at 27 C and 1.32 V, where the bleed sinks
+little and the loop does not hold the baseline (``make crossings``,
+``doc/records.rst``). A 30 fC pulse on 1 uA of leakage leaves an
+undershoot of 6.2 to 17.5 mV, mostly from the reset chain's gate, which the
 pulse kicks. These misses are listed in ``signoff/pending``.
 
 Behavioural model
@@ -501,7 +522,7 @@ signoff/herlume.toml model --corner NAME``), which writes them to
    * - ``upper_v``, ``lower_v`` and their ``_decade``
      - clamp levels at 1 uA and their volts per decade
 
-The model follows the transistors' rise time within 1.6% at the four
+The model follows the transistors' rise time within 1.7% at the four
 corners. Its help slews at one mean rate, so it recovers from the rising
 leakage step faster than the transistors and from the falling one slower
 (``doc/records.rst``).
@@ -558,5 +579,6 @@ Open items
 Every figure that is not met yet, and every part not built yet, stands in
 ``signoff/pending`` with its best figure. The main ones are the pulse
 undershoot and shape on leakage, the start-up level at slow_cold, the
-core's open-loop gain, the loop's behaviour at the fast-MOS crossings, the
+core's open-loop gain, the loop's behaviour on fast silicon with worst-case
+passives at 27 C, the
 baseline's spread over mismatch, and the layout of the leakage loop.

@@ -1002,3 +1002,88 @@ at code 1 and the slowest, ss at 27 C and 1.08 V with best-case passives, at
 code 13 (``signoff sim benches/crossings.toml trim``). The price is a larger
 step: the ``steps`` bench gives 1.80 to 1.92% at the four corners, against
 1.69 to 1.80% before.
+
+Leakage loop on fast silicon at 85 C
+------------------------------------
+
+On ff MOS at 85 C with best-case passives, a corner pair that the locked
+corners do not combine, the loop lost the baseline after the 0 to 1 uA step:
+a shift of 165 mV and an overshoot of 38% at 1.32 V, and 120 mV and 40% at
+1.08 V (``signoff run signoff/herlume_fast_hot.toml`` on commit "Run the
+leakage step on fast silicon at 85 C at both ends of the supply in a
+configuration of its own, and list its misses"). There a 0.15/10 um NMOS
+with its gate on its source carries 1.5 nA and a 1/2 um one 5.5 nA, while a
+0.5/10 um PMOS carries 13 pA (a device deck on the kit's models). The split
+pair sent 0.2 to 0.4 nA into an NMOS mirror, whose diode sat at a few
+millivolts while its output carried its own off current, and the preset
+switch on ``stage1`` leaked another 0.55 nA, so the integrator saw no net
+current and stopped. The help then carried the leakage with ``out`` far
+above ``vref``.
+
+The OTA's transconductance must stay near 6 nS for a 1 kHz crossover on 30
+pF, and with branches of 10 nA that needs about 170 MOhm of degeneration,
+while a 1% mismatch of the mirror would then offset the baseline by 17 mV.
+The pair therefore still splits its current, but every branch under a
+nanoampere is now a PMOS device. Figures below are from the project's
+benches at the four corners and at the two corners of
+``signoff/herlume_fast_hot.toml`` in a development run folder, schematic
+loop, unless they name another run.
+
+- The pair is NMOS (slices of 0.45/2 um beside 31 fingers that return the
+  rest to ``vdd``) on a tail of two 0.15/10 um NMOS in series from ``nref``,
+  16 nA at typ and 27 nA at ff, 85 C. Its 1/32 slices feed a 0.5/10 um PMOS
+  mirror, 0.1 to 0.4 nA over the corners. A slice needs no off state,
+  because it shares its gate and source with its fingers.
+- The second stage is a PMOS M2 of 8/1 um with an NMOS load. With a 1/2 um
+  M2, ``stage1`` sat lower than the mirror diode, and the baseline 1.6 mV
+  below ``vref`` at typ and 4.0 mV at ff, 85 C, 1.08 V; with 8/1 um it is
+  0.8 and 2.5 mV (an operating-point deck of the channel).
+- The negative help leaves ``stage1`` through a 0.15/1 um slice of its
+  common-gate device, 1/44 of the excess, and the rest goes to ``vdd``.
+  While the help is dead the slice's gate sits 0.2 V or more below
+  ``stage1``.
+- The stage1 preset comes from an eight-fold diode replica of the second
+  stage, powered only in preset, through a PMOS switch. A single-size diode
+  left ``stage1`` 14 mV above its level at slow_cold, because Cint's
+  displacement current flows through the diode's 1/gm while the ``vint``
+  preset still settles, and ``vint`` then moved by the same amount.
+- With the OTA alone the shift at 1.32 V was still 19.2 mV. V(in) - vref is
+  -6.8 mV there, so the reset chain returns current into ``in``, and with
+  the off current of the help device MPB about 4.7 nA must leave ``in`` at
+  rest. A loop that only sources left ``out`` 21 mV below ``vref``. A
+  held-off 1.5/1 um NMOS from ``in`` to ``vss`` now sinks 10.6 nA on fast
+  silicon at 85 C, 0.9 nA at slow_hot, 0.3 nA at typ and 0.03 nA at
+  fast_cold. A 1/1 um bleed left one of 12 fixed-seed mismatch samples at
+  1.32 V with a shift of 10.6 mV, and a 2/1 um one stopped the rise, inl and
+  reset benches at 1.08 V with 'timestep too small'. With 1.5/1 um the 12
+  samples shift by 0.57 to 0.87 mV (the operating-point deck at 0 and 1 uA).
+- 0.15/2 um slices gave a baseline from 0.322 to 0.387 V over 32 samples at
+  typ, with a sigma of 14.6 mV against 11.7 mV for the old pair (``make
+  mismatch32`` on the uncommitted design with those slices). Over 16 samples
+  of the operating-point deck the OTA's offset sigma is 9.0 mV with 0.15/2
+  um slices, 6.7 mV with 0.3/2 um and 5.9 mV with 0.45/2 um, as for the old
+  pair. The wider pair costs 0.14 ns of rise at slow_hot.
+- With the exact stage1 preset and the 0.45/2 um slices, the start-up bench
+  at slow_cold ended 18.8 mV from ``vref`` at 6 ms and settled in 4.90 ms,
+  against 7.56 mV and 4.00 ms before. The fixed preset current is about half
+  the standing current there when the bias has settled, and the bias is only
+  three quarters settled at the release. The old loop's ``vint`` lagged its
+  preset by 8 mV at the release, which raised its current toward the
+  standing current by chance. MPS of 1.75/1 um instead of 1.5/1 um brings
+  slow_cold to 14.1 mV and 4.69 ms, and typ to 2.3 mV and 0.07 ms.
+- As the sizes changed, the leak, fall, burst and pulse benches stopped with
+  'timestep too small' at the code load at 200 ns at one corner or another,
+  in the nodes of the filter chain. They run with ``rshunt`` of 1 TOhm,
+  which moves none of their figures by more than 0.05 mV, 0.02 ms or 0.1
+  points of overshoot at the six corners. ``reltol`` of 1e-4 instead left
+  the burst and pulse operating points at slow_cold to the transient
+  fallback.
+
+``signoff run signoff/herlume_fast_hot.toml`` gives a shift of 0.81 mV at
+1.32 V and 0.84 mV at 1.08 V, no overshoot, and a recovery of 0.94 and 0.87
+ms. In the clean-clone CI run of commit "Keep every sub-nanoampere branch of
+the leakage loop's OTA in PMOS devices and bleed in on hot fast silicon, so
+the loop holds the baseline on fast MOS at 85 C" the rise at slow_hot is
+4.68 ns (4.54 ns before), ENC 289 e- at typ and 273 e- at slow_hot (287 and
+264), the pulse shape on 1 uA 2.06 to 2.86% (2.93 to 4.55%), and the
+start-up settles in 4.69 ms at slow_cold (4.00 ms).

@@ -287,7 +287,7 @@ schematic, other blocks extracted) and from ``make logic`` and ``make flow``.
 The channel that met every transistor row at the four corners was reviewed
 again as a whole, by its fast path, its leakage loop and its feedback array,
 with derived copies of the project's benches at one corner. Cases D1 to D5
-are closed here, and D6 in part. The figures in the fix column come from ``signoff
+and D8 are closed here, and D6 in part. The figures in the fix column come from ``signoff
 sim`` on ``signoff/herlume.toml`` with the core extracted, unless the row
 names another run.
 
@@ -361,3 +361,10 @@ names another run.
        typ. The undershoot stays open.
      - row reset_return_2fc at every corner, row pulse_undershoot
        (``signoff/pending``)
+   * - D8
+     - On fast MOS at 85 C the OTA's NMOS mirror ran below its devices'
+       off current: shift 165 mV at 1.32 V.
+     - blocker
+     - Sub-nanoampere branches in PMOS, a held-off NMOS bleed on ``in``.
+       Shift 0.81 and 0.84 mV.
+     - ``signoff/herlume_fast_hot.toml``

@@ -8,11 +8,13 @@ Mismatch, 32 samples
 
 ``make mismatch32`` runs the channel, trim and INL benches at typ over 32
 fixed-seed mismatch samples (``signoff sim signoff/herlume.toml channel trim
-inl --corner typ --samples 32``). The run below is from commit "Give the
-README the redrawn array's figures", with the core, feedback array, reset
-chain, reset bias and bias extracted and the leakage loop from its
-schematic, as in ``signoff/herlume.toml``. It took 5.8 min on 8 cores, and
-no operating point in it needed ngspice's transient fallback.
+inl --corner typ --samples 32``). The run below is from commit "Keep every
+sub-nanoampere branch of the leakage loop's OTA in PMOS devices and bleed
+in on hot fast silicon, so the loop holds the baseline on fast MOS at
+85 C", with the core, feedback array, reset chain, reset bias and bias
+extracted and the leakage loop from its schematic, as in
+``signoff/herlume.toml``. It took 5.5 min on 8 cores, and no operating
+point in it needed ngspice's transient fallback.
 
 .. list-table::
    :header-rows: 1
@@ -24,23 +26,23 @@ no operating point in it needed ngspice's transient fallback.
      - Sigma
    * - Baseline
      - 0.30 to 0.40 V
-     - 0.329 V (sample 31)
-     - 0.380 V (sample 30)
-     - 11.7 mV
+     - 0.325 V (sample 31)
+     - 0.380 V (sample 20)
+     - 12.0 mV
    * - V(in) - vref
      - 50 mV or more
-     - 62.2 mV (sample 30)
-     - 97.3 mV (sample 31)
-     - 7.9 mV
+     - 62.0 mV (sample 30)
+     - 98.2 mV (sample 31)
+     - 8.0 mV
    * - Gain at code 8 before trim
      - reported
      - 7.90 mV/fC
-     - 7.97 mV/fC
-     - 0.25% of the mean
+     - 7.98 mV/fC
+     - 0.26% of the mean
    * - Gain error after trim
      - 2% or less
-     - 0.33% (sample 17)
-     - 0.79% (sample 3)
+     - 0.29% (sample 17)
+     - 0.79% (sample 23)
      - 0.14%
    * - Code chosen
      -
@@ -49,18 +51,17 @@ no operating point in it needed ngspice's transient fallback.
      -
    * - INL, code 0, 2 to 30 fC
      - 1% or less
-     - 0.04% (sample 7)
-     - 0.41% (sample 8)
-     - 0.09%
+     - 0.05% (sample 7)
+     - 0.54% (sample 24)
+     - 0.11%
 
 Every sample meets the baseline, trim and INL rows. The baseline's sigma of
-11.7 mV is still above the 8 mV that the plan allows for every error besides
+12.0 mV is still above the 8 mV that the plan allows for every error besides
 rppd, and most of it is the offset of the leakage loop's OTA. It stands in
-``signoff/pending`` under ``baseline_spread``. The earlier run (commit "Feed
-the help mirror diodes of the leakage loop in the dead band, so the
-extracted channel finds its operating point by .op", core and loop from
-their schematics) gave 0.336 to 0.403 V with a sigma of 14.6 mV, and sample
-24 above the window.
+``signoff/pending`` under ``baseline_spread``. The previous run (commit
+"Give the README the redrawn array's figures", with the OTA's PMOS split
+pair) gave 0.329 to 0.380 V with a sigma of 11.7 mV, and INL of 0.41% or
+less.
 
 Crossings
 ---------
@@ -69,15 +70,16 @@ Crossings
 and reset benches at the six corners of ``benches/crossings.toml``. The MOS
 corner, supply, temperature and passive corner of each are in that file
 (ff, ss: MOS corner; bcs, wcs: resistors and capacitors together).
-``make crossing-NAME`` runs one of them. The run below is from commit "Give
-the README the redrawn array's figures", with the core, feedback array,
-reset chain, reset bias and bias extracted and the leakage loop from its
-schematic, as in ``signoff/herlume.toml``. It took 2.6 min on 8 cores, and
-no operating point in it needed ngspice's transient fallback. "not settled"
-means the output was still more than 20 mV from its level before the step
-at the end of the 5 ms window, so the bench gave no figure, and "out off
-vref" that the steps bench refused an operating point with ``out`` more than
-20 mV from ``vref``.
+``make crossing-NAME`` runs one of them. The run below is from commit
+"Keep every sub-nanoampere branch of the leakage loop's OTA in PMOS devices
+and bleed in on hot fast silicon, so the loop holds the baseline on fast MOS
+at 85 C", with the core, feedback array, reset chain, reset bias and bias
+extracted and the leakage loop from its schematic, as in
+``signoff/herlume.toml``. It took 2.4 min on 8 cores, and no operating point
+in it needed ngspice's transient fallback. "not settled" means the output
+was still more than 20 mV from its level before the step at the end of the
+5 ms window, so the bench gave no figure, and "out off vref" that the steps
+bench refused an operating point with ``out`` more than 20 mV from ``vref``.
 
 .. list-table::
    :header-rows: 1
@@ -95,85 +97,89 @@ vref" that the steps bench refused an operating point with ``out`` more than
      - Reset return 2 / 30 fC (%)
    * - ff, 85 C, 1.08 V, bcs
      - 8.35
-     - 0.348
-     - **25.9**
-     - 4.91
-     - 11, 0.24%
+     - 0.329
+     - **26.0**
+     - 5.03
+     - 11, 0.26%
      - 1.72
-     - not settled
-     - not settled
-     - 3.99, **9.9**
-     - 0.011 / 0.013
+     - 0.87
+     - 2.58
+     - 1.93, **5.5**
+     - 0.025 / 0.023
    * - ff, 85 C, 1.08 V, wcs
-     - 7.17
-     - 0.347
-     - **-46.2**
-     - 4.23
-     - 1, 0.52%
-     - out off vref
+     - 7.16
+     - 0.388
+     - **-46.3**
+     - 4.38
+     - 1, 0.26%
+     - 1.78
+     - 2.04
      - not settled
-     - not settled
-     - 1.43, **55.6**
-     - 0.005 / 0.008
+     - 3.31, **23.4**
+     - 0.008 / 0.010
    * - ss, 27 C, 1.08 V, bcs
      - 8.67
-     - **0.294**
+     - **0.293**
      - 191.8
-     - 4.82
-     - 13, 0.62%
+     - 5.00
+     - 13, 0.61%
      - 1.84
-     - 1.74
-     - 1.05
-     - 4.99, **12.7**
-     - 0.529 / 0.539
+     - 1.73
+     - 0.94
+     - 4.95, **10.7**
+     - 0.520 / 0.532
    * - ss, 85 C, 1.08 V, bcs
      - 8.52
-     - 0.307
+     - 0.304
      - 155.7
-     - 5.26
-     - 12, 0.44%
+     - 5.45
+     - 12, 0.41%
      - 1.76
-     - 2.02
-     - 1.35
-     - 4.98, **25.5**
-     - 0.183 / 0.141
+     - 2.00
+     - 1.29
+     - 4.48, **9.1**
+     - 0.192 / 0.156
    * - ff, 27 C, 1.32 V, wcs
      - 7.29
-     - 0.381
+     - 0.385
      - **-45.2**
-     - 3.59
-     - 2, 0.77%
+     - 3.69
+     - 2, 0.72%
      - out off vref
      - not settled
      - not settled
-     - 3.08, **52.8**
+     - 2.70, **48.2**
      - 0.006 / 0.007
    * - ff, -40 C, 1.32 V, wcs
      - 7.30
-     - **0.413**
+     - **0.411**
      - **1.5**
-     - 3.29
-     - 2, 0.81%
+     - 3.38
+     - 2, 0.80%
      - 1.85
-     - 1.48
-     - 4.42
-     - 3.88, **10.2**
-     - 0.005 / 0.005
+     - 1.00
+     - 4.73
+     - 3.89, **11.2**
+     - 0.005 / 0.006
 
 Bold figures miss a limit of the specification or of the project's own rows.
 The misses are listed in ``signoff/pending`` under ``crossings``. Compared
-with the previous run (commit "Feed the help mirror diodes of the leakage
-loop in the dead band, so the extracted channel finds its operating point by
-.op", core and loop from their schematics), the rise at every crossing is
-now under 5.3 ns (6.07, 6.29 and 6.83 ns before at the three slowest),
-because the low-pass resistor on ``out`` is segmented, the largest trim step
-is 1.72 to 1.85% where the bench could run, and every crossing trims with a
-code to spare at each end (codes 1 to 13, code 0 before at fast MOS, 85 C,
-wcs). The leakage loop still does not acquire 1 uA or return after the
-falling step at three fast-MOS crossings, where V(in) is less than 50 mV
-above vref or below it, so the reset chain carries little or no standing
-current out of ``in`` and a loop that only sources cannot regulate. At two
-of them the steps bench finds ``out`` off ``vref``.
+with the previous run (commit "Give the README the redrawn array's
+figures"), the leakage step now settles at fast MOS, 85 C, 1.08 V with
+either passive corner, with a shift of 0.84 mV (bcs) and 11.5 mV (wcs), and
+the falling step with best-case passives, because the loop's OTA keeps its
+sub-nanoampere branches in PMOS devices and a held-off NMOS bleeds ``in``
+on hot fast silicon. With worst-case passives at 85 C the falling step still
+does not settle, and at 27 C and 1.32 V, where V(in) is 45 mV below
+``vref`` and the bleed sinks little, neither step settles and the steps
+bench finds ``out`` off ``vref``. The start-up level is 5.5 to 48.2 mV off
+``vref`` (9.9 to 55.6 mV before). The rise at the slowest crossing is
+5.45 ns against 5.26 ns, because the OTA's wider input pair loads ``out``.
+The earlier run (commit "Feed the help mirror diodes of the leakage loop in
+the dead band, so the extracted channel finds its operating point by .op",
+core and loop from their schematics) had rises of 6.07 to 6.83 ns at the
+three slowest crossings, before the low-pass resistor on ``out`` was
+segmented.
 
 Two earlier runs on the extracted core differed: with 2.5 pF
 on ``vgr`` the steps bench read 2.09 and 2.36% at two fast-MOS crossings,

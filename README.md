@@ -48,40 +48,42 @@ The top level `top/herlume.spice` instantiates the leaves. `herlume_analog` hold
 
 ## Results
 
-The figures below come from `signoff run signoff/herlume.toml` in the clean-clone CI run of commit "Give the README the redrawn array's figures" (`.ci/run` 6.3 min on 8 cores in all, including the two planted circuit faults and their clean copies; the register's rows are in the section on the trim register). The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and its main curves. The core amplifier, the feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts, and the leakage loop, which is not drawn, from its schematic, so signoff reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
+The figures below come from `signoff run signoff/herlume.toml` in the clean-clone CI run of commit "Keep every sub-nanoampere branch of the leakage loop's OTA in PMOS devices and bleed in on hot fast silicon, so the loop holds the baseline on fast MOS at 85 C" (`.ci/run` 5.4 min on 8 cores in all, including the two planted circuit faults and their clean copies; the register's rows are in the section on the trim register). The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and its main curves. The core amplifier, the feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts, and the leakage loop, which is not drawn, from its schematic, so signoff reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Gain at code 8, 20 fC | 6.8 to 9.2 mV/fC | 7.93 | 7.27 | 7.44 | 8.57 | `channel` |
+| Gain at code 8, 20 fC | 6.8 to 9.2 mV/fC | 7.93 | 7.27 | 7.45 | 8.57 | `channel` |
 | Code 3 read back after a serial load | 3 | 3 | 3 | 3 | 3 | `channel` |
-| Baseline, no leakage | 0.30 to 0.40 V | 0.357 | 0.373 | 0.340 | 0.339 | `channel` |
+| Baseline, no leakage | 0.30 to 0.40 V | 0.355 | 0.370 | 0.340 | 0.338 | `channel` |
 | V(in) - vref, no leakage | 50 mV or more | 77.9 | 87.6 | 169.9 | 77.9 | `channel` |
-| Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 4.14 | 4.54 | 3.81 | 3.76 | `rise` |
-| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 287 | 264 | 251 | 308 | `noise` |
-| ENC with 75 nA leakage (stretch) | 500 e- or less | **578** | **1225** | **2796** | **512** | `noise` |
-| Gain error after trim (code chosen) | 2% or less | 0.67 (7) | 0.32 (2) | 0.46 (4) | 0.67 (13) | `trim` |
+| Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 4.26 | 4.68 | 3.91 | 3.87 | `rise` |
+| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 289 | 273 | 254 | 308 | `noise` |
+| ENC with 75 nA leakage (stretch) | 500 e- or less | **583** | **1239** | **2646** | **511** | `noise` |
+| Gain error after trim (code chosen) | 2% or less | 0.65 (7) | 0.33 (2) | 0.44 (4) | 0.69 (13) | `trim` |
 | Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.93 | 7.29 | 7.45 | 8.57 | `trim` |
 | Largest trim step, Im(1/Z) at 1 MHz | 2% or less | 1.81 | 1.80 | 1.92 | 1.82 | `steps` |
-| INL, code 0, 2 to 30 fC | 1% or less | 0.15 | 0.57 | 0.56 | 0.32 | `inl` |
-| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.018 | 0.059 | 0.008 | 0.010 | `leak` |
-| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 3.2 | 7.3 | `leak` |
-| Recovery to 20 mV after the step | 5 ms or less | 1.38 | 2.90 | 2.68 | 0.57 | `leak` |
-| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.97 | 2.23 | 2.36 | 1.95 | `fall` |
-| Undershoot after 30 fC on 1 uA | 5 mV or less | **9.77** | **7.01** | **18.54** | **13.10** | `pulse` |
-| Pulse shape on 1 uA against none, 20 us | 2% or less | **3.50** | **4.55** | **4.40** | **2.93** | `pulse` |
-| Phase margin, code 0 / code 15 | 55 deg or more | 90.6 / 89.0 | 90.5 / 88.8 | 89.9 / 88.4 | 91.7 / 90.0 | `loop` |
-| Start-up settling from zero | 5 ms or less | 0.09 | 0.78 | 4.00 | 0.62 | `startup` |
-| Start-up final level against vref | 5 mV or less | 0.29 | 2.81 | **7.56** | 0.08 | `startup` |
+| INL, code 0, 2 to 30 fC | 1% or less | 0.14 | 0.53 | 0.55 | 0.31 | `inl` |
+| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.23 | 0.23 | 0.11 | 0.15 | `leak` |
+| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 2.0 | 4.0 | `leak` |
+| Recovery to 20 mV after the step | 5 ms or less | 1.38 | 2.84 | 2.68 | 0.56 | `leak` |
+| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.34 | 1.95 | 1.31 | 2.17 | `fall` |
+| Undershoot after 30 fC on 1 uA | 5 mV or less | **9.09** | **6.20** | **17.54** | **12.43** | `pulse` |
+| Pulse shape on 1 uA against none, 20 us | 2% or less | **2.25** | **2.69** | **2.86** | **2.06** | `pulse` |
+| Phase margin, code 0 / code 15 | 55 deg or more | 90.8 / 89.1 | 90.7 / 89.0 | 90.1 / 88.5 | 91.8 / 90.1 | `loop` |
+| Start-up settling from zero | 5 ms or less | 0.07 | 0.07 | 4.69 | 0.87 | `startup` |
+| Start-up final level against vref | 5 mV or less | 2.30 | 2.97 | **14.08** | 1.01 | `startup` |
 | Supply power | 4 mW or less | 2.47 |  |  |  | `power` |
-| Model rise time against the transistors | 15% or less | 0.82 | 0.70 | 1.59 | 0.74 | `model` |
-| Return 8 us after 2 fC / 30 fC | 1% or less | 0.02 / 0.01 | 0.19 / 0.39 | 0.60 / 0.58 | 0.04 / 0.02 | `reset` |
-| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.16 | 3.30 | 2.43 | 1.70 | `burst` |
+| Model rise time against the transistors | 15% or less | 0.71 | 1.04 | 1.66 | 0.92 | `model` |
+| Return 8 us after 2 fC / 30 fC | 1% or less | 0.02 / 0.01 | 0.15 / 0.34 | 0.60 / 0.61 | 0.04 / 0.02 | `reset` |
+| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.29 | 3.09 | 2.29 | 1.72 | `burst` |
 
-Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing, and the rise time of 3.76 to 4.54 ns misses the 3 ns stretch goal. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.330 to 0.375 V and the trimmed gain error 0.79% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5 (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
+Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing, and the rise time of 3.87 to 4.68 ns misses the 3 ns stretch goal. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.336 to 0.378 V and the trimmed gain error 0.79% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5, and with shunts of 1 TOhm on every node, without which the code load at 200 ns stopped them with 'timestep too small' at one corner or another (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
+
+The locked corners run fast MOS only at -40 C, where the leakage loop's devices leak least. `signoff run signoff/herlume_fast_hot.toml` runs the `leak` bench on fast MOS at 85 C with best-case passives at both ends of the supply, in the same CI run: the baseline shift after the 1 uA step is 0.81 mV at 1.32 V and 0.84 mV at 1.08 V (20 mV or less), with no overshoot and a recovery of 0.94 and 0.87 ms. It ends in SIGNOFF PASS.
 
 ## Behavioural model
 
-`model/herlume.va` is a continuous-time Verilog-A model of the channel, compiled by `make model` with OpenVAF. It is a charge integrator with the reset time constant, two closed-loop poles, and a leakage loop with its crossover at rest and at 1 uA, its range, its large-signal help and its clamps. The `model` bench (`python3 -m herlume.model`) runs the transistor channel at the corner on the rise bench, an AC run of the loop, a DC sweep of the loop block and a leakage step, fits the model's parameters, writes them to `model_parameters.json`, and runs the model on the rise bench's stimulus. In the sign-off run of the results table the model's rise times agree with the transistors' within 1.6% at the four corners. `make model-linearity`, `make model-trains` and `make model-step` run the long records on the model, and `doc/records.rst` holds their results.
+`model/herlume.va` is a continuous-time Verilog-A model of the channel, compiled by `make model` with OpenVAF. It is a charge integrator with the reset time constant, two closed-loop poles, and a leakage loop with its crossover at rest and at 1 uA, its range, its large-signal help and its clamps. The `model` bench (`python3 -m herlume.model`) runs the transistor channel at the corner on the rise bench, an AC run of the loop, a DC sweep of the loop block and a leakage step, fits the model's parameters, writes them to `model_parameters.json`, and runs the model on the rise bench's stimulus. In the sign-off run of the results table the model's rise times agree with the transistors' within 1.7% at the four corners. `make model-linearity`, `make model-trains` and `make model-step` run the long records on the model, and `doc/records.rst` holds their results.
 
 The planted fault `tests/faults/input_width_dropped.patch` enters the core's input device ten times too narrow and draws it to match, so LVS still matches and the extracted core carries the narrow device. The model's fitted poles move with the transistors, and the rise bench misses its row at typ (9.1 ns).
 
@@ -99,7 +101,7 @@ The feedback array is drawn by `layout/feedback_array.py` from IHP's PCells (78.
 | Load on `out` beside Cf, codes 0 / 15 (fF) | | 47 / 253 | 48 / 267 | 48 / 266 | 47 / 239 |
 | Largest step of the channel, `steps` bench (%) | 2 or less | 1.81 | 1.80 | 1.92 | 1.82 |
 
-The channel's steps come from the `steps` bench in the CI run of the results table, on the extracted core, as the feedback capacitance from the imaginary part of 1/Z at each code. There the channel bench gives 7.93 mV/fC at code 8 at typ, and the rise bench 4.54 ns at slow_hot.
+The channel's steps come from the `steps` bench in the CI run of the results table, on the extracted core, as the feedback capacitance from the imaginary part of 1/Z at each code. There the channel bench gives 7.93 mV/fC at code 8 at typ, and the rise bench 4.68 ns at slow_hot.
 
 The reset chain is drawn by `layout/reset_fb.py` (11.9 x 12.9 um). Its 11 units lie in rows 1 um apart and are linked end to end as a serpentine, with `in` at the lower left and `out` at the upper right, and their gates join on a Metal2 spine. `signoff run signoff/reset_fb.toml` finds it DRC clean and LVS matched, and the extraction adds 12.7 fF of wiring, almost all of it from `vgr` to `vss`, and nothing from `out` to `in`. `make plots` also redraws `doc/layout_reset_fb.png`.
 
@@ -177,7 +179,7 @@ make test
 
 The records too long for CI are make targets, and `doc/records.rst` holds their results: `make mismatch32`, `make crossings` and `make extracted` on the transistors, `make model-linearity`, `make model-trains` and `make model-step` on the model, and `make enc-leakage` for ENC against leakage. `make datasheet-plots PLOT_SOURCE="..."` redraws the datasheet's plots from the last `signoff run signoff/herlume.toml` and `make enc-leakage`, and `make plots` the layout plots.
 
-On a clean clone of commit "Give the README the redrawn array's figures" with an empty HOME, `.ci/run` (which calls `make test`) took 6.3 min on 8 cores. pytest passed 362 tests, the four planted faults were caught, and the run ended SIGNOFF OPEN for `csa_core` and `herlume` (on the rows in `signoff/pending`) and SIGNOFF PASS for `feedback_array` and `reset_fb`.
+On a clean clone of commit "Keep every sub-nanoampere branch of the leakage loop's OTA in PMOS devices and bleed in on hot fast silicon, so the loop holds the baseline on fast MOS at 85 C" with an empty HOME, `.ci/run` (which calls `make test`) took 5.4 min on 8 cores. pytest passed 362 tests, the four planted faults were caught, and the run ended SIGNOFF OPEN for `csa_core` and `herlume` (on the rows in `signoff/pending`) and SIGNOFF PASS for `feedback_array`, `herlume_fast_hot` and `reset_fb`.
 
 ## Trim procedure
 
