@@ -1,10 +1,7 @@
 Herlume leakage step from 0 to 1 uA
-* Shunts of 1 TOhm on every node keep the transient going through the code
-* load at 200 ns, where the loop's filter chain otherwise stopped it with
-* 'timestep too small'. They move no figure of this bench by more than
-* 0.05 mV, 0.02 ms or 0.1 points of overshoot.
-.option num_threads=1 method=gear reltol=3e-4 rshunt=1e12 trtol=1
+.option num_threads=1 method=gear reltol=3e-4 trtol=1
 .include $ROOT/top/herlume.spice
+.include $ROOT/benches/shunts.spice
 .include $ROOT/benches/apd.spice
 .include $ROOT/build/stimuli/leak.spice
 
