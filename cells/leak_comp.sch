@@ -10,62 +10,59 @@ C {lab_pin.sym} 2540 -80 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2540 460 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 820 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 40 1320 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 940 820 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 1320 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1640 820 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1640 1360 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2540 820 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2540 1320 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 820 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 1320 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 820 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 1360 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 820 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3220 1320 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 1720 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 40 2220 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 1720 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 2220 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 1720 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 2240 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1160 1160 0 1 {name=l25 sig_type=std_logic lab=cgl}
+C {lab_pin.sym} 1840 1160 0 1 {name=l25 sig_type=std_logic lab=cgl}
 C {lab_pin.sym} 400 1000 0 1 {name=l26 sig_type=std_logic lab=cgu}
 C {lab_pin.sym} 400 1060 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2320 1160 0 1 {name=l28 sig_type=std_logic lab=pdel}
-C {lab_pin.sym} 1840 1160 0 1 {name=l29 sig_type=std_logic lab=filt}
+C {lab_pin.sym} 3000 1160 0 1 {name=l28 sig_type=std_logic lab=pdel}
+C {lab_pin.sym} 2520 1160 0 1 {name=l29 sig_type=std_logic lab=filt}
 C {lab_pin.sym} 3380 300 0 1 {name=l32 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1900 1980 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 2010 0 1 {name=l48 sig_type=std_logic lab=plev}
 C {lab_pin.sym} 1900 1950 0 1 {name=l49 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 120 30 0 1 {name=l50 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 1340 1060 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 1030 0 1 {name=l57 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1340 1090 0 1 {name=l58 sig_type=std_logic lab=out}
-C {lab_pin.sym} 980 900 0 0 {name=l59 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 1020 1060 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 1090 0 1 {name=l61 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 2020 1060 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1030 0 1 {name=l57 sig_type=std_logic lab=in}
+C {lab_pin.sym} 2020 1090 0 1 {name=l58 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1660 900 0 0 {name=l59 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 1700 1060 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 1090 0 1 {name=l61 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 120 930 0 1 {name=l62 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 80 900 0 0 {name=l63 sig_type=std_logic lab=ibc}
 C {lab_pin.sym} 240 1000 0 0 {name=l64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1230 0 0 {name=l65 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 580 1000 0 1 {name=l66 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 1030 0 1 {name=l67 sig_type=std_logic lab=in}
-C {lab_pin.sym} 580 970 0 1 {name=l68 sig_type=std_logic lab=out}
 C {lab_pin.sym} 120 1200 0 1 {name=l69 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 80 1230 0 0 {name=l70 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 2140 900 0 0 {name=l71 sig_type=std_logic lab=preset_n}
-C {lab_pin.sym} 2140 1100 0 0 {name=l72 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 2620 930 0 1 {name=l79 sig_type=std_logic lab=ha}
-C {lab_pin.sym} 2580 900 0 0 {name=l80 sig_type=std_logic lab=ibc}
-C {lab_pin.sym} 2820 930 0 1 {name=l81 sig_type=std_logic lab=hb}
-C {lab_pin.sym} 2620 1030 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 1060 0 1 {name=l83 sig_type=std_logic lab=hda}
-C {lab_pin.sym} 2580 1030 0 0 {name=l84 sig_type=std_logic lab=filt}
-C {lab_pin.sym} 2820 1030 0 1 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2820 1060 0 1 {name=l86 sig_type=std_logic lab=hdb}
-C {lab_pin.sym} 2780 1030 0 0 {name=l87 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2820 900 0 0 {name=l71 sig_type=std_logic lab=preset_n}
+C {lab_pin.sym} 2820 1100 0 0 {name=l72 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 3300 930 0 1 {name=l79 sig_type=std_logic lab=ha}
+C {lab_pin.sym} 3260 900 0 0 {name=l80 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 3500 930 0 1 {name=l81 sig_type=std_logic lab=hb}
+C {lab_pin.sym} 3300 1030 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3300 1060 0 1 {name=l83 sig_type=std_logic lab=hda}
+C {lab_pin.sym} 3260 1030 0 0 {name=l84 sig_type=std_logic lab=filt}
+C {lab_pin.sym} 3500 1030 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3500 1060 0 1 {name=l86 sig_type=std_logic lab=hdb}
+C {lab_pin.sym} 3460 1030 0 0 {name=l87 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1160 1830 0 1 {name=l89 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1120 1800 0 0 {name=l90 sig_type=std_logic lab=ibc}
 C {lab_pin.sym} 980 2130 0 0 {name=l91 sig_type=std_logic lab=hda}
 C {lab_pin.sym} 980 1800 0 0 {name=l93 sig_type=std_logic lab=pbh}
 C {lab_pin.sym} 1160 2000 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 2000 0 0 {name=l95 sig_type=std_logic lab=vb2}
-C {lab_pin.sym} 2920 930 0 0 {name=l96 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 3100 930 0 1 {name=l97 sig_type=std_logic lab=pbh}
+C {lab_pin.sym} 3600 930 0 0 {name=l96 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 3780 930 0 1 {name=l97 sig_type=std_logic lab=pbh}
 C {lab_pin.sym} 420 1830 0 1 {name=l98 sig_type=std_logic lab=hpd}
 C {lab_pin.sym} 260 1830 0 1 {name=l99 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 220 1800 0 0 {name=l100 sig_type=std_logic lab=ibc}
@@ -74,8 +71,8 @@ C {lab_pin.sym} 560 1830 0 1 {name=l102 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 80 1800 0 0 {name=l103 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 260 2000 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2000 0 0 {name=l105 sig_type=std_logic lab=vb2}
-C {lab_pin.sym} 2920 1230 0 0 {name=l106 sig_type=std_logic lab=hda}
-C {lab_pin.sym} 3060 1230 0 0 {name=l107 sig_type=std_logic lab=hdb}
+C {lab_pin.sym} 3600 1230 0 0 {name=l106 sig_type=std_logic lab=hda}
+C {lab_pin.sym} 3740 1230 0 0 {name=l107 sig_type=std_logic lab=hdb}
 C {lab_pin.sym} 580 300 0 1 {name=l108 sig_type=std_logic lab=preset}
 C {lab_pin.sym} 540 330 0 0 {name=l109 sig_type=std_logic lab=preset_n}
 C {lab_pin.sym} 2960 300 0 1 {name=l119 sig_type=std_logic lab=q}
@@ -89,8 +86,8 @@ C {lab_pin.sym} 2800 180 0 1 {name=l126 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 150 0 1 {name=l127 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 1900 2130 0 1 {name=l128 sig_type=std_logic lab=pse}
 C {lab_pin.sym} 1860 2160 0 0 {name=l129 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 2000 1200 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2000 1230 0 1 {name=l131 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2680 1200 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 1230 0 1 {name=l131 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1900 2080 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1860 2080 0 0 {name=l133 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2080 1980 0 1 {name=l134 sig_type=std_logic lab=vdd}
@@ -100,7 +97,7 @@ C {lab_pin.sym} 2960 0 0 1 {name=l141 sig_type=std_logic lab=ibc}
 C {lab_pin.sym} 400 30 0 1 {name=l142 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 400 200 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 230 0 1 {name=l144 sig_type=std_logic lab=vbm}
-C {lab_pin.sym} 1700 1000 0 1 {name=l145 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2380 1000 0 1 {name=l145 sig_type=std_logic lab=out}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=out}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=vref}
 C {iopin.sym} 3520 400 0 0 {name=p3 lab=in}
@@ -122,39 +119,38 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2940 330 0 0 {name=MNC w=1u l=2u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 2940 0 2 0 {name=MTH w=0.33u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 2 0 {name=MPD w=2u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3240 0 2 1 {name=MPB w=10u l=2u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1000 2 1 {name=MCU w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1000 2 0 {name=MCR w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 1230 0 0 {name=MCS w=0.15u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 900 2 1 {name=MCP w=2.1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 120 1030 0 0 {name=RU w=0.5u l=94u model=rppd body=vss spiceprefix=X b=9 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1230 0 0 {name=MCV w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 400 1030 0 0 {name=CCU model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1060 0 0 {name=MCL w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1060 0 0 {name=MCLR w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 2 1 {name=MCLP w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1020 1190 0 0 {name=RL w=0.5u l=60u model=rppd body=vss spiceprefix=X b=9 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1160 1190 0 0 {name=CCL model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1700 1030 0 0 {name=RF w=0.5u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 1060 0 1 {name=l400 sig_type=std_logic lab=fs[0]}
-C {sg13g2_pr/rppd.sym} 1700 1160 0 0 {name=RFS[0:19] w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 1130 0 1 {name=l401 sig_type=std_logic lab=fs[0:19]}
-C {lab_pin.sym} 1700 1190 0 1 {name=l402 sig_type=std_logic lab=fs[1:19],filt}
-C {sg13g2_pr/cap_cmim.sym} 1840 1190 0 0 {name=CF model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1200 0 0 {name=MPF w=0.3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 900 2 1 {name=MDC w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1100 0 0 {name=MDS w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2320 1190 0 0 {name=CD model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 900 2 1 {name=MH0A w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 900 2 1 {name=MH0B w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2700 960 0 0 {name=RD w=0.5u l=77u model=rppd body=vss spiceprefix=X b=9 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1030 2 1 {name=MHA w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1030 2 1 {name=MHB w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1230 0 1 {name=MHDA w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1230 0 0 {name=MHDB w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1230 0 0 {name=MHXA w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 1230 0 0 {name=MHXB w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 900 2 0 {name=MHPA w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 900 2 1 {name=MHPB w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1060 0 0 {name=MCL w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1060 0 0 {name=MCLR w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 900 2 1 {name=MCLP w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1700 1190 0 0 {name=RL w=0.5u l=60u model=rppd body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1840 1190 0 0 {name=CCL model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2380 1030 0 0 {name=RF w=0.5u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 1060 0 1 {name=l400 sig_type=std_logic lab=fs[0]}
+C {sg13g2_pr/rppd.sym} 2380 1160 0 0 {name=RFS[0:19] w=0.5u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 1130 0 1 {name=l401 sig_type=std_logic lab=fs[0:19]}
+C {lab_pin.sym} 2380 1190 0 1 {name=l402 sig_type=std_logic lab=fs[1:19],filt}
+C {sg13g2_pr/cap_cmim.sym} 2520 1190 0 0 {name=CF model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 1200 0 0 {name=MPF w=0.3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 900 2 1 {name=MDC w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 1100 0 0 {name=MDS w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 1190 0 0 {name=CD model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 900 2 1 {name=MH0A w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3480 900 2 1 {name=MH0B w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3380 960 0 0 {name=RD w=0.5u l=77u model=rppd body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 1030 2 1 {name=MHA w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3480 1030 2 1 {name=MHB w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1230 0 1 {name=MHDA w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 1230 0 0 {name=MHDB w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 1230 0 0 {name=MHXA w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3760 1230 0 0 {name=MHXB w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 900 2 0 {name=MHPA w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 900 2 1 {name=MHPB w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 0 2 1 {name=MVB1 w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 200 0 0 {name=MVB2 w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 330 0 0 {name=MVB3 w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -261,95 +257,94 @@ N 240 1030 260 1030 {}
 N 260 1030 260 1200 {}
 N 120 1060 120 1200 {}
 N 280 1000 400 1000 {}
-N 400 1000 540 1000 {}
 N 120 870 120 820 {}
 N 120 900 120 870 {}
 N 260 1260 260 1320 {}
 N 260 1230 260 1260 {}
 N 120 1260 120 1320 {}
 N 120 1230 120 1260 {}
-N 40 820 700 820 {}
-N 40 1320 700 1320 {}
-N 1020 930 1020 1030 {}
-N 1020 1030 1000 1030 {}
-N 1000 1030 980 1030 {}
-N 980 1030 980 1060 {}
-N 1020 1090 1020 1160 {}
-N 980 1060 960 1060 {}
-N 960 1060 960 1110 {}
-N 960 1110 1160 1110 {}
-N 1160 1110 1160 1160 {}
-N 1160 1110 1280 1110 {}
-N 1280 1110 1280 1060 {}
-N 1280 1060 1300 1060 {}
-N 1020 870 1020 820 {}
-N 1020 900 1020 870 {}
-N 1020 1220 1020 1320 {}
-N 1160 1220 1160 1320 {}
-N 940 820 1460 820 {}
-N 940 1320 1460 1320 {}
-N 1840 1130 1840 1160 {}
-N 1840 1130 2000 1130 {}
-N 2000 1130 2000 1170 {}
-N 2180 930 2180 1070 {}
-N 2180 960 2320 960 {}
-N 2320 960 2320 1160 {}
-N 2180 960 2060 960 {}
-N 2060 960 1960 960 {}
-N 1960 960 1960 1200 {}
-N 1840 1220 1840 1360 {}
-N 2180 870 2180 820 {}
-N 2180 900 2180 870 {}
-N 2180 1130 2180 1360 {}
-N 2180 1100 2180 1130 {}
-N 2320 1220 2320 1360 {}
-N 1640 820 2400 820 {}
-N 1640 1360 2400 1360 {}
-N 2620 930 2620 1000 {}
-N 2820 930 2820 1000 {}
-N 2620 930 2700 930 {}
-N 2700 990 2700 1000 {}
-N 2700 1000 2820 1000 {}
-N 2620 960 2620 930 {}
-N 2580 900 2580 845 {}
-N 2780 900 2780 845 {}
-N 2580 845 2780 845 {}
-N 2620 1060 2580 1060 {}
-N 2580 1060 2580 1200 {}
-N 2820 1060 2820 1200 {}
-N 2580 1200 2600 1200 {}
-N 2600 1200 2620 1200 {}
-N 2620 1200 2620 1230 {}
-N 2820 1200 2800 1200 {}
-N 2800 1200 2780 1200 {}
-N 2780 1200 2780 1230 {}
-N 2960 1200 2920 1200 {}
-N 2920 1200 2920 930 {}
-N 3100 1200 3100 930 {}
-N 2920 930 2940 930 {}
-N 2940 930 2960 930 {}
-N 2960 930 2960 900 {}
-N 3100 930 3080 930 {}
-N 3080 930 3060 930 {}
-N 3060 930 3060 900 {}
-N 2620 870 2620 820 {}
-N 2620 900 2620 870 {}
-N 2820 870 2820 820 {}
-N 2820 900 2820 870 {}
-N 2580 1260 2580 1320 {}
-N 2580 1230 2580 1260 {}
-N 2820 1260 2820 1320 {}
-N 2820 1230 2820 1260 {}
-N 2960 1260 2960 1320 {}
-N 2960 1230 2960 1260 {}
-N 3100 1260 3100 1320 {}
-N 3100 1230 3100 1260 {}
-N 2920 870 2920 820 {}
-N 2920 900 2920 870 {}
-N 3100 870 3100 820 {}
-N 3100 900 3100 870 {}
-N 2540 820 3220 820 {}
-N 2540 1320 3220 1320 {}
+N 40 820 1540 820 {}
+N 40 1320 1540 1320 {}
+N 1700 930 1700 1030 {}
+N 1700 1030 1680 1030 {}
+N 1680 1030 1660 1030 {}
+N 1660 1030 1660 1060 {}
+N 1700 1090 1700 1160 {}
+N 1660 1060 1640 1060 {}
+N 1640 1060 1640 1110 {}
+N 1640 1110 1840 1110 {}
+N 1840 1110 1840 1160 {}
+N 1840 1110 1960 1110 {}
+N 1960 1110 1960 1060 {}
+N 1960 1060 1980 1060 {}
+N 1700 870 1700 820 {}
+N 1700 900 1700 870 {}
+N 1700 1220 1700 1320 {}
+N 1840 1220 1840 1320 {}
+N 1620 820 2140 820 {}
+N 1620 1320 2140 1320 {}
+N 2520 1130 2520 1160 {}
+N 2520 1130 2680 1130 {}
+N 2680 1130 2680 1170 {}
+N 2860 930 2860 1070 {}
+N 2860 960 3000 960 {}
+N 3000 960 3000 1160 {}
+N 2860 960 2740 960 {}
+N 2740 960 2640 960 {}
+N 2640 960 2640 1200 {}
+N 2520 1220 2520 1360 {}
+N 2860 870 2860 820 {}
+N 2860 900 2860 870 {}
+N 2860 1130 2860 1360 {}
+N 2860 1100 2860 1130 {}
+N 3000 1220 3000 1360 {}
+N 2320 820 3080 820 {}
+N 2320 1360 3080 1360 {}
+N 3300 930 3300 1000 {}
+N 3500 930 3500 1000 {}
+N 3300 930 3380 930 {}
+N 3380 990 3380 1000 {}
+N 3380 1000 3500 1000 {}
+N 3300 960 3300 930 {}
+N 3260 900 3260 845 {}
+N 3460 900 3460 845 {}
+N 3260 845 3460 845 {}
+N 3300 1060 3260 1060 {}
+N 3260 1060 3260 1200 {}
+N 3500 1060 3500 1200 {}
+N 3260 1200 3280 1200 {}
+N 3280 1200 3300 1200 {}
+N 3300 1200 3300 1230 {}
+N 3500 1200 3480 1200 {}
+N 3480 1200 3460 1200 {}
+N 3460 1200 3460 1230 {}
+N 3640 1200 3600 1200 {}
+N 3600 1200 3600 930 {}
+N 3780 1200 3780 930 {}
+N 3600 930 3620 930 {}
+N 3620 930 3640 930 {}
+N 3640 930 3640 900 {}
+N 3780 930 3760 930 {}
+N 3760 930 3740 930 {}
+N 3740 930 3740 900 {}
+N 3300 870 3300 820 {}
+N 3300 900 3300 870 {}
+N 3500 870 3500 820 {}
+N 3500 900 3500 870 {}
+N 3260 1260 3260 1320 {}
+N 3260 1230 3260 1260 {}
+N 3500 1260 3500 1320 {}
+N 3500 1230 3500 1260 {}
+N 3640 1260 3640 1320 {}
+N 3640 1230 3640 1260 {}
+N 3780 1260 3780 1320 {}
+N 3780 1230 3780 1260 {}
+N 3600 870 3600 820 {}
+N 3600 900 3600 870 {}
+N 3780 870 3780 820 {}
+N 3780 900 3780 870 {}
+N 3220 820 3900 820 {}
+N 3220 1320 3900 1320 {}
 N 120 1830 120 1900 {}
 N 120 1900 120 2100 {}
 N 120 1900 260 1900 {}
@@ -431,34 +426,33 @@ T {2/1 replica of MCU} 30 974 0 0 0.25 0.25 {}
 T {0.15/3 bleed} 335 1204 0 0 0.25 0.25 {}
 T {2/2 returns RU current} 195 1204 0 0 0.25 0.25 {}
 T {0.6 pF} 495 1014 0 0 0.25 0.25 {}
-T {4/1 x2 upper clamp} 655 974 0 0 0.25 0.25 {}
-T {Upper clamp, threshold from vref} 20 740 0 0 0.5 0.5 {}
-T {1/2 bias} 1095 874 0 0 0.25 0.25 {}
-T {2/1 replica of MCL} 1095 1034 0 0 0.25 0.25 {}
-T {lifts the threshold} 1115 1174 0 0 0.25 0.25 {}
-T {0.6 pF} 1255 1174 0 0 0.25 0.25 {}
-T {2/1 lower clamp} 1415 1034 0 0 0.25 0.25 {}
-T {Lower clamp} 920 740 0 0 0.5 0.5 {}
-T {3 MOhm} 1795 1014 0 0 0.25 0.25 {}
-T {10 pF, 30 us with RF} 1935 1174 0 0 0.25 0.25 {}
-T {short first segment, then 20 x 288 um, so out sees one small end} 1540 1215 0 0 0.25 0.25 {}
-T {0.3/2 filt to vref} 2075 1174 0 0 0.25 0.25 {}
-T {0.3/1 sets pdel in preset} 2255 874 0 0 0.25 0.25 {}
-T {0.15/10 slow discharge} 2255 1074 0 0 0.25 0.25 {}
-T {8 pF, release after the core} 2415 1174 0 0 0.25 0.25 {}
-T {Help low-pass (30 us) and its preset} 1620 740 0 0 0.5 0.5 {}
-T {2/2} 2695 874 0 0 0.25 0.25 {}
-T {2/2 tail halves} 2895 874 0 0 0.25 0.25 {}
-T {degenerates the help pair} 2795 944 0 0 0.25 0.25 {}
-T {4/1 filt side} 2695 1004 0 0 0.25 0.25 {}
-T {4/1 vref side} 2895 1004 0 0 0.25 0.25 {}
-T {1/2} 2370 1204 0 0 0.25 0.25 {}
-T {1/2} 2895 1204 0 0 0.25 0.25 {}
-T {1/2} 3035 1204 0 0 0.25 0.25 {}
-T {1/2} 3175 1204 0 0 0.25 0.25 {}
-T {1/2} 2710 874 0 0 0.25 0.25 {}
-T {1/2} 3175 874 0 0 0.25 0.25 {}
-T {Help pair (filt against vref), degenerated} 2520 740 0 0 0.5 0.5 {}
+T {Upper clamp, threshold from vref and from a replica of in} 20 740 0 0 0.5 0.5 {}
+T {1/2 bias} 1775 874 0 0 0.25 0.25 {}
+T {2/1 replica of MCL} 1775 1034 0 0 0.25 0.25 {}
+T {lifts the threshold} 1795 1174 0 0 0.25 0.25 {}
+T {0.6 pF} 1935 1174 0 0 0.25 0.25 {}
+T {2/1 lower clamp} 2095 1034 0 0 0.25 0.25 {}
+T {Lower clamp} 1600 740 0 0 0.5 0.5 {}
+T {3 MOhm} 2475 1014 0 0 0.25 0.25 {}
+T {10 pF, 30 us with RF} 2615 1174 0 0 0.25 0.25 {}
+T {short first segment, then 20 x 288 um, so out sees one small end} 2220 1215 0 0 0.25 0.25 {}
+T {0.3/2 filt to vref} 2755 1174 0 0 0.25 0.25 {}
+T {0.3/1 sets pdel in preset} 2935 874 0 0 0.25 0.25 {}
+T {0.15/10 slow discharge} 2935 1074 0 0 0.25 0.25 {}
+T {8 pF, release after the core} 3095 1174 0 0 0.25 0.25 {}
+T {Help low-pass (30 us) and its preset} 2300 740 0 0 0.5 0.5 {}
+T {2/2} 3375 874 0 0 0.25 0.25 {}
+T {2/2 tail halves} 3575 874 0 0 0.25 0.25 {}
+T {degenerates the help pair} 3475 944 0 0 0.25 0.25 {}
+T {4/1 filt side} 3375 1004 0 0 0.25 0.25 {}
+T {4/1 vref side} 3575 1004 0 0 0.25 0.25 {}
+T {1/2} 3050 1204 0 0 0.25 0.25 {}
+T {1/2} 3575 1204 0 0 0.25 0.25 {}
+T {1/2} 3715 1204 0 0 0.25 0.25 {}
+T {1/2} 3855 1204 0 0 0.25 0.25 {}
+T {1/2} 3390 874 0 0 0.25 0.25 {}
+T {1/2} 3855 874 0 0 0.25 0.25 {}
+T {Help pair (filt against vref), degenerated} 3200 740 0 0 0.5 0.5 {}
 T {1/2 copy of i_ha} 195 1774 0 0 0.25 0.25 {}
 T {0.75/2 threshold +100 mV} 335 1774 0 0 0.25 0.25 {}
 T {1/2 copy of i_hb} 195 2104 0 0 0.25 0.25 {}
@@ -650,3 +644,66 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3300 430 0 0 {name=MBL w=1.5u l=1u ng=1 m=1 model
 N 3280 430 3280 460 {}
 C {lab_pin.sym} 3320 430 0 1 {name=l551 sig_type=std_logic lab=vss}
 T {1.5/1 held off, sinks 11 nA at fast 85 C} 3335 384 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 2 1 {name=MCU w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 2 1 {name=MCI w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 970 0 1 {name=l561 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1420 1000 0 1 {name=l562 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1000 0 0 {name=l563 sig_type=std_logic lab=cgu}
+C {lab_pin.sym} 1420 1100 0 1 {name=l564 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 1130 0 1 {name=l565 sig_type=std_logic lab=in}
+N 1420 1030 1420 1050 {}
+N 1420 1050 1420 1070 {}
+C {lab_pin.sym} 1420 1050 0 1 {name=l566 sig_type=std_logic lab=cx}
+T {4/1 x2, off unless out is above} 1470 960 0 0 0.25 0.25 {}
+T {vref plus RU's drop} 1470 980 0 0 0.25 0.25 {}
+T {4/1 x2 in series, off unless out} 1470 1080 0 0 0.25 0.25 {}
+T {is above the replica level of in} 1470 1100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 2 1 {name=MIP w=4.2u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 900 0 0 {name=l567 sig_type=std_logic lab=ibc}
+C {lab_pin.sym} 820 930 0 1 {name=l568 sig_type=std_logic lab=ri}
+N 820 870 820 820 {}
+N 820 900 820 870 {}
+N 820 930 820 960 {}
+N 820 960 820 1000 {}
+C {sg13g2_pr/rppd.sym} 820 1030 0 0 {name=RI1 w=0.5u l=130u model=rppd body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 820 1150 0 0 {name=RI2 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=19 m=1}
+N 820 1060 820 1090 {}
+N 820 1090 820 1120 {}
+N 820 1180 820 1320 {}
+C {lab_pin.sym} 820 1090 0 0 {name=l569 sig_type=std_logic lab=gt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1090 0 0 {name=MRN w=0.3u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 820 1090 920 1090 {}
+N 960 1060 960 960 {}
+N 820 960 960 960 {}
+N 960 1090 960 1120 {}
+N 960 1120 960 1320 {}
+T {2x ibc} 850 874 0 0 0.25 0.25 {}
+T {0.67 MOhm:} 740 1004 0 0 0.25 0.25 {}
+T {ri = 1.68 gt} 740 1024 0 0 0.25 0.25 {}
+T {0.99 MOhm,} 740 1164 0 0 0.25 0.25 {}
+T {about 0.4 uA} 740 1184 0 0 0.25 0.25 {}
+T {0.3/0.3 at M1's length and} 985 1094 0 0 0.25 0.25 {}
+T {a third of its density: gt} 985 1114 0 0 0.25 0.25 {}
+T {sits 50 to 70 mV below in} 985 1134 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1000 2 0 {name=MIR w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1000 0 0 {name=l570 sig_type=std_logic lab=vdd}
+N 960 960 1060 960 {}
+N 1060 960 1060 970 {}
+N 1060 1030 1080 1030 {}
+N 1080 1030 1100 1030 {}
+N 1100 1030 1100 1000 {}
+N 1080 1030 1080 1200 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 1230 0 0 {name=MIS w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 1230 0 0 {name=l571 sig_type=std_logic lab=nref}
+N 1080 1230 1080 1260 {}
+N 1080 1260 1080 1320 {}
+T {replica of MCI} 1110 970 0 0 0.25 0.25 {}
+T {0.5/4, 0.1 uA} 1105 1224 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1220 1030 0 0 {name=CCI model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 1060 0 1 {name=l572 sig_type=std_logic lab=vss}
+T {0.6 pF} 1245 1044 0 0 0.25 0.25 {}
+N 1100 1000 1220 1000 {}
+N 1220 1000 1300 1000 {}
+N 1300 1000 1300 1100 {}
+N 1300 1100 1380 1100 {}
+C {lab_pin.sym} 1300 1100 0 0 {name=l573 sig_type=std_logic lab=cgi}

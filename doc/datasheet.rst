@@ -121,10 +121,8 @@ the four sign-off corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V,
 85 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C). The
 slow corners take the worst-case resistors and capacitors and fast_cold the
 best-case ones. The analog figures come from ``signoff run
-signoff/herlume.toml`` in the clean-clone CI run of commit "Keep every
-sub-nanoampere branch of the leakage loop's OTA in PMOS devices and bleed
-in on hot fast silicon, so the loop holds the baseline on fast MOS at
-85 C" (5.4 min on 8 cores for the whole of ``.ci/run``). That run simulates the
+signoff/herlume.toml`` on commit "Keep the upper clamp of the leakage loop off at rest on slow cold silicon with
+best-case passives, by a series device whose threshold follows a replica of in" (4.9 min on 8 cores). That run simulates the
 transistors with the core amplifier, the feedback array, the reset chain,
 the reset bias and the bias extracted from their layouts, the core's netlist
 with its parallel fingers merged, and the leakage loop, which is not drawn
@@ -155,35 +153,35 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - Gain error after trim (%), code chosen
      - 2 or less
-     - 0.65 (7)
-     - 0.33 (2)
-     - 0.44 (4)
-     - 0.69 (13)
-     - 66%
+     - 0.64 (7)
+     - 0.34 (2)
+     - 0.41 (4)
+     - 0.70 (13)
+     - 65%
      - mixed
    * - Rise time 10-90%, worse of codes 0 and 15 (ns)
      - 6 or less
      - 4.26
      - 4.68
-     - 3.91
+     - 3.92
      - 3.87
      - 22%
      - mixed
    * - ENC, no leakage, CR-RC2 200 ns (e- rms)
      - 350 or less
-     - 289
-     - 273
-     - 254
+     - 290
+     - 274
+     - 238
      - 308
      - 12%
      - mixed
    * - INL, code 0, 2 to 30 fC (%)
      - 1 or less
-     - 0.14
-     - 0.53
-     - 0.55
-     - 0.31
-     - 45%
+     - 0.05
+     - 0.51
+     - 0.17
+     - 0.02
+     - 49%
      - mixed
    * - Baseline, no leakage (V)
      - 0.30 to 0.40
@@ -195,7 +193,7 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - Baseline shift after 0 to 1 uA (mV)
      - 20 or less
-     - 0.23
+     - 0.24
      - 0.23
      - 0.11
      - 0.15
@@ -205,9 +203,9 @@ the limit. Bold figures miss their limit and are listed in
      - 20 or less
      - 0.0
      - 0.0
-     - 2.0
-     - 4.0
-     - 80%
+     - 15.5
+     - 4.5
+     - 23%
      - mixed
    * - Phase margin, code 0 / 15 (deg)
      - 55 or more
@@ -221,9 +219,9 @@ the limit. Bold figures miss their limit and are listed in
      - 5 or less
      - 0.07
      - 0.07
-     - 4.69
+     - 4.28
      - 0.87
-     - 6%
+     - 14%
      - mixed
    * - Supply power (mW)
      - 4 or less
@@ -235,11 +233,11 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - Model rise time against the transistors (%)
      - 15 or less
-     - 0.71
-     - 1.04
-     - 1.66
-     - 0.92
-     - 89%
+     - 0.70
+     - 1.08
+     - 1.40
+     - 0.89
+     - 91%
      - model and mixed
    * - Code read back after a serial load
      - 3
@@ -259,17 +257,17 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - Recovery after 0 to 1 uA, to 20 mV (ms)
      - 5 or less
-     - 1.38
-     - 2.84
-     - 2.68
-     - 0.56
-     - 43%
+     - 1.33
+     - 2.81
+     - 2.73
+     - 0.54
+     - 44%
      - mixed
    * - Recovery after 1 uA to 0, to 20 mV (ms)
      - 5 or less
      - 2.34
      - 1.95
-     - 1.31
+     - 1.34
      - 2.17
      - 53%
      - mixed
@@ -277,41 +275,41 @@ the limit. Bold figures miss their limit and are listed in
      - 1 or less
      - 0.02 / 0.01
      - 0.15 / 0.34
-     - 0.60 / 0.61
+     - 0.59 / 0.48
      - 0.04 / 0.02
-     - 39%
+     - 41%
      - mixed
    * - Baseline 20 us after four 30 fC pulses at 1 uA (mV)
      - 15 or less
-     - 2.29
-     - 3.09
-     - 2.29
-     - 1.72
+     - 2.28
+     - 3.10
+     - 2.57
+     - 1.69
      - 79%
      - mixed
    * - Start-up final level against vref (mV)
      - 5 or less
      - 2.30
-     - 2.97
-     - **14.08**
+     - 3.00
+     - **10.27**
      - 1.01
-     - -182%
+     - -105%
      - mixed
    * - Undershoot after 30 fC on 1 uA (mV)
      - 5 or less
-     - **9.09**
-     - **6.20**
-     - **17.54**
-     - **12.43**
-     - -251%
+     - **9.34**
+     - **6.31**
+     - **19.53**
+     - **12.78**
+     - -291%
      - mixed
    * - Pulse shape on 1 uA against none, 20 us (%)
      - 2 or less
-     - **2.25**
-     - **2.69**
-     - **2.86**
-     - **2.06**
-     - -43%
+     - **2.28**
+     - **2.73**
+     - **4.33**
+     - **2.08**
+     - -116%
      - mixed
    * - Largest trim step (%)
      - 2 or less
@@ -325,18 +323,23 @@ the limit. Bold figures miss their limit and are listed in
 Every figure in this datasheet comes from that run unless its section names
 another.
 
-Over 8 fixed-seed mismatch samples at typ the baseline lies between 0.336
-and 0.378 V and the gain error after trim is 0.79% or less. The spread of
+Over 8 fixed-seed mismatch samples at typ the baseline lies between 0.345
+and 0.395 V and the gain error after trim is 0.75% or less. The spread of
 the code-8 gain before trim is 0.32% (sigma over mean). Over 32 samples
-(``make mismatch32``, ``doc/records.rst``) the baseline lies between 0.325
-and 0.380 V with a sigma of 12.0 mV, the trimmed gain error is 0.79% or less
-and INL 0.54% or less.
+(``make mismatch32``, ``doc/records.rst``) the baseline lies between 0.333
+and 0.395 V with a sigma of 11.8 mV, the trimmed gain error is 0.77% or less
+and INL 0.11% or less.
 
 The stretch goals gate nothing. The rise time is 3.87 to 4.68 ns against the
-stretch goal of 3 ns. ENC with 75 nA of leakage is 583 e- at typ, 1239 at
-slow_hot, 2646 at slow_cold and 511 at fast_cold, against 500 e-. The gain at
+stretch goal of 3 ns. ENC with 75 nA of leakage is 584 e- at typ, 1237 at
+slow_hot, 2599 at slow_cold and 511 at fast_cold, against 500 e-. The gain at
 code 8 before trim is 7.29 to 8.57 mV/fC, inside the stretch window of 7.04
 to 8.96.
+
+The locked corners pair slow MOS only with worst-case passives. On slow MOS
+at 1.08 V with best-case passives, ``signoff run
+signoff/herlume_slow_bcs.toml`` on the same commit gives an ENC of 253 e- at
+-40 C and 277 e- at 27 C, against the same limit of 350 e-.
 
 The trim register is judged on its RTL and on its routed netlist, at no
 corner of its own. Its self-checking testbench finds 0 failed checks in
@@ -361,10 +364,17 @@ acts as a distributed line.
 
 ENC rises with the leakage's shot noise and with the loop's own noise at
 its output current. Between 25 and 150 nA, depending on the corner, the
-loop's second output path turns on and ENC rises steeply, to 4,010 to
-4,510 e- at 200 nA. The sweep is ``make enc-leakage`` (an estimate from
+loop's second output path turns on and ENC rises steeply, to 4,013 to
+4,506 e- at 200 nA. The sweep is ``make enc-leakage`` (an estimate from
 ``.noise``, source mixed), and at 0 and 75 nA it gives the ``noise`` bench's
-figures. At the 1 uA end of the leakage range the noise is therefore far
+figures. On this commit its 10 nA point at slow_cold reads 8 e-, because
+that operating point fell to ngspice's transient operating point, which the
+sweep's offset check does not refuse; the point is no figure and is listed in
+``signoff/pending``. The plot below is therefore from the same sweep on
+commit "Keep every sub-nanoampere branch of the leakage loop's OTA in PMOS
+devices and bleed in on hot fast silicon, so the loop holds the baseline on
+fast MOS at 85 C", before the upper clamp got its series device (254 e-
+instead of 238 e- at slow_cold with no leakage). At the 1 uA end of the leakage range the noise is therefore far
 above the 350 e- that the specification states with no leakage.
 
 .. image:: plot_enc.png
@@ -374,16 +384,17 @@ brings a channel to 8.0 mV/fC lies between 2 (slow_hot) and 13 (fast_cold).
 
 .. image:: plot_trim.png
 
-After a leakage step from 0 to 1 uA, ``out`` rises to the upper clamp (0.67
-to 0.81 V) while the loop ramps its current, then returns to the baseline.
+After a leakage step from 0 to 1 uA, ``out`` rises to the upper clamp (0.71
+to 0.83 V at 1 uA, the model bench's fit) while the loop ramps its current, then returns to the baseline.
 After the step back to zero it falls to the lower clamp and returns the same
 way.
 
 .. image:: plot_leak.png
 
 The plots are made by ``make datasheet-plots`` (``python3 -m
-herlume.plots``) from the sign-off run above and from ``make enc-leakage``
-on the same commit, and each plot names its source in its corner.
+herlume.plots``) from the sign-off run above and, for the ENC plot, from
+``make enc-leakage`` on the commit named above, and each plot names its
+source in its corner.
 
 Trim procedure
 --------------
@@ -404,7 +415,7 @@ on a production tester.
    range, or on a gain that does not fall as the code rises. A target
    outside the range returns the end code with a warning.
 
-The search takes four codes. At the four corners it ends within 0.67% of
+The search takes four codes. At the four corners it ends within 0.70% of
 8.0 mV/fC.
 
 Serial port
@@ -443,8 +454,8 @@ register and leaves the loop as it is, so a register reset during operation
 does not disturb the baseline.
 
 After a supply ramp of 10 us and the release of ``preset_n`` 20 us later,
-``out`` settles within 5 mV of its final level in 0.07 to 4.7 ms. At
-slow_cold the final level is 14.1 mV from ``vref`` after 6 ms, which misses
+``out`` settles within 5 mV of its final level in 0.07 to 4.3 ms. At
+slow_cold the final level is 10.3 mV from ``vref`` after 6 ms, which misses
 the project's own limit of 5 mV, because the fixed preset current there is
 less than half the standing current at the release, while the bias is
 still settling.
@@ -466,7 +477,15 @@ corners (the model bench's DC sweep in the same run). On fast silicon at
 ``out`` within 2 mV of its level with none, at both supplies (a
 development run, not part of CI). A clamp from ``out`` to
 ``in`` above the signal range carries the leakage while the loop acquires a
-step, and a lower clamp holds ``in`` after a falling step. A help path acts
+step, and a lower clamp holds ``in`` after a falling step. The upper clamp
+is two PMOS devices in series. One conducts only with ``out`` above ``vref``
+plus a resistor drop, the other only with ``out`` above a replica of the
+input device's gate voltage plus about 0.2 V, so the clamp stays off at
+rest where ``in`` sits far above ``vref``: it carries 0.22 nA or less at
+rest at every combination of MOS corner, supply, temperature and passive
+corner of the ranges, against 99 nA at ss, -40 C, 1.08 V with best-case
+passives before the second device (a development operating-point deck,
+not part of CI). A help path acts
 on the error behind a 30 us low-pass and is dead between about -15 and
 +100 mV, so a signal pulse does not engage it.
 
@@ -478,14 +497,14 @@ the devices on ``in`` leak more. There an NMOS held off from ``in`` to
 ``vss`` sinks about 11 nA, so the loop still sources and holds the baseline
 on 0 and 1 uA at both supplies: the shift after the 1 uA step is 0.81 mV at
 1.32 V and 0.84 mV at 1.08 V (``signoff run
-signoff/herlume_fast_hot.toml`` in the CI run above). The same NMOS sinks
+signoff/herlume_fast_hot.toml`` on the same commit). The same NMOS sinks
 0.9 nA or less at the sign-off corners. On fast silicon with worst-case
 passives V(in) - vref is -46 mV at 85 C and 1.08 V, where the loop holds
 the baseline after the 1 uA step but does not return within 5 ms after the
 step back to zero, and -45 mV at 27 C and 1.32 V, where the bleed sinks
 little and the loop does not hold the baseline (``make crossings``,
 ``doc/records.rst``). A 30 fC pulse on 1 uA of leakage leaves an
-undershoot of 6.2 to 17.5 mV, mostly from the reset chain's gate, which the
+undershoot of 6.3 to 19.5 mV, mostly from the reset chain's gate, which the
 pulse kicks. These misses are listed in ``signoff/pending``.
 
 Behavioural model

@@ -1087,3 +1087,82 @@ the loop holds the baseline on fast MOS at 85 C" the rise at slow_hot is
 4.68 ns (4.54 ns before), ENC 289 e- at typ and 273 e- at slow_hot (287 and
 264), the pulse shape on 1 uA 2.06 to 2.86% (2.93 to 4.55%), and the
 start-up settles in 4.69 ms at slow_cold (4.00 ms).
+
+Upper clamp conducting at rest on slow, cold silicon
+----------------------------------------------------
+
+On ss MOS at 1.08 V with best-case passives, a pairing that the locked
+corners do not make, the ENC was 3,306 e- at -40 C and 398 e- at 27 C
+(``signoff run signoff/herlume_slow_bcs.toml`` on commit "Run the noise
+bench on slow silicon with best-case passives in a configuration of its
+own, and list its misses"; a development run of the same bench gave 3,415
+e-). The upper clamp is a PMOS between ``out`` and ``in``, and a MOS device
+conducts from whichever terminal is higher. Its gate came from ``vref`` plus
+a resistor drop less a replica's gate-source voltage, while ``in`` sits at
+the input device's gate voltage: with best-case rppd and cold slow silicon
+``vref`` is 0.278 V and ``in`` 0.510 V, so the clamp carried 99 nA from
+``in`` to ``out`` with no leakage, the loop supplied it through both output
+paths, and their noise and the clamp's went into ``in``. The sign-off
+corners hid it: at slow_cold, with worst-case passives, the clamp carried
+1.5 nA.
+
+Figures below are from an operating-point deck of the channel with a DC
+sweep of the loop block, run with ``signoff sim`` in a development run
+folder at every combination of ss, tt and ff MOS, -40, 27 and 85 C, 1.08
+and 1.32 V and both passive corners (36 in all), schematic loop.
+
+- A higher ``vref``-based threshold alone cannot serve. The drop above
+  ``vref`` would have to grow from about 0.23 to about 0.46 V at best-case
+  passives to keep the clamp under 0.1 nA at rest, and since it scales with
+  ``ibc``, which spans 0.46 to 1.02 uA over the corners, and with rppd, the
+  clamp would carry 1 uA only near 0.95 V at slow_hot and 1 V on fast hot
+  silicon with worst-case passives.
+- The clamp is now two PMOS devices in series, so it conducts only when
+  the higher of ``out`` and ``in`` exceeds both thresholds. MCU keeps the
+  ``vref``-based gate, which holds the clamp off over the signal range where
+  ``vref`` is high. MCI, the same size, takes its gate from a replica of
+  ``in``: an NMOS of M1's length at about a third of M1's current density
+  (its gate sits 50 to 71 mV below ``in`` over the 36 combinations),
+  lifted 1.68 times by a resistor divider on its gate, less the
+  gate-source voltage of a replica of MCI at 0.1 uA.
+- First attempt: the replica's level plus the drop of 2x ``ibc`` across
+  470 kOhm. The drop followed ``ibc`` from 0.16 to 0.45 V, so the clamp
+  still carried 3.3 nA at rest at ss, -40 C, 1.08 V with best-case passives
+  and 2.7 nA at slow_cold, or would sit at 1 V on fast hot silicon.
+- Second attempt, kept: the divider, whose ratio does not follow ``ibc``.
+  With 1.3 mm of rppd over 1.9 mm the clamp carries 0.22 nA or less at rest
+  at all 36 combinations (0.001 nA at ss, -40 C, best-case passives), and
+  1 uA at 0.71 to 0.83 V at the four sign-off corners (0.67 to 0.81 V
+  before, the model bench's fit in the sign-off run). With 1.0 or 1.15 mm
+  it carried 0.76 or 0.41 nA at ss, 85 C, 1.08 V, best-case passives. A
+  1.2/0.3 um replica NMOS, or one 0.6 um long, tracks ``in`` worse and left
+  1.1 to 1.4 nA there.
+- Over 16 fixed-seed mismatch samples the clamp carries 0.002 nA or less at
+  rest at slow_cold and 0.06 to 0.33 nA at ss, 85 C, 1.08 V, best-case
+  passives, and 1 uA at 0.80 to 0.87 V at slow_cold, because the replica
+  NMOS is small (0.3/0.3 um) and its offset is multiplied by 1.68.
+
+``signoff run signoff/herlume_slow_bcs.toml`` now gives 253 e- at -40 C and
+277 e- at 27 C, and the loop's output device carries 10.8 nA at rest at -40
+C instead of 65 nA. In ``signoff run signoff/herlume.toml`` on commit "Keep
+the upper clamp of the leakage loop off at rest on slow cold silicon with
+best-case passives, by a series device whose threshold follows a replica of
+in" the ENC at slow_cold falls from 254 to 238 e- and the INL from 0.55 to
+0.17% (0.14 to 0.05% at typ, 0.31 to 0.02% at fast_cold), because the old
+clamp carried part of a 30 fC pulse near its top. The costs are at
+slow_cold: the clamp holds ``out`` at 0.83 V instead of 0.67 V after the
+1 uA step, so the help's filtered error is larger and the overshoot is
+15.5% instead of 2.0% (12.8% with the 1.0 mm divider arm, a development run
+of the leak bench), and the undershoot after 30 fC at 1 uA is 19.5 mV
+instead of 17.5 mV and the pulse shape 4.33% instead of 2.86%, because the
+whole pulse now reaches the loop. The added devices draw a new set of
+mismatch samples, so the 8 samples at typ read 0.345 to 0.395 V of
+baseline instead of 0.336 to 0.378 V.
+
+With the new set, ``make mismatch32`` stopped at sample 17 in the trim
+tester's deck with 'timestep too small' at 675 ns in the loop's filter
+chain, the fault that the millisecond benches met at the code load. The
+trim tester's deck now includes the same shunts of 1 TOhm, and the sample
+runs through (its deck by hand with the shunts). The trim errors at the
+four corners move by 0.01 to 0.02 points with them (0.64, 0.34, 0.41 and
+0.70% in the run above).

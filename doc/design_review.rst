@@ -368,3 +368,9 @@ names another run.
      - Sub-nanoampere branches in PMOS, a held-off NMOS bleed on ``in``.
        Shift 0.81 and 0.84 mV.
      - ``signoff/herlume_fast_hot.toml``
+   * - D9
+     - On slow cold MOS with best-case passives the upper clamp conducted
+       99 nA at rest: ENC 3,306 e-.
+     - blocker
+     - A series device gated from a replica of ``in``. ENC 253 e-.
+     - ``signoff/herlume_slow_bcs.toml``

@@ -8,13 +8,13 @@ Mismatch, 32 samples
 
 ``make mismatch32`` runs the channel, trim and INL benches at typ over 32
 fixed-seed mismatch samples (``signoff sim signoff/herlume.toml channel trim
-inl --corner typ --samples 32``). The run below is from commit "Keep every
-sub-nanoampere branch of the leakage loop's OTA in PMOS devices and bleed
-in on hot fast silicon, so the loop holds the baseline on fast MOS at
-85 C", with the core, feedback array, reset chain, reset bias and bias
+inl --corner typ --samples 32``). The run below is from commit "Keep the upper clamp of the leakage loop off at rest on slow cold silicon
+with best-case passives, by a series device whose threshold follows a
+replica of in", with the core, feedback array, reset chain, reset bias and bias
 extracted and the leakage loop from its schematic, as in
-``signoff/herlume.toml``. It took 5.5 min on 8 cores, and no operating
-point in it needed ngspice's transient fallback.
+``signoff/herlume.toml``. It took 7.0 min on 8 cores, part of it beside
+another run, and no operating point in it needed ngspice's transient
+fallback.
 
 .. list-table::
    :header-rows: 1
@@ -26,23 +26,23 @@ point in it needed ngspice's transient fallback.
      - Sigma
    * - Baseline
      - 0.30 to 0.40 V
-     - 0.325 V (sample 31)
-     - 0.380 V (sample 20)
-     - 12.0 mV
+     - 0.333 V (sample 31)
+     - 0.395 V (sample 6)
+     - 11.8 mV
    * - V(in) - vref
      - 50 mV or more
-     - 62.0 mV (sample 30)
-     - 98.2 mV (sample 31)
-     - 8.0 mV
+     - 60.2 mV (sample 29)
+     - 98.5 mV (sample 31)
+     - 8.2 mV
    * - Gain at code 8 before trim
      - reported
      - 7.90 mV/fC
      - 7.98 mV/fC
-     - 0.26% of the mean
+     - 0.27% of the mean
    * - Gain error after trim
      - 2% or less
-     - 0.29% (sample 17)
-     - 0.79% (sample 23)
+     - 0.27% (sample 17)
+     - 0.77% (sample 11)
      - 0.14%
    * - Code chosen
      -
@@ -51,17 +51,19 @@ point in it needed ngspice's transient fallback.
      -
    * - INL, code 0, 2 to 30 fC
      - 1% or less
-     - 0.05% (sample 7)
-     - 0.54% (sample 24)
-     - 0.11%
+     - 0.03% (sample 7)
+     - 0.11% (sample 24)
+     - 0.02%
 
 Every sample meets the baseline, trim and INL rows. The baseline's sigma of
-12.0 mV is still above the 8 mV that the plan allows for every error besides
+11.8 mV is still above the 8 mV that the plan allows for every error besides
 rppd, and most of it is the offset of the leakage loop's OTA. It stands in
-``signoff/pending`` under ``baseline_spread``. The previous run (commit
-"Give the README the redrawn array's figures", with the OTA's PMOS split
-pair) gave 0.329 to 0.380 V with a sigma of 11.7 mV, and INL of 0.41% or
-less.
+``signoff/pending`` under ``baseline_spread``. The added devices of the
+upper clamp draw a new set of samples. The previous run (commit "Keep every
+sub-nanoampere branch of the leakage loop's OTA in PMOS devices and bleed
+in on hot fast silicon, so the loop holds the baseline on fast MOS at
+85 C") gave 0.325 to 0.380 V with a sigma of 12.0 mV, and INL of 0.54% or
+less, where the upper clamp still carried part of the larger pulses.
 
 Crossings
 ---------
@@ -71,11 +73,12 @@ and reset benches at the six corners of ``benches/crossings.toml``. The MOS
 corner, supply, temperature and passive corner of each are in that file
 (ff, ss: MOS corner; bcs, wcs: resistors and capacitors together).
 ``make crossing-NAME`` runs one of them. The run below is from commit
-"Keep every sub-nanoampere branch of the leakage loop's OTA in PMOS devices
-and bleed in on hot fast silicon, so the loop holds the baseline on fast MOS
-at 85 C", with the core, feedback array, reset chain, reset bias and bias
+"Keep the upper clamp of the leakage loop off at rest on slow cold silicon
+with best-case passives, by a series device whose threshold follows a
+replica of in", with the core, feedback array, reset chain, reset bias and bias
 extracted and the leakage loop from its schematic, as in
-``signoff/herlume.toml``. It took 2.4 min on 8 cores, and no operating point
+``signoff/herlume.toml``. It took 3.9 min on 8 cores, part of it beside
+another run, and no operating point
 in it needed ngspice's transient fallback. "not settled" means the output
 was still more than 20 mV from its level before the step at the end of the
 5 ms window, so the bench gave no figure, and "out off vref" that the steps
@@ -111,7 +114,7 @@ bench refused an operating point with ``out`` more than 20 mV from ``vref``.
      - 0.388
      - **-46.3**
      - 4.38
-     - 1, 0.26%
+     - 1, 0.24%
      - 1.78
      - 2.04
      - not settled
@@ -121,30 +124,30 @@ bench refused an operating point with ``out`` more than 20 mV from ``vref``.
      - 8.67
      - **0.293**
      - 191.8
-     - 5.00
-     - 13, 0.61%
+     - 5.06
+     - 14, 0.66%
      - 1.84
-     - 1.73
-     - 0.94
-     - 4.95, **10.7**
-     - 0.520 / 0.532
+     - 1.65
+     - 1.09
+     - 4.38, **8.2**
+     - 0.552 / 0.830
    * - ss, 85 C, 1.08 V, bcs
      - 8.52
      - 0.304
      - 155.7
-     - 5.45
-     - 12, 0.41%
+     - 5.49
+     - 12, 0.50%
      - 1.76
-     - 2.00
-     - 1.29
-     - 4.48, **9.1**
-     - 0.192 / 0.156
+     - 1.65
+     - 1.33
+     - 4.05, **6.3**
+     - 0.176 / 0.145
    * - ff, 27 C, 1.32 V, wcs
      - 7.29
      - 0.385
      - **-45.2**
      - 3.69
-     - 2, 0.72%
+     - 2, 0.73%
      - out off vref
      - not settled
      - not settled
@@ -163,8 +166,16 @@ bench refused an operating point with ``out`` more than 20 mV from ``vref``.
      - 0.005 / 0.006
 
 Bold figures miss a limit of the specification or of the project's own rows.
-The misses are listed in ``signoff/pending`` under ``crossings``. Compared
-with the previous run (commit "Give the README the redrawn array's
+The misses are listed in ``signoff/pending`` under ``crossings``. Against
+the previous run (commit "Keep every sub-nanoampere branch of the leakage
+loop's OTA in PMOS devices and bleed in on hot fast silicon, so the loop
+holds the baseline on fast MOS at 85 C"), only the two slow crossings with
+best-case passives moved, where the upper clamp had conducted at rest: the
+start-up level is 8.2 and 6.3 mV off ``vref`` instead of 10.7 and 9.1 mV,
+the rise 5.06 and 5.49 ns instead of 5.00 and 5.45 ns, the 30 fC return at
+27 C 0.83% instead of 0.53%, and the trim codes 14 and 12; the trim errors
+move by up to 0.09 points with the shunts in the trim tester's deck. Compared
+with the run before (commit "Give the README the redrawn array's
 figures"), the leakage step now settles at fast MOS, 85 C, 1.08 V with
 either passive corner, with a shift of 0.84 mV (bcs) and 11.5 mV (wcs), and
 the falling step with best-case passives, because the loop's OTA keeps its
@@ -173,7 +184,7 @@ on hot fast silicon. With worst-case passives at 85 C the falling step still
 does not settle, and at 27 C and 1.32 V, where V(in) is 45 mV below
 ``vref`` and the bleed sinks little, neither step settles and the steps
 bench finds ``out`` off ``vref``. The start-up level is 5.5 to 48.2 mV off
-``vref`` (9.9 to 55.6 mV before). The rise at the slowest crossing is
+``vref`` (9.9 to 55.6 mV before). The rise at the slowest crossing was
 5.45 ns against 5.26 ns, because the OTA's wider input pair loads ``out``.
 The earlier run (commit "Feed the help mirror diodes of the leakage loop in
 the dead band, so the extracted channel finds its operating point by .op",

@@ -25,6 +25,7 @@ Herlume trim measurement, code {code}, {charge:g} fC
 .include {root}/top/herlume.spice
 .include {root}/benches/apd.spice
 .option num_threads=1 method=gear reltol=1e-4
+.include {root}/benches/shunts.spice
 
 * tester pins
 {pins}

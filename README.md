@@ -25,7 +25,7 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 | `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of two 5.59 um cap_cmim, binary trim bits of 1, 2 and 4 units of 1.53 um (about 4.0 fF drawn) and a least significant bit of two 1.64 um units in series (2.0 fF), whose middle node rests on the junctions of a minimum PMOS to `vdd`, a long-channel transmission gate and a clamp under every unit, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
 | `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref`, and three 0.15/6.6 um PMOS pseudo-resistors to `vgr` |
-| `leak_comp` | `cells/leak_comp.sch` | OTA from `out` against `vref` with an NMOS split pair and a PMOS mirror, cap_cmim Miller integrator behind a PMOS second stage, two output paths into `in`, a held-off NMOS bleed on `in`, clamps from `out` to `in` with thresholds from replicas, dead-band help behind a 30 us low-pass (its 5.8 mm rppd in 21 segments, the first 36 um) with 5 nA keeping the positive help's mirror diode defined, power-on preset from `preset_n`; no logic inside the loop |
+| `leak_comp` | `cells/leak_comp.sch` | OTA from `out` against `vref` with an NMOS split pair and a PMOS mirror, cap_cmim Miller integrator behind a PMOS second stage, two output paths into `in`, a held-off NMOS bleed on `in`, an upper clamp from `out` to `in` of two PMOS devices in series, one gated from `vref` plus a resistor drop and one from a replica of the input device's gate voltage, a lower clamp with its threshold from a replica, dead-band help behind a 30 us low-pass (its 5.8 mm rppd in 21 segments, the first 36 um) with 5 nA keeping the positive help's mirror diode defined, power-on preset from `preset_n`; no logic inside the loop |
 | `bias` | `cells/bias.sch`, `layout/bias.py` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line, the `vbp` filter with NMOS and PMOS stacks side by side |
 | `trim_reg` | `rtl/trim_reg.sv` | 4-bit shift register (MSB first on rising `sck`), update latch transparent while `upd` is high, reset to code 8, `sdo` retimed on falling `sck` |
 
@@ -48,7 +48,7 @@ The top level `top/herlume.spice` instantiates the leaves. `herlume_analog` hold
 
 ## Results
 
-The figures below come from `signoff run signoff/herlume.toml` in the clean-clone CI run of commit "Keep every sub-nanoampere branch of the leakage loop's OTA in PMOS devices and bleed in on hot fast silicon, so the loop holds the baseline on fast MOS at 85 C" (`.ci/run` 5.4 min on 8 cores in all, including the two planted circuit faults and their clean copies; the register's rows are in the section on the trim register). The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and its main curves. The core amplifier, the feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts, and the leakage loop, which is not drawn, from its schematic, so signoff reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
+The figures below come from `signoff run signoff/herlume.toml` on commit "Keep the upper clamp of the leakage loop off at rest on slow cold silicon with best-case passives, by a series device whose threshold follows a replica of in" (4.9 min on 8 cores, including the planted circuit faults and their clean copies; the register's rows are in the section on the trim register). The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and its main curves. The core amplifier, the feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts, and the leakage loop, which is not drawn, from its schematic, so signoff reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -56,30 +56,32 @@ The figures below come from `signoff run signoff/herlume.toml` in the clean-clon
 | Code 3 read back after a serial load | 3 | 3 | 3 | 3 | 3 | `channel` |
 | Baseline, no leakage | 0.30 to 0.40 V | 0.355 | 0.370 | 0.340 | 0.338 | `channel` |
 | V(in) - vref, no leakage | 50 mV or more | 77.9 | 87.6 | 169.9 | 77.9 | `channel` |
-| Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 4.26 | 4.68 | 3.91 | 3.87 | `rise` |
-| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 289 | 273 | 254 | 308 | `noise` |
-| ENC with 75 nA leakage (stretch) | 500 e- or less | **583** | **1239** | **2646** | **511** | `noise` |
-| Gain error after trim (code chosen) | 2% or less | 0.65 (7) | 0.33 (2) | 0.44 (4) | 0.69 (13) | `trim` |
-| Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.93 | 7.29 | 7.45 | 8.57 | `trim` |
+| Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 4.26 | 4.68 | 3.92 | 3.87 | `rise` |
+| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 290 | 274 | 238 | 308 | `noise` |
+| ENC with 75 nA leakage (stretch) | 500 e- or less | **584** | **1237** | **2599** | **511** | `noise` |
+| Gain error after trim (code chosen) | 2% or less | 0.64 (7) | 0.34 (2) | 0.41 (4) | 0.70 (13) | `trim` |
+| Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.93 | 7.29 | 7.46 | 8.57 | `trim` |
 | Largest trim step, Im(1/Z) at 1 MHz | 2% or less | 1.81 | 1.80 | 1.92 | 1.82 | `steps` |
-| INL, code 0, 2 to 30 fC | 1% or less | 0.14 | 0.53 | 0.55 | 0.31 | `inl` |
-| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.23 | 0.23 | 0.11 | 0.15 | `leak` |
-| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 2.0 | 4.0 | `leak` |
-| Recovery to 20 mV after the step | 5 ms or less | 1.38 | 2.84 | 2.68 | 0.56 | `leak` |
-| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.34 | 1.95 | 1.31 | 2.17 | `fall` |
-| Undershoot after 30 fC on 1 uA | 5 mV or less | **9.09** | **6.20** | **17.54** | **12.43** | `pulse` |
-| Pulse shape on 1 uA against none, 20 us | 2% or less | **2.25** | **2.69** | **2.86** | **2.06** | `pulse` |
+| INL, code 0, 2 to 30 fC | 1% or less | 0.05 | 0.51 | 0.17 | 0.02 | `inl` |
+| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.24 | 0.23 | 0.11 | 0.15 | `leak` |
+| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 15.5 | 4.5 | `leak` |
+| Recovery to 20 mV after the step | 5 ms or less | 1.33 | 2.81 | 2.73 | 0.54 | `leak` |
+| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.34 | 1.95 | 1.34 | 2.17 | `fall` |
+| Undershoot after 30 fC on 1 uA | 5 mV or less | **9.34** | **6.31** | **19.53** | **12.78** | `pulse` |
+| Pulse shape on 1 uA against none, 20 us | 2% or less | **2.28** | **2.73** | **4.33** | **2.08** | `pulse` |
 | Phase margin, code 0 / code 15 | 55 deg or more | 90.8 / 89.1 | 90.7 / 89.0 | 90.1 / 88.5 | 91.8 / 90.1 | `loop` |
-| Start-up settling from zero | 5 ms or less | 0.07 | 0.07 | 4.69 | 0.87 | `startup` |
-| Start-up final level against vref | 5 mV or less | 2.30 | 2.97 | **14.08** | 1.01 | `startup` |
+| Start-up settling from zero | 5 ms or less | 0.07 | 0.07 | 4.28 | 0.87 | `startup` |
+| Start-up final level against vref | 5 mV or less | 2.30 | 3.00 | **10.27** | 1.01 | `startup` |
 | Supply power | 4 mW or less | 2.47 |  |  |  | `power` |
-| Model rise time against the transistors | 15% or less | 0.71 | 1.04 | 1.66 | 0.92 | `model` |
-| Return 8 us after 2 fC / 30 fC | 1% or less | 0.02 / 0.01 | 0.15 / 0.34 | 0.60 / 0.61 | 0.04 / 0.02 | `reset` |
-| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.29 | 3.09 | 2.29 | 1.72 | `burst` |
+| Model rise time against the transistors | 15% or less | 0.70 | 1.08 | 1.40 | 0.89 | `model` |
+| Return 8 us after 2 fC / 30 fC | 1% or less | 0.02 / 0.01 | 0.15 / 0.34 | 0.59 / 0.48 | 0.04 / 0.02 | `reset` |
+| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.28 | 3.10 | 2.57 | 1.69 | `burst` |
 
-Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing, and the rise time of 3.87 to 4.68 ns misses the 3 ns stretch goal. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.336 to 0.378 V and the trimmed gain error 0.79% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5, and with shunts of 1 TOhm on every node, without which the code load at 200 ns stopped them with 'timestep too small' at one corner or another (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
+Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing, and the rise time of 3.87 to 4.68 ns misses the 3 ns stretch goal. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.345 to 0.395 V and the trimmed gain error 0.75% or less (the added devices of the leakage loop draw a new set of samples). The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5, and with shunts of 1 TOhm on every node, without which the code load at 200 ns stopped them with 'timestep too small' at one corner or another (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
 
 The locked corners run fast MOS only at -40 C, where the leakage loop's devices leak least. `signoff run signoff/herlume_fast_hot.toml` runs the `leak` bench on fast MOS at 85 C with best-case passives at both ends of the supply, in the same CI run: the baseline shift after the 1 uA step is 0.81 mV at 1.32 V and 0.84 mV at 1.08 V (20 mV or less), with no overshoot and a recovery of 0.94 and 0.87 ms. It ends in SIGNOFF PASS.
+
+The locked corners also pair slow MOS only with worst-case passives. With best-case passives `vref` sits lower while `in` stays at the input device's gate voltage, up to 232 mV above `vref` at ss, -40 C, 1.08 V. `signoff run signoff/herlume_slow_bcs.toml` runs the `noise` bench there and at ss, 27 C, 1.08 V, both with best-case passives, against the specification's ENC: 253 e- at -40 C and 277 e- at 27 C (350 e- or less). It ends in SIGNOFF PASS.
 
 ## Behavioural model
 
