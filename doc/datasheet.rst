@@ -215,7 +215,7 @@ the limit. Bold figures miss their limit and are listed in
      - 91.8 / 90.1
      - 61%
      - mixed
-   * - Start-up settling (ms)
+   * - Start-up settling to within 5 mV of the level at 6 ms (ms)
      - 5 or less
      - 0.07
      - 0.07
@@ -287,7 +287,7 @@ the limit. Bold figures miss their limit and are listed in
      - 1.69
      - 79%
      - mixed
-   * - Start-up final level against vref (mV)
+   * - Start-up level at 6 ms against vref (mV)
      - 5 or less
      - 2.30
      - 3.00
@@ -407,7 +407,10 @@ on a production tester.
 1. Shift the code in through ``sck`` and ``sdi``, MSB first, and pulse
    ``upd``.
 2. Inject a calibrated charge of 20 fC into ``in`` and measure the step at
-   ``out`` over its baseline.
+   ``out`` over its baseline. Inject it with the pixel, or a 3 pF capacitor
+   in its place, connected to ``in``, because the gain at a code depends on
+   the capacitance at ``in``. The ngspice tester injects through the APD
+   model of 3 pF.
 3. Search the code by successive approximation from code 8, then try the
    neighbouring code and keep the nearer one. A higher code gives a lower
    gain.
@@ -454,7 +457,9 @@ register and leaves the loop as it is, so a register reset during operation
 does not disturb the baseline.
 
 After a supply ramp of 10 us and the release of ``preset_n`` 20 us later,
-``out`` settles within 5 mV of its final level in 0.07 to 4.3 ms. At
+``out`` settles within 5 mV of its final level in 0.07 to 4.3 ms, where
+the final level is its level at the end of the 6 ms run. At slow_hot and
+slow_cold ``out`` is then still moving toward its operating point. At
 slow_cold the final level is 10.3 mV from ``vref`` after 6 ms, which misses
 the project's own limit of 5 mV, because the fixed preset current there is
 less than half the standing current at the release, while the bias is

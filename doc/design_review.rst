@@ -374,3 +374,10 @@ names another run.
      - blocker
      - A series device gated from a replica of ``in``. ENC 253 e-.
      - ``signoff/herlume_slow_bcs.toml``
+   * - D10
+     - The trim procedure did not say what loads ``in`` while the charge is
+       injected, and the start-up settling did not name its reference
+       level.
+     - minor
+     - Both stated in the datasheet and README.
+     - datasheet, README

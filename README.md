@@ -70,8 +70,8 @@ The figures below come from `signoff run signoff/herlume.toml` on commit "Keep t
 | Undershoot after 30 fC on 1 uA | 5 mV or less | **9.34** | **6.31** | **19.53** | **12.78** | `pulse` |
 | Pulse shape on 1 uA against none, 20 us | 2% or less | **2.28** | **2.73** | **4.33** | **2.08** | `pulse` |
 | Phase margin, code 0 / code 15 | 55 deg or more | 90.8 / 89.1 | 90.7 / 89.0 | 90.1 / 88.5 | 91.8 / 90.1 | `loop` |
-| Start-up settling from zero | 5 ms or less | 0.07 | 0.07 | 4.28 | 0.87 | `startup` |
-| Start-up final level against vref | 5 mV or less | 2.30 | 3.00 | **10.27** | 1.01 | `startup` |
+| Start-up settling from zero to within 5 mV of the level at 6 ms (at slow_hot and slow_cold `out` is still moving toward its operating point then) | 5 ms or less | 0.07 | 0.07 | 4.28 | 0.87 | `startup` |
+| Start-up level at 6 ms against vref | 5 mV or less | 2.30 | 3.00 | **10.27** | 1.01 | `startup` |
 | Supply power | 4 mW or less | 2.47 |  |  |  | `power` |
 | Model rise time against the transistors | 15% or less | 0.70 | 1.08 | 1.40 | 0.89 | `model` |
 | Return 8 us after 2 fC / 30 fC | 1% or less | 0.02 / 0.01 | 0.15 / 0.34 | 0.59 / 0.48 | 0.04 / 0.02 | `reset` |
@@ -185,4 +185,4 @@ On a clean clone of commit "Keep every sub-nanoampere branch of the leakage loop
 
 ## Trim procedure
 
-`python3 -m herlume.trim --tester ngspice` trims a channel. It loads each code through the serial port, reads it back from the array, fires a calibrated 20 fC charge, and measures the output step over its baseline. The search is a successive approximation from code 8, followed by a check of the neighbouring code, and keeps the nearer. It stops with an error on a missing or garbled measurement, a code out of range, or a gain that does not fall as the code rises. A target outside the trim range returns the end code and says so. The tester interface is `herlume.trim.Tester`, so the same procedure runs against a production tester.
+`python3 -m herlume.trim --tester ngspice` trims a channel. It loads each code through the serial port, reads it back from the array, fires a calibrated 20 fC charge, and measures the output step over its baseline. The charge is injected with the pixel, or a 3 pF capacitor in its place, connected to `in`, because the gain at a code depends on the capacitance at `in`; the ngspice tester injects through the APD model of 3 pF. The search is a successive approximation from code 8, followed by a check of the neighbouring code, and keeps the nearer. It stops with an error on a missing or garbled measurement, a code out of range, or a gain that does not fall as the code rises. A target outside the trim range returns the end code and says so. The tester interface is `herlume.trim.Tester`, so the same procedure runs against a production tester.
