@@ -339,7 +339,7 @@ to 8.96.
 The locked corners pair slow MOS only with worst-case passives. On slow MOS
 at 1.08 V with best-case passives, ``signoff run
 signoff/herlume_slow_bcs.toml`` on the same commit gives an ENC of 253 e- at
--40 C and 277 e- at 27 C, against the same limit of 350 e-.
+-40 C and 277 e- at 27 C (source mixed), against the same limit of 350 e-.
 
 The trim register is judged on its RTL and on its routed netlist, at no
 corner of its own. Its self-checking testbench finds 0 failed checks in
@@ -490,7 +490,8 @@ rest where ``in`` sits far above ``vref``: it carries 0.22 nA or less at
 rest at every combination of MOS corner, supply, temperature and passive
 corner of the ranges, against 99 nA at ss, -40 C, 1.08 V with best-case
 passives before the second device (a development operating-point deck,
-not part of CI). A help path acts
+not part of CI, leakage loop from its schematic and the other blocks
+extracted). A help path acts
 on the error behind a 30 us low-pass and is dead between about -15 and
 +100 mV, so a signal pulse does not engage it.
 

@@ -1095,8 +1095,7 @@ On ss MOS at 1.08 V with best-case passives, a pairing that the locked
 corners do not make, the ENC was 3,306 e- at -40 C and 398 e- at 27 C
 (``signoff run signoff/herlume_slow_bcs.toml`` on commit "Run the noise
 bench on slow silicon with best-case passives in a configuration of its
-own, and list its misses"; a development run of the same bench gave 3,415
-e-). The upper clamp is a PMOS between ``out`` and ``in``, and a MOS device
+own, and list its misses"). The upper clamp is a PMOS between ``out`` and ``in``, and a MOS device
 conducts from whichever terminal is higher. Its gate came from ``vref`` plus
 a resistor drop less a replica's gate-source voltage, while ``in`` sits at
 the input device's gate voltage: with best-case rppd and cold slow silicon

@@ -81,7 +81,7 @@ Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, g
 
 The locked corners run fast MOS only at -40 C, where the leakage loop's devices leak least. `signoff run signoff/herlume_fast_hot.toml` runs the `leak` bench on fast MOS at 85 C with best-case passives at both ends of the supply, in the same CI run: the baseline shift after the 1 uA step is 0.81 mV at 1.32 V and 0.84 mV at 1.08 V (20 mV or less), with no overshoot and a recovery of 0.94 and 0.87 ms. It ends in SIGNOFF PASS.
 
-The locked corners also pair slow MOS only with worst-case passives. With best-case passives `vref` sits lower while `in` stays at the input device's gate voltage, up to 232 mV above `vref` at ss, -40 C, 1.08 V. `signoff run signoff/herlume_slow_bcs.toml` runs the `noise` bench there and at ss, 27 C, 1.08 V, both with best-case passives, against the specification's ENC: 253 e- at -40 C and 277 e- at 27 C (350 e- or less). It ends in SIGNOFF PASS.
+The locked corners also pair slow MOS only with worst-case passives. With best-case passives `vref` sits lower while `in` stays at the input device's gate voltage, up to 232 mV above `vref` at ss, -40 C, 1.08 V. `signoff run signoff/herlume_slow_bcs.toml` runs the `noise` bench there and at ss, 27 C, 1.08 V, both with best-case passives, against the specification's ENC. On the same commit as the table, with the same views (blocks extracted, leakage loop from its schematic), it gives 253 e- at -40 C and 277 e- at 27 C (350 e- or less) and ends in SIGNOFF PASS.
 
 ## Behavioural model
 
