@@ -79,7 +79,7 @@ The figures below come from `signoff run signoff/herlume.toml` on commit "Keep t
 
 Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing, and the rise time of 3.87 to 4.68 ns misses the 3 ns stretch goal. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.345 to 0.395 V and the trimmed gain error 0.75% or less (the added devices of the leakage loop draw a new set of samples). The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5, and with shunts of 1 TOhm on every node, without which the code load at 200 ns stopped them with 'timestep too small' at one corner or another (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
 
-The locked corners run fast MOS only at -40 C, where the leakage loop's devices leak least. `signoff run signoff/herlume_fast_hot.toml` runs the `leak` bench on fast MOS at 85 C with best-case passives at both ends of the supply, in the same CI run: the baseline shift after the 1 uA step is 0.81 mV at 1.32 V and 0.84 mV at 1.08 V (20 mV or less), with no overshoot and a recovery of 0.94 and 0.87 ms. It ends in SIGNOFF PASS.
+The locked corners run fast MOS only at -40 C, where the leakage loop's devices leak least. `signoff run signoff/herlume_fast_hot.toml` runs the `leak` bench on fast MOS at 85 C with best-case passives at both ends of the supply, in the same CI run: the baseline shift after the 1 uA step is 0.81 mV at 1.32 V and 0.84 mV at 1.08 V (20 mV or less), with no overshoot and a recovery of 0.94 and 0.87 ms. It also runs the `noise` bench there against the specification's ENC: **354.6 e-** at 1.08 V and 343.3 e- at 1.32 V (350 e- or less), so it ends in SIGNOFF OPEN on the row listed in `signoff/pending`.
 
 The locked corners also pair slow MOS only with worst-case passives. With best-case passives `vref` sits lower while `in` stays at the input device's gate voltage, up to 232 mV above `vref` at ss, -40 C, 1.08 V. `signoff run signoff/herlume_slow_bcs.toml` runs the `noise` bench there and at ss, 27 C, 1.08 V, both with best-case passives, against the specification's ENC. On the same commit as the table, with the same views (blocks extracted, leakage loop from its schematic), it gives 253 e- at -40 C and 277 e- at 27 C (350 e- or less) and ends in SIGNOFF PASS.
 
