@@ -244,8 +244,8 @@ N 3080 0 3080 -30 {}
 N 3260 -30 3260 -80 {}
 N 3260 0 3260 -30 {}
 N 3380 360 3380 460 {}
-N 2540 -80 3460 -80 {}
-N 2540 460 3460 460 {}
+N 2540 -80 4460 -80 {}
+N 2540 460 4460 460 {}
 N 120 930 120 960 {}
 N 120 960 120 1000 {}
 N 120 960 240 960 {}
@@ -419,7 +419,7 @@ T {0.33/2 help threshold} 2710 -26 0 0 0.25 0.25 {}
 T {2/2 x2} 2870 -26 0 0 0.25 0.25 {}
 T {10/2 x10 help into in} 3335 -26 0 0 0.25 0.25 {}
 T {in wiring} 3475 314 0 0 0.25 0.25 {}
-T {Output device, replica and help device} 2520 -160 0 0 0.5 0.5 {}
+T {Output device, replica, help device and sink} 2520 -160 0 0 0.5 0.5 {}
 T {2.1/2 replica current} 195 874 0 0 0.25 0.25 {}
 T {clamp threshold above vref} 215 1014 0 0 0.25 0.25 {}
 T {2/1 replica of MCU} 30 974 0 0 0.25 0.25 {}
@@ -638,12 +638,7 @@ T {4/2 x8, eight copies of ML2} 2595 1994 0 0 0.25 0.25 {}
 T {8/1 x8, on in preset} 2595 2084 0 0 0.25 0.25 {}
 T {1/1 v1p to stage1} 2895 1874 0 0 0.25 0.25 {}
 N 2600 400 3260 400 {}
-N 3260 400 3320 400 {}
-N 3320 400 3520 400 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 430 0 0 {name=MBL w=1.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3280 430 3280 460 {}
-C {lab_pin.sym} 3320 430 0 1 {name=l551 sig_type=std_logic lab=vss}
-T {1.5/1 held off, sinks 11 nA at fast 85 C} 3335 384 0 0 0.25 0.25 {}
+N 3260 400 3520 400 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 2 1 {name=MCU w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 2 1 {name=MCI w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 1 {name=l561 sig_type=std_logic lab=out}
@@ -707,3 +702,51 @@ N 1220 1000 1300 1000 {}
 N 1300 1000 1300 1100 {}
 N 1300 1100 1380 1100 {}
 C {lab_pin.sym} 1300 1100 0 0 {name=l573 sig_type=std_logic lab=cgi}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 0 2 1 {name=MSR w=16u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3600 0 0 0 {name=l580 sig_type=std_logic lab=vint}
+C {lab_pin.sym} 3640 0 0 1 {name=l581 sig_type=std_logic lab=vdd}
+N 3640 -30 3640 -80 {}
+N 3640 30 3640 170 {}
+C {lab_pin.sym} 3640 130 0 1 {name=l582 sig_type=std_logic lab=s}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 200 0 0 {name=MSB0 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 290 0 0 {name=MSB1 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3600 200 0 0 {name=l583 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 3600 290 0 0 {name=l584 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 3640 200 0 1 {name=l585 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3640 290 0 1 {name=l586 sig_type=std_logic lab=vss}
+N 3640 230 3640 260 {}
+N 3640 320 3640 460 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 0 2 0 {name=MSD w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3880 0 0 0 {name=l587 sig_type=std_logic lab=vdd}
+N 3880 -30 3880 -80 {}
+N 3880 30 3880 100 {}
+N 3640 100 3960 100 {}
+N 3960 0 3960 100 {}
+N 3920 0 4120 0 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4140 0 2 1 {name=MSM w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4160 0 0 1 {name=l588 sig_type=std_logic lab=vdd}
+N 4160 -30 4160 -80 {}
+N 4160 30 4160 300 {}
+C {lab_pin.sym} 4160 130 0 1 {name=l589 sig_type=std_logic lab=e}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4180 330 0 1 {name=MSE w=0.3u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4160 330 0 0 {name=l590 sig_type=std_logic lab=vss}
+N 4160 360 4160 460 {}
+N 4160 280 4220 280 {}
+N 4220 280 4220 330 {}
+N 4200 330 4360 330 {}
+C {sg13g2_pr/cap_cmim.sym} 4260 400 0 0 {name=CS model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 4260 330 4260 370 {}
+N 4260 430 4260 460 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4380 330 0 0 {name=MSO w=0.3u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4400 330 0 1 {name=l591 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4400 300 0 1 {name=l592 sig_type=std_logic lab=in}
+N 4400 360 4400 460 {}
+T {16/2 x8, sixteen copies of MOA} 3715 -26 0 0 0.25 0.25 {}
+T {0.15/10 x2 in series, 17 nA} 3715 234 0 0 0.25 0.25 {}
+T {0.5/2 diode, takes the part} 3895 124 0 0 0.25 0.25 {}
+T {of MSB that MSR leaves} 3895 144 0 0 0.25 0.25 {}
+T {0.5/2 into e} 4235 -26 0 0 0.25 0.25 {}
+T {0.3/20 diode} 4035 374 0 0 0.25 0.25 {}
+T {1 pF} 4285 384 0 0 0.25 0.25 {}
+T {0.3/20 sink into in, 0.8 nA} 4455 314 0 0 0.25 0.25 {}
+T {off at fast 85 C} 4455 334 0 0 0.25 0.25 {}

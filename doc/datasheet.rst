@@ -121,8 +121,7 @@ the four sign-off corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V,
 85 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C). The
 slow corners take the worst-case resistors and capacitors and fast_cold the
 best-case ones. The analog figures come from ``signoff run
-signoff/herlume.toml`` on commit "Keep the upper clamp of the leakage loop off at rest on slow cold silicon with
-best-case passives, by a series device whose threshold follows a replica of in" (4.9 min on 8 cores). That run simulates the
+signoff/herlume.toml`` on commit "Replace the held-off bleed on in by a sink that the leakage loop steers, so the ENC on fast silicon at 85 C meets its row" (6.9 min on 8 cores). That run simulates the
 transistors with the core amplifier, the feedback array, the reset chain,
 the reset bias and the bias extracted from their layouts, the core's netlist
 with its parallel fingers merged, and the leakage loop, which is not drawn
@@ -155,8 +154,8 @@ the limit. Bold figures miss their limit and are listed in
      - 2 or less
      - 0.64 (7)
      - 0.34 (2)
-     - 0.41 (4)
-     - 0.70 (13)
+     - 0.40 (4)
+     - 0.69 (13)
      - 65%
      - mixed
    * - Rise time 10-90%, worse of codes 0 and 15 (ns)
@@ -169,10 +168,10 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - ENC, no leakage, CR-RC2 200 ns (e- rms)
      - 350 or less
-     - 290
-     - 274
-     - 238
-     - 308
+     - 288
+     - 267
+     - 237
+     - 307
      - 12%
      - mixed
    * - INL, code 0, 2 to 30 fC (%)
@@ -194,7 +193,7 @@ the limit. Bold figures miss their limit and are listed in
    * - Baseline shift after 0 to 1 uA (mV)
      - 20 or less
      - 0.24
-     - 0.23
+     - 0.24
      - 0.11
      - 0.15
      - 99%
@@ -204,8 +203,8 @@ the limit. Bold figures miss their limit and are listed in
      - 0.0
      - 0.0
      - 15.5
-     - 4.5
-     - 23%
+     - 4.6
+     - 22%
      - mixed
    * - Phase margin, code 0 / 15 (deg)
      - 55 or more
@@ -218,9 +217,9 @@ the limit. Bold figures miss their limit and are listed in
    * - Start-up settling to within 5 mV of the level at 6 ms (ms)
      - 5 or less
      - 0.07
-     - 0.07
-     - 4.28
-     - 0.87
+     - 1.47
+     - 4.29
+     - 0.85
      - 14%
      - mixed
    * - Supply power (mW)
@@ -233,10 +232,10 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - Model rise time against the transistors (%)
      - 15 or less
-     - 0.70
+     - 0.72
      - 1.08
-     - 1.40
-     - 0.89
+     - 1.39
+     - 0.92
      - 91%
      - model and mixed
    * - Code read back after a serial load
@@ -257,16 +256,16 @@ the limit. Bold figures miss their limit and are listed in
      - mixed
    * - Recovery after 0 to 1 uA, to 20 mV (ms)
      - 5 or less
-     - 1.33
-     - 2.81
-     - 2.73
+     - 1.34
+     - 2.84
+     - 2.74
      - 0.54
-     - 44%
+     - 43%
      - mixed
    * - Recovery after 1 uA to 0, to 20 mV (ms)
      - 5 or less
-     - 2.34
-     - 1.95
+     - 2.36
+     - 2.00
      - 1.34
      - 2.17
      - 53%
@@ -282,34 +281,34 @@ the limit. Bold figures miss their limit and are listed in
    * - Baseline 20 us after four 30 fC pulses at 1 uA (mV)
      - 15 or less
      - 2.28
-     - 3.10
+     - 3.09
      - 2.57
      - 1.69
      - 79%
      - mixed
    * - Start-up level at 6 ms against vref (mV)
      - 5 or less
-     - 2.30
-     - 3.00
-     - **10.27**
+     - 2.52
+     - 3.74
+     - **10.32**
      - 1.01
-     - -105%
+     - -106%
      - mixed
    * - Undershoot after 30 fC on 1 uA (mV)
      - 5 or less
-     - **9.34**
-     - **6.31**
-     - **19.53**
-     - **12.78**
-     - -291%
+     - **9.32**
+     - **6.30**
+     - **19.50**
+     - **12.75**
+     - -290%
      - mixed
    * - Pulse shape on 1 uA against none, 20 us (%)
      - 2 or less
-     - **2.28**
-     - **2.73**
-     - **4.33**
-     - **2.08**
-     - -116%
+     - **2.26**
+     - **2.71**
+     - **4.30**
+     - **2.06**
+     - -115%
      - mixed
    * - Largest trim step (%)
      - 2 or less
@@ -327,19 +326,19 @@ Over 8 fixed-seed mismatch samples at typ the baseline lies between 0.345
 and 0.395 V and the gain error after trim is 0.75% or less. The spread of
 the code-8 gain before trim is 0.32% (sigma over mean). Over 32 samples
 (``make mismatch32``, ``doc/records.rst``) the baseline lies between 0.333
-and 0.395 V with a sigma of 11.8 mV, the trimmed gain error is 0.77% or less
+and 0.395 V with a sigma of 12.0 mV, the trimmed gain error is 0.77% or less
 and INL 0.11% or less.
 
 The stretch goals gate nothing. The rise time is 3.87 to 4.68 ns against the
-stretch goal of 3 ns. ENC with 75 nA of leakage is 584 e- at typ, 1237 at
-slow_hot, 2599 at slow_cold and 511 at fast_cold, against 500 e-. The gain at
+stretch goal of 3 ns. ENC with 75 nA of leakage is 574 e- at typ, 1177 at
+slow_hot, 2595 at slow_cold and 510 at fast_cold, against 500 e-. The gain at
 code 8 before trim is 7.29 to 8.57 mV/fC, inside the stretch window of 7.04
 to 8.96.
 
 The locked corners pair slow MOS only with worst-case passives. On slow MOS
 at 1.08 V with best-case passives, ``signoff run
-signoff/herlume_slow_bcs.toml`` on the same commit gives an ENC of 253 e- at
--40 C and 277 e- at 27 C (source mixed), against the same limit of 350 e-.
+signoff/herlume_slow_bcs.toml`` on the same commit gives an ENC of 252 e- at
+-40 C and 276 e- at 27 C (source mixed), against the same limit of 350 e-.
 
 The trim register is judged on its RTL and on its routed netlist, at no
 corner of its own. Its self-checking testbench finds 0 failed checks in
@@ -364,18 +363,12 @@ acts as a distributed line.
 
 ENC rises with the leakage's shot noise and with the loop's own noise at
 its output current. Between 25 and 150 nA, depending on the corner, the
-loop's second output path turns on and ENC rises steeply, to 4,013 to
-4,506 e- at 200 nA. The sweep is ``make enc-leakage`` (an estimate from
-``.noise``, source mixed), and at 0 and 75 nA it gives the ``noise`` bench's
-figures. On this commit its 10 nA point at slow_cold reads 8 e-, because
-that operating point fell to ngspice's transient operating point, which the
-sweep's offset check does not refuse; the point is no figure and is listed in
-``signoff/pending``. The plot below is therefore from the same sweep on
-commit "Keep every sub-nanoampere branch of the leakage loop's OTA in PMOS
-devices and bleed in on hot fast silicon, so the loop holds the baseline on
-fast MOS at 85 C", before the upper clamp got its series device (254 e-
-instead of 238 e- at slow_cold with no leakage). At the 1 uA end of the leakage range the noise is therefore far
-above the 350 e- that the specification states with no leakage.
+loop's second output path turns on and ENC rises steeply, to 3,999 to
+4,501 e- at 200 nA. The sweep is ``make enc-leakage`` on the commit named
+above (an estimate from ``.noise``, source mixed), and at 0 and 75 nA it
+gives the ``noise`` bench's figures. At the 1 uA end of the leakage range
+the noise is therefore far above the 350 e- that the specification states
+with no leakage.
 
 .. image:: plot_enc.png
 
@@ -418,7 +411,7 @@ on a production tester.
    range, or on a gain that does not fall as the code rises. A target
    outside the range returns the end code with a warning.
 
-The search takes four codes. At the four corners it ends within 0.70% of
+The search takes four codes. At the four corners it ends within 0.69% of
 8.0 mV/fC.
 
 Serial port
@@ -470,13 +463,14 @@ Leakage compensation
 
 The loop compares ``out`` with ``vref`` in a low-transconductance OTA,
 integrates the error on a 30 pF cap_cmim, and drives a degenerated PMOS
-device that sources current into ``in``. The OTA's NMOS input pair passes
+device that sources current into ``in``, beside an NMOS sink described
+below. The OTA's NMOS input pair passes
 1/32 of each side's current, 0.1 to 0.4 nA, into a PMOS mirror, so every
 branch under a nanoampere runs in PMOS devices, whose off current stays
 near 10 pA even on fast silicon at 85 C. Its crossover is about 50 Hz at
-the standing current and about 1 kHz at 1 uA (39 to 139 Hz and 753 to
+the standing current and about 1 kHz at 1 uA (36 to 139 Hz and 753 to
 2150 Hz over the corners, from the model bench's AC runs in the sign-off
-run, on the schematic loop). Its range is 2.51 to 5.14 uA at the four
+run, on the schematic loop). Its range is 2.51 to 5.13 uA at the four
 corners (the model bench's DC sweep in the same run). On fast silicon at
 85 C, an operating point of the channel with 2.5 uA of leakage holds
 ``out`` within 2 mV of its level with none, at both supplies (a
@@ -495,20 +489,28 @@ extracted). A help path acts
 on the error behind a 30 us low-pass and is dead between about -15 and
 +100 mV, so a signal pulse does not engage it.
 
-The loop only sources current. At the four sign-off corners the standing
-current through the reset chain keeps ``in`` 78 to 170 mV above ``vref``,
-so the loop's output device always carries current. On fast silicon at
-85 C, V(in) - vref falls to 26 mV at 1.08 V and to -6.8 mV at 1.32 V, and
-the devices on ``in`` leak more. There an NMOS held off from ``in`` to
-``vss`` sinks about 11 nA, so the loop still sources and holds the baseline
-on 0 and 1 uA at both supplies: the shift after the 1 uA step is 0.81 mV at
-1.32 V and 0.84 mV at 1.08 V (``signoff run
-signoff/herlume_fast_hot.toml`` on the same commit). The same NMOS sinks
-0.9 nA or less at the sign-off corners. On fast silicon with worst-case
-passives V(in) - vref is -46 mV at 85 C and 1.08 V, where the loop holds
-the baseline after the 1 uA step but does not return within 5 ms after the
-step back to zero, and -45 mV at 27 C and 1.32 V, where the bleed sinks
-little and the loop does not hold the baseline (``make crossings``,
+The loop also sinks. A copy of the output device, 16 times its size and
+driven from the same gate, works against a bias of 17 nA (27 to 28 nA on
+fast silicon at 85 C). Whatever part of the bias the copy does not carry is
+mirrored into an NMOS sink from ``in`` to ``vss``, so the sink conducts
+only while the output device carries less than a sixteenth of the bias,
+and the loop's net current stays a monotonic function of its integrator.
+A 1 pF capacitor on the sink's gate keeps the mirror's noise out of the
+shaping band. At the four sign-off corners the standing current through
+the reset chain keeps ``in`` 78 to 170 mV above ``vref``, the output device
+carries 8.5 to 19.6 nA and the sink only its off current, 0.06 nA or less.
+On fast silicon at 85 C, V(in) - vref falls to 26 mV at 1.08 V and to
+-6.8 mV at 1.32 V. There the output device carries 5.3 and 1.6 nA and the
+sink 0.8 nA (its off current) and 5.8 nA (a development operating-point
+deck, not part of CI, leakage loop from its schematic and the other blocks
+extracted). The loop holds the baseline on 0 and 1 uA at both supplies: the
+shift after the 1 uA step is 0.96 mV at 1.32 V and 0.97 mV at 1.08 V, and
+the ENC is 311.5 and 301.0 e- (``signoff run
+signoff/herlume_fast_hot.toml`` on the same commit). On fast silicon with
+worst-case passives, where V(in) - vref is -46 mV at 85 C and 1.08 V and
+-45 mV at 27 C and 1.32 V, both leakage steps settle within 5 ms, and the
+baseline there is ``vref``, 0.398 and 0.430 V, the second above the
+baseline row's 0.40 V (``make crossings``,
 ``doc/records.rst``). A 30 fC pulse on 1 uA of leakage leaves an
 undershoot of 6.3 to 19.5 mV, mostly from the reset chain's gate, which the
 pulse kicks. These misses are listed in ``signoff/pending``.
@@ -592,7 +594,7 @@ from those runs in the CI run above (``report.json`` of each configuration,
 extracted layouts). Most of the core's area is the bias decoupling MIMs, which sit above the
 devices. The trim units of the feedback array stand in one mirror-symmetric
 row inside a ring of dummies, each above its own transmission gate. ``leak_comp`` is not drawn yet. Its capacitors alone take
-about 32,700 um2 of cap_cmim. The layout plots are made by ``make plots``.
+about 33,700 um2 of cap_cmim. The layout plots are made by ``make plots``.
 
 .. image:: layout_csa_core.png
 

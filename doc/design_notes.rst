@@ -1165,3 +1165,81 @@ trim tester's deck now includes the same shunts of 1 TOhm, and the sample
 runs through (its deck by hand with the shunts). The trim errors at the
 four corners move by 0.01 to 0.02 points with them (0.64, 0.34, 0.41 and
 0.70% in the run above).
+
+Bleed noise on fast, hot silicon
+--------------------------------
+
+On ff MOS at 85 C with best-case passives the ENC was 354.6 e- at 1.08 V
+and 343.3 e- at 1.32 V (``signoff run signoff/herlume_fast_hot.toml`` on
+commit "Run the noise bench on fast silicon at 85 C in the fast-hot
+configuration, and list its miss"). The held-off 1.5/1 um NMOS MBL on
+``in`` sank 10.6 nA there at both supplies. At 1.08 V, where V(in) - vref
+is +26 mV, the reset chain needs only about 4 nA, yet the output device
+MOA sourced 14.8 nA to cover MBL as well. The shot noise of both currents
+enters ``in`` directly: by the device contributions of ``.noise``, MOA and
+its degeneration resistor gave 25% of the output noise power and MBL 13%,
+and the lower clamp (1.6 nA) and the help device MPB (1.3 nA), which
+conduct a little at rest there, another 8%. The bleed was sized for
+1.32 V, where V(in) - vref is -6.8 mV and about 4.3 nA must leave ``in``,
+so at 1.08 V it was paid for twice.
+
+The figures below are from development runs with ``signoff sim`` in a run
+folder of their own: operating-point and ``.noise`` decks of the channel
+built from the noise bench's deck, and the noise and leak benches, all
+with the blocks extracted and the loop from its schematic.
+
+- The loop now sinks. MSR, a copy of MOA 16 times its size on the same
+  gate, works against MSB, two 0.15/10 um NMOS in series from ``nref``
+  (17 nA at typ, 27 to 28 nA on fast silicon at 85 C). The part of the bias
+  that MSR does not carry flows through the PMOS diode MSD and its mirror
+  MSM into the NMOS diode MSE, whose twin MSO sinks it from ``in``. The sink
+  conducts only while MOA carries less than a sixteenth of the bias, about
+  1.7 nA on fast hot silicon, and a 1 pF cap_cmim on the mirror's gate keeps
+  the noise of MSR, MSB, MSD and MSM to 0.15% of the output noise power or
+  less. MBL is gone.
+- First attempt: the copy of MOA's current taken by an 8/2 um NMOS from the
+  diode of MOR's replica, against a PMOS copy of ``ibc``. A 0.15/2 um PMOS
+  carried 62 nA at typ and 110 nA at ff, 85 C, so the sink was on at every
+  corner. With two 0.15/10 um devices in series instead, the NMOS copy's
+  own off current, 11.6 nA at ff, 85 C, 1.32 V with its gate near 0 V,
+  exceeded the bias, so the sink stayed off and ``out`` rested 12.8 mV below
+  ``vref``. Every branch that steers the sink now carries 10 nA or more.
+- Second attempt: MSR against MSB, with a 1/20 um sink pair. MSO's off
+  current was 1.27 nA at ff, 85 C, 1.08 V, and 0.23 nA at slow_hot, where
+  the start-up run then settled in 1.33 ms. At 85 C on ff an NMOS with its
+  gate on its source leaks about 1.2 nA per micrometre of width at 20 um
+  length, nearly whatever the length (0.77 nA at 0.5/20 um, 1.53 nA at
+  0.15/10 um, 10.6 nA at 1.5/1 um), and a stack of two saves little
+  (0.54 nA for two 0.3/10 um).
+- Kept: a 0.3/20 um sink pair. MSO's off current is 0.77 nA at ff, 85 C,
+  1.08 V and 0.06 nA at slow_hot.
+
+On fast silicon at 85 C MOA now carries 5.3 nA at 1.08 V with the sink off,
+and 1.6 nA at 1.32 V with the sink at 5.8 nA. ``signoff run
+signoff/herlume_fast_hot.toml`` on commit "Replace the held-off bleed on in
+by a sink that the leakage loop steers, so the ENC on fast silicon at 85 C
+meets its row" gives 301.0 e- at 1.08 V and 311.5 e- at 1.32 V, a shift of
+0.97 and 0.96 mV after the 1 uA step, no overshoot, and a recovery of 0.96
+and 1.05 ms. Over 8 fixed-seed mismatch samples at 1.32 V the ENC is 306.6
+to 321.2 e- (318.7 to 350.9 e- with MBL in the same kind of run), and at both
+supplies the shift is 1.13 mV or less and the overshoot 4.9% or less. The
+sign-off run of the same commit gives ENC 288, 267, 237 and 307 e- at
+typ, slow_hot, slow_cold and fast_cold (290, 274, 238 and 308), and
+``signoff run signoff/herlume_slow_bcs.toml`` 252 and 276 e-. In ``make
+crossings`` both leakage steps now settle at all six crossings.
+
+Two figures moved the wrong way, both through the fixed preset current of
+the loop. At slow_hot MBL's 0.9 nA is gone, so MOA's standing current is
+8.5 nA instead of 9.4 nA and lies further under the preset: the start-up
+run ends 3.74 mV from ``vref`` instead of 3.00 mV and settles in 1.47 ms
+instead of 0.07 ms (2.52 mV instead of 2.30 mV at typ, 10.32 mV instead of
+10.27 mV at slow_cold). At the fast, hot, low-supply crossing with
+best-case passives the preset gives 18.6 nA against the 5.3 nA now needed,
+and the start-up level is 11.0 mV instead of 5.5 mV.
+
+Sample 6 of the 8 at ff, 85 C, 1.08 V rests with ``out`` 27.5 mV above
+``vref``, with MBL as with the sink, so the noise bench gives it no figure.
+There the negative help's threshold, a current of 54 nA against the
+difference of two 1.1 uA copies, falls past zero error under mismatch,
+and the help's slice takes 0.35 nA out of ``stage1`` against the OTA's
+0.33 nA. This is not mended here.

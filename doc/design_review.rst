@@ -365,8 +365,8 @@ names another run.
      - On fast MOS at 85 C the OTA's NMOS mirror ran below its devices'
        off current: shift 165 mV at 1.32 V.
      - blocker
-     - Sub-nanoampere branches in PMOS, a held-off NMOS bleed on ``in``.
-       Shift 0.81 and 0.84 mV.
+     - Sub-nanoampere branches in PMOS, and a sink on ``in`` (D11).
+       Shift 0.96 and 0.97 mV.
      - ``signoff/herlume_fast_hot.toml``
    * - D9
      - On slow cold MOS with best-case passives the upper clamp conducted
@@ -381,3 +381,9 @@ names another run.
      - minor
      - Both stated in the datasheet and README.
      - datasheet, README
+   * - D11
+     - On fast MOS at 85 C and 1.08 V a held-off bleed on ``in`` and the
+       loop's source carried 25 nA: ENC 355 e-.
+     - major
+     - A sink that a copy of the output device steers. ENC 301 e-.
+     - ``signoff/herlume_fast_hot.toml``

@@ -8,13 +8,10 @@ Mismatch, 32 samples
 
 ``make mismatch32`` runs the channel, trim and INL benches at typ over 32
 fixed-seed mismatch samples (``signoff sim signoff/herlume.toml channel trim
-inl --corner typ --samples 32``). The run below is from commit "Keep the upper clamp of the leakage loop off at rest on slow cold silicon
-with best-case passives, by a series device whose threshold follows a
-replica of in", with the core, feedback array, reset chain, reset bias and bias
+inl --corner typ --samples 32``). The run below is from commit "Replace the held-off bleed on in by a sink that the leakage loop steers, so the ENC on fast silicon at 85 C meets its row", with the core, feedback array, reset chain, reset bias and bias
 extracted and the leakage loop from its schematic, as in
-``signoff/herlume.toml``. It took 7.0 min on 8 cores, part of it beside
-another run, and no operating point in it needed ngspice's transient
-fallback.
+``signoff/herlume.toml``. It took 8.1 min on 8 cores, and no operating
+point in it needed ngspice's transient fallback.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +25,7 @@ fallback.
      - 0.30 to 0.40 V
      - 0.333 V (sample 31)
      - 0.395 V (sample 6)
-     - 11.8 mV
+     - 12.0 mV
    * - V(in) - vref
      - 50 mV or more
      - 60.2 mV (sample 29)
@@ -56,14 +53,13 @@ fallback.
      - 0.02%
 
 Every sample meets the baseline, trim and INL rows. The baseline's sigma of
-11.8 mV is still above the 8 mV that the plan allows for every error besides
+12.0 mV is still above the 8 mV that the plan allows for every error besides
 rppd, and most of it is the offset of the leakage loop's OTA. It stands in
-``signoff/pending`` under ``baseline_spread``. The added devices of the
-upper clamp draw a new set of samples. The previous run (commit "Keep every
-sub-nanoampere branch of the leakage loop's OTA in PMOS devices and bleed
-in on hot fast silicon, so the loop holds the baseline on fast MOS at
-85 C") gave 0.325 to 0.380 V with a sigma of 12.0 mV, and INL of 0.54% or
-less, where the upper clamp still carried part of the larger pulses.
+``signoff/pending`` under ``baseline_spread``. The previous run (commit
+"Keep the upper clamp of the leakage loop off at rest on slow cold silicon
+with best-case passives, by a series device whose threshold follows a
+replica of in"), with the held-off bleed on ``in`` in place of the sink,
+gave the same extremes in the same samples with a sigma of 11.8 mV.
 
 Crossings
 ---------
@@ -73,13 +69,10 @@ and reset benches at the six corners of ``benches/crossings.toml``. The MOS
 corner, supply, temperature and passive corner of each are in that file
 (ff, ss: MOS corner; bcs, wcs: resistors and capacitors together).
 ``make crossing-NAME`` runs one of them. The run below is from commit
-"Keep the upper clamp of the leakage loop off at rest on slow cold silicon
-with best-case passives, by a series device whose threshold follows a
-replica of in", with the core, feedback array, reset chain, reset bias and bias
+"Replace the held-off bleed on in by a sink that the leakage loop steers, so the ENC on fast silicon at 85 C meets its row", with the core, feedback array, reset chain, reset bias and bias
 extracted and the leakage loop from its schematic, as in
-``signoff/herlume.toml``. It took 3.9 min on 8 cores, part of it beside
-another run, and no operating point
-in it needed ngspice's transient fallback. "not settled" means the output
+``signoff/herlume.toml``. It took 3.0 min on 8 cores, and no operating
+point in it needed ngspice's transient fallback. "not settled" means the output
 was still more than 20 mV from its level before the step at the end of the
 5 ms window, so the bench gave no figure, and "out off vref" that the steps
 bench refused an operating point with ``out`` more than 20 mV from ``vref``.
@@ -105,54 +98,54 @@ bench refused an operating point with ``out`` more than 20 mV from ``vref``.
      - 5.03
      - 11, 0.26%
      - 1.72
-     - 0.87
-     - 2.58
-     - 1.93, **5.5**
-     - 0.025 / 0.023
+     - 0.96
+     - 3.18
+     - 3.25, **11.0**
+     - 0.016 / 0.017
    * - ff, 85 C, 1.08 V, wcs
-     - 7.16
-     - 0.388
+     - 7.15
+     - 0.398
      - **-46.3**
      - 4.38
-     - 1, 0.24%
-     - 1.78
-     - 2.04
-     - not settled
-     - 3.31, **23.4**
-     - 0.008 / 0.010
+     - 1, 0.12%
+     - 1.77
+     - 1.49
+     - 3.97
+     - 3.76, **6.7**
+     - 0.023 / 0.023
    * - ss, 27 C, 1.08 V, bcs
-     - 8.67
+     - 8.69
      - **0.293**
      - 191.8
      - 5.06
      - 14, 0.66%
      - 1.84
      - 1.65
-     - 1.09
-     - 4.38, **8.2**
-     - 0.552 / 0.830
+     - 1.10
+     - 4.37, **8.1**
+     - 0.551 / 0.830
    * - ss, 85 C, 1.08 V, bcs
-     - 8.52
+     - 8.53
      - 0.304
      - 155.7
      - 5.49
      - 12, 0.50%
      - 1.76
-     - 1.65
-     - 1.33
-     - 4.05, **6.3**
-     - 0.176 / 0.145
+     - 1.66
+     - 1.35
+     - 3.71, 4.8
+     - 0.177 / 0.145
    * - ff, 27 C, 1.32 V, wcs
-     - 7.29
-     - 0.385
+     - 7.30
+     - **0.430**
      - **-45.2**
-     - 3.69
-     - 2, 0.73%
-     - out off vref
-     - not settled
-     - not settled
-     - 2.70, **48.2**
-     - 0.006 / 0.007
+     - 3.73
+     - 2, 0.80%
+     - 1.83
+     - 1.15
+     - 4.22
+     - 4.07, 3.3
+     - 0.037 / 0.026
    * - ff, -40 C, 1.32 V, wcs
      - 7.30
      - **0.411**
@@ -160,32 +153,30 @@ bench refused an operating point with ``out`` more than 20 mV from ``vref``.
      - 3.38
      - 2, 0.80%
      - 1.85
-     - 1.00
+     - 0.91
      - 4.73
      - 3.89, **11.2**
-     - 0.005 / 0.006
+     - 0.002 / 0.019
 
 Bold figures miss a limit of the specification or of the project's own rows.
 The misses are listed in ``signoff/pending`` under ``crossings``. Against
-the previous run (commit "Keep every sub-nanoampere branch of the leakage
-loop's OTA in PMOS devices and bleed in on hot fast silicon, so the loop
-holds the baseline on fast MOS at 85 C"), only the two slow crossings with
-best-case passives moved, where the upper clamp had conducted at rest: the
-start-up level is 8.2 and 6.3 mV off ``vref`` instead of 10.7 and 9.1 mV,
-the rise 5.06 and 5.49 ns instead of 5.00 and 5.45 ns, the 30 fC return at
-27 C 0.83% instead of 0.53%, and the trim codes 14 and 12; the trim errors
-move by up to 0.09 points with the shunts in the trim tester's deck. Compared
-with the run before (commit "Give the README the redrawn array's
-figures"), the leakage step now settles at fast MOS, 85 C, 1.08 V with
-either passive corner, with a shift of 0.84 mV (bcs) and 11.5 mV (wcs), and
-the falling step with best-case passives, because the loop's OTA keeps its
-sub-nanoampere branches in PMOS devices and a held-off NMOS bleeds ``in``
-on hot fast silicon. With worst-case passives at 85 C the falling step still
-does not settle, and at 27 C and 1.32 V, where V(in) is 45 mV below
-``vref`` and the bleed sinks little, neither step settles and the steps
-bench finds ``out`` off ``vref``. The start-up level is 5.5 to 48.2 mV off
-``vref`` (9.9 to 55.6 mV before). The rise at the slowest crossing was
-5.45 ns against 5.26 ns, because the OTA's wider input pair loads ``out``.
+the previous run (commit "Keep the upper clamp of the leakage loop off at
+rest on slow cold silicon with best-case passives, by a series device whose
+threshold follows a replica of in"), the loop now sinks from ``in`` where
+V(in) is near or below ``vref``, through a sink that a copy of its output
+device steers, in place of a held-off NMOS bleed. Both leakage steps now
+settle within 5 ms at all six crossings, and the steps bench finds ``out``
+on ``vref`` at all six. With ``out`` held on ``vref``, the baseline at
+27 C, 1.32 V with worst-case passives is 0.430 V, which is ``vref`` there
+(0.385 V before, with ``out`` 45 mV below ``vref``). The start-up level is
+3.3 to 11.2 mV off ``vref`` (5.5 to 48.2 mV before). At fast MOS, 85 C,
+1.08 V, bcs it is 11.0 mV instead of 5.5 mV, because the fixed preset
+current (18.6 nA there) now lies further above the standing current of the
+output device (5.3 nA, 14.8 nA while the bleed sank 10.6 nA), and the loop
+removes the difference slowly (the output device's current from a copy of
+the start-up deck that saves it, and an operating-point deck, both in a
+development run folder). The rise at the slowest crossing is 5.49 ns. It
+was 5.26 ns before the OTA's input pair was widened, which loads ``out``.
 The earlier run (commit "Feed the help mirror diodes of the leakage loop in
 the dead band, so the extracted channel finds its operating point by .op",
 core and loop from their schematics) had rises of 6.07 to 6.83 ns at the

@@ -25,7 +25,7 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 | `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of two 5.59 um cap_cmim, binary trim bits of 1, 2 and 4 units of 1.53 um (about 4.0 fF drawn) and a least significant bit of two 1.64 um units in series (2.0 fF), whose middle node rests on the junctions of a minimum PMOS to `vdd`, a long-channel transmission gate and a clamp under every unit, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
 | `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref`, and three 0.15/6.6 um PMOS pseudo-resistors to `vgr` |
-| `leak_comp` | `cells/leak_comp.sch` | OTA from `out` against `vref` with an NMOS split pair and a PMOS mirror, cap_cmim Miller integrator behind a PMOS second stage, two output paths into `in`, a held-off NMOS bleed on `in`, an upper clamp from `out` to `in` of two PMOS devices in series, one gated from `vref` plus a resistor drop and one from a replica of the input device's gate voltage, a lower clamp with its threshold from a replica, dead-band help behind a 30 us low-pass (its 5.8 mm rppd in 21 segments, the first 36 um) with 5 nA keeping the positive help's mirror diode defined, power-on preset from `preset_n`; no logic inside the loop |
+| `leak_comp` | `cells/leak_comp.sch` | OTA from `out` against `vref` with an NMOS split pair and a PMOS mirror, cap_cmim Miller integrator behind a PMOS second stage, two output paths into `in`, a sink from `in` through an NMOS mirror that a 16-fold copy of the output device steers, so that it conducts only while that device carries less than a sixteenth of a 17 nA bias, an upper clamp from `out` to `in` of two PMOS devices in series, one gated from `vref` plus a resistor drop and one from a replica of the input device's gate voltage, a lower clamp with its threshold from a replica, dead-band help behind a 30 us low-pass (its 5.8 mm rppd in 21 segments, the first 36 um) with 5 nA keeping the positive help's mirror diode defined, power-on preset from `preset_n`; no logic inside the loop |
 | `bias` | `cells/bias.sch`, `layout/bias.py` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line, the `vbp` filter with NMOS and PMOS stacks side by side |
 | `trim_reg` | `rtl/trim_reg.sv` | 4-bit shift register (MSB first on rising `sck`), update latch transparent while `upd` is high, reset to code 8, `sdo` retimed on falling `sck` |
 
@@ -48,7 +48,7 @@ The top level `top/herlume.spice` instantiates the leaves. `herlume_analog` hold
 
 ## Results
 
-The figures below come from `signoff run signoff/herlume.toml` on commit "Keep the upper clamp of the leakage loop off at rest on slow cold silicon with best-case passives, by a series device whose threshold follows a replica of in" (4.9 min on 8 cores, including the planted circuit faults and their clean copies; the register's rows are in the section on the trim register). The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and its main curves. The core amplifier, the feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts, and the leakage loop, which is not drawn, from its schematic, so signoff reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
+The figures below come from `signoff run signoff/herlume.toml` on commit "Replace the held-off bleed on in by a sink that the leakage loop steers, so the ENC on fast silicon at 85 C meets its row" (6.9 min on 8 cores, including the planted circuit faults and their clean copies; the register's rows are in the section on the trim register). The datasheet, `doc/datasheet.rst`, gives the same figures with their margins and its main curves. The core amplifier, the feedback array, the reset chain, the reset bias and the bias are simulated from their extracted layouts, and the leakage loop, which is not drawn, from its schematic, so signoff reports every row as met or missed on the schematic. The run leaves `build/signoff/herlume/spec/values.csv`. Each row names its bench, and `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -57,31 +57,31 @@ The figures below come from `signoff run signoff/herlume.toml` on commit "Keep t
 | Baseline, no leakage | 0.30 to 0.40 V | 0.355 | 0.370 | 0.340 | 0.338 | `channel` |
 | V(in) - vref, no leakage | 50 mV or more | 77.9 | 87.6 | 169.9 | 77.9 | `channel` |
 | Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 4.26 | 4.68 | 3.92 | 3.87 | `rise` |
-| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 290 | 274 | 238 | 308 | `noise` |
-| ENC with 75 nA leakage (stretch) | 500 e- or less | **584** | **1237** | **2599** | **511** | `noise` |
-| Gain error after trim (code chosen) | 2% or less | 0.64 (7) | 0.34 (2) | 0.41 (4) | 0.70 (13) | `trim` |
+| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 288 | 267 | 237 | 307 | `noise` |
+| ENC with 75 nA leakage (stretch) | 500 e- or less | **574** | **1177** | **2595** | **510** | `noise` |
+| Gain error after trim (code chosen) | 2% or less | 0.64 (7) | 0.34 (2) | 0.40 (4) | 0.69 (13) | `trim` |
 | Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.93 | 7.29 | 7.46 | 8.57 | `trim` |
 | Largest trim step, Im(1/Z) at 1 MHz | 2% or less | 1.81 | 1.80 | 1.92 | 1.82 | `steps` |
 | INL, code 0, 2 to 30 fC | 1% or less | 0.05 | 0.51 | 0.17 | 0.02 | `inl` |
-| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.24 | 0.23 | 0.11 | 0.15 | `leak` |
-| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 15.5 | 4.5 | `leak` |
-| Recovery to 20 mV after the step | 5 ms or less | 1.33 | 2.81 | 2.73 | 0.54 | `leak` |
-| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.34 | 1.95 | 1.34 | 2.17 | `fall` |
-| Undershoot after 30 fC on 1 uA | 5 mV or less | **9.34** | **6.31** | **19.53** | **12.78** | `pulse` |
-| Pulse shape on 1 uA against none, 20 us | 2% or less | **2.28** | **2.73** | **4.33** | **2.08** | `pulse` |
+| Baseline shift after the 1 uA leakage step | 20 mV or less | 0.24 | 0.24 | 0.11 | 0.15 | `leak` |
+| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 15.5 | 4.6 | `leak` |
+| Recovery to 20 mV after the step | 5 ms or less | 1.34 | 2.84 | 2.74 | 0.54 | `leak` |
+| Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.36 | 2.00 | 1.34 | 2.17 | `fall` |
+| Undershoot after 30 fC on 1 uA | 5 mV or less | **9.32** | **6.30** | **19.50** | **12.75** | `pulse` |
+| Pulse shape on 1 uA against none, 20 us | 2% or less | **2.26** | **2.71** | **4.30** | **2.06** | `pulse` |
 | Phase margin, code 0 / code 15 | 55 deg or more | 90.8 / 89.1 | 90.7 / 89.0 | 90.1 / 88.5 | 91.8 / 90.1 | `loop` |
-| Start-up settling from zero to within 5 mV of the level at 6 ms (at slow_hot and slow_cold `out` is still moving toward its operating point then) | 5 ms or less | 0.07 | 0.07 | 4.28 | 0.87 | `startup` |
-| Start-up level at 6 ms against vref | 5 mV or less | 2.30 | 3.00 | **10.27** | 1.01 | `startup` |
+| Start-up settling from zero to within 5 mV of the level at 6 ms (at slow_hot and slow_cold `out` is still moving toward its operating point then) | 5 ms or less | 0.07 | 1.47 | 4.29 | 0.85 | `startup` |
+| Start-up level at 6 ms against vref | 5 mV or less | 2.52 | 3.74 | **10.32** | 1.01 | `startup` |
 | Supply power | 4 mW or less | 2.47 |  |  |  | `power` |
-| Model rise time against the transistors | 15% or less | 0.70 | 1.08 | 1.40 | 0.89 | `model` |
+| Model rise time against the transistors | 15% or less | 0.72 | 1.08 | 1.39 | 0.92 | `model` |
 | Return 8 us after 2 fC / 30 fC | 1% or less | 0.02 / 0.01 | 0.15 / 0.34 | 0.59 / 0.48 | 0.04 / 0.02 | `reset` |
-| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.28 | 3.10 | 2.57 | 1.69 | `burst` |
+| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.28 | 3.09 | 2.57 | 1.69 | `burst` |
 
-Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing, and the rise time of 3.87 to 4.68 ns misses the 3 ns stretch goal. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.345 to 0.395 V and the trimmed gain error 0.75% or less (the added devices of the leakage loop draw a new set of samples). The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5, and with shunts of 1 TOhm on every node, without which the code load at 200 ns stopped them with 'timestep too small' at one corner or another (see the design notes). No bench of the run needs ngspice's transient fallback. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
+Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing, and the rise time of 3.87 to 4.68 ns misses the 3 ns stretch goal. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.345 to 0.395 V and the trimmed gain error 0.75% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5, and with shunts of 1 TOhm on every node, without which the code load at 200 ns stopped them with 'timestep too small' at one corner or another (see the design notes). No deck of the run needs ngspice's transient fallback except the model bench's DC sweep of the loop block at slow_cold (`loop.log`), whose first point, with `out` held at 0 V, falls back to the transient operating point. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
 
-The locked corners run fast MOS only at -40 C, where the leakage loop's devices leak least. `signoff run signoff/herlume_fast_hot.toml` runs the `leak` bench on fast MOS at 85 C with best-case passives at both ends of the supply, in the same CI run: the baseline shift after the 1 uA step is 0.81 mV at 1.32 V and 0.84 mV at 1.08 V (20 mV or less), with no overshoot and a recovery of 0.94 and 0.87 ms. It also runs the `noise` bench there against the specification's ENC: **354.6 e-** at 1.08 V and 343.3 e- at 1.32 V (350 e- or less), so it ends in SIGNOFF OPEN on the row listed in `signoff/pending`.
+The locked corners run fast MOS only at -40 C, where the leakage loop's devices leak least. `signoff run signoff/herlume_fast_hot.toml` runs the `leak` and `noise` benches on fast MOS at 85 C with best-case passives at both ends of the supply, in the same CI run. On the same commit as the table, the baseline shift after the 1 uA step is 0.96 mV at 1.32 V and 0.97 mV at 1.08 V (20 mV or less), with no overshoot and a recovery of 1.05 and 0.96 ms, and the ENC is 311.5 e- at 1.32 V and 301.0 e- at 1.08 V (350 e- or less). It ends in SIGNOFF PASS.
 
-The locked corners also pair slow MOS only with worst-case passives. With best-case passives `vref` sits lower while `in` stays at the input device's gate voltage, up to 232 mV above `vref` at ss, -40 C, 1.08 V. `signoff run signoff/herlume_slow_bcs.toml` runs the `noise` bench there and at ss, 27 C, 1.08 V, both with best-case passives, against the specification's ENC. On the same commit as the table, with the same views (blocks extracted, leakage loop from its schematic), it gives 253 e- at -40 C and 277 e- at 27 C (350 e- or less) and ends in SIGNOFF PASS.
+The locked corners also pair slow MOS only with worst-case passives. With best-case passives `vref` sits lower while `in` stays at the input device's gate voltage, up to 232 mV above `vref` at ss, -40 C, 1.08 V. `signoff run signoff/herlume_slow_bcs.toml` runs the `noise` bench there and at ss, 27 C, 1.08 V, both with best-case passives, against the specification's ENC. On the same commit as the table, with the same views (blocks extracted, leakage loop from its schematic), it gives 252 e- at -40 C and 276 e- at 27 C (350 e- or less) and ends in SIGNOFF PASS.
 
 ## Behavioural model
 
