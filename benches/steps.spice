@@ -1,5 +1,8 @@
 Herlume trim steps from the feedback capacitance at 1 MHz
-.option num_threads=1
+* reltol of 1e-4, because at 1e-3 the .op of one code at ss, 27 C, 1.08 V
+* with best-case passives failed every stepping and fell to a transient
+* operating point that is not the channel's
+.option num_threads=1 reltol=1e-4
 .include $ROOT/top/herlume.spice
 .include $ROOT/benches/apd.spice
 

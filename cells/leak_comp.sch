@@ -702,7 +702,7 @@ N 1220 1000 1300 1000 {}
 N 1300 1000 1300 1100 {}
 N 1300 1100 1380 1100 {}
 C {lab_pin.sym} 1300 1100 0 0 {name=l573 sig_type=std_logic lab=cgi}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3620 0 2 1 {name=MSR w=16u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 0 2 1 {name=MSR w=8u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3600 0 0 0 {name=l580 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 3640 0 0 1 {name=l581 sig_type=std_logic lab=vdd}
 N 3640 -30 3640 -80 {}
@@ -741,12 +741,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4380 330 0 0 {name=MSO w=0.3u l=20u ng=1 m=1 mode
 C {lab_pin.sym} 4400 330 0 1 {name=l591 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4400 300 0 1 {name=l592 sig_type=std_logic lab=in}
 N 4400 360 4400 460 {}
-T {16/2 x8, sixteen copies of MOA} 3715 -26 0 0 0.25 0.25 {}
+T {8/1 x4, sixteen times MOA, short} 3715 -26 0 0 0.25 0.25 {}
+T {for a quarter of the load on vint} 3715 -6 0 0 0.25 0.25 {}
 T {0.15/10 x2 in series, 17 nA} 3715 234 0 0 0.25 0.25 {}
 T {0.5/2 diode, takes the part} 3895 124 0 0 0.25 0.25 {}
 T {of MSB that MSR leaves} 3895 144 0 0 0.25 0.25 {}
 T {0.5/2 into e} 4235 -26 0 0 0.25 0.25 {}
-T {0.3/20 diode} 4035 374 0 0 0.25 0.25 {}
+T {0.3/20 diode} 4045 350 0 0 0.25 0.25 {}
 T {1 pF} 4285 384 0 0 0.25 0.25 {}
 T {0.3/20 sink into in, 0.8 nA} 4455 314 0 0 0.25 0.25 {}
 T {off at fast 85 C} 4455 334 0 0 0.25 0.25 {}

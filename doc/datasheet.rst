@@ -121,7 +121,7 @@ the four sign-off corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V,
 85 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C). The
 slow corners take the worst-case resistors and capacitors and fast_cold the
 best-case ones. The analog figures come from ``signoff run
-signoff/herlume.toml`` on commit "Replace the held-off bleed on in by a sink that the leakage loop steers, so the ENC on fast silicon at 85 C meets its row" (6.9 min on 8 cores). That run simulates the
+signoff/herlume.toml`` on commit "Halve the length of the sink's copy of the loop's output device, so its gate loads vint a quarter as much, and run the steps bench at reltol 1e-4" (7.3 min on 8 cores). That run simulates the
 transistors with the core amplifier, the feedback array, the reset chain,
 the reset bias and the bias extracted from their layouts, the core's netlist
 with its parallel fingers merged, and the leakage loop, which is not drawn
@@ -170,7 +170,7 @@ the limit. Bold figures miss their limit and are listed in
      - 350 or less
      - 288
      - 267
-     - 237
+     - 238
      - 307
      - 12%
      - mixed
@@ -204,7 +204,7 @@ the limit. Bold figures miss their limit and are listed in
      - 0.0
      - 15.5
      - 4.6
-     - 22%
+     - 23%
      - mixed
    * - Phase margin, code 0 / 15 (deg)
      - 55 or more
@@ -217,8 +217,8 @@ the limit. Bold figures miss their limit and are listed in
    * - Start-up settling to within 5 mV of the level at 6 ms (ms)
      - 5 or less
      - 0.07
-     - 1.47
-     - 4.29
+     - 1.48
+     - 4.28
      - 0.85
      - 14%
      - mixed
@@ -258,7 +258,7 @@ the limit. Bold figures miss their limit and are listed in
      - 5 or less
      - 1.34
      - 2.84
-     - 2.74
+     - 2.73
      - 0.54
      - 43%
      - mixed
@@ -290,25 +290,25 @@ the limit. Bold figures miss their limit and are listed in
      - 5 or less
      - 2.52
      - 3.74
-     - **10.32**
+     - **10.28**
      - 1.01
      - -106%
      - mixed
    * - Undershoot after 30 fC on 1 uA (mV)
      - 5 or less
-     - **9.32**
-     - **6.30**
-     - **19.50**
-     - **12.75**
-     - -290%
+     - **9.34**
+     - **6.31**
+     - **19.53**
+     - **12.77**
+     - -291%
      - mixed
    * - Pulse shape on 1 uA against none, 20 us (%)
      - 2 or less
-     - **2.26**
-     - **2.71**
-     - **4.30**
-     - **2.06**
-     - -115%
+     - **2.28**
+     - **2.72**
+     - **4.32**
+     - **2.07**
+     - -116%
      - mixed
    * - Largest trim step (%)
      - 2 or less
@@ -330,15 +330,15 @@ and 0.395 V with a sigma of 12.0 mV, the trimmed gain error is 0.77% or less
 and INL 0.11% or less.
 
 The stretch goals gate nothing. The rise time is 3.87 to 4.68 ns against the
-stretch goal of 3 ns. ENC with 75 nA of leakage is 574 e- at typ, 1177 at
-slow_hot, 2595 at slow_cold and 510 at fast_cold, against 500 e-. The gain at
+stretch goal of 3 ns. ENC with 75 nA of leakage is 576 e- at typ, 1180 at
+slow_hot, 2598 at slow_cold and 511 at fast_cold, against 500 e-. The gain at
 code 8 before trim is 7.29 to 8.57 mV/fC, inside the stretch window of 7.04
 to 8.96.
 
 The locked corners pair slow MOS only with worst-case passives. On slow MOS
 at 1.08 V with best-case passives, ``signoff run
-signoff/herlume_slow_bcs.toml`` on the same commit gives an ENC of 252 e- at
--40 C and 276 e- at 27 C (source mixed), against the same limit of 350 e-.
+signoff/herlume_slow_bcs.toml`` on the same commit gives an ENC of 253 e- at
+-40 C and 277 e- at 27 C (source mixed), against the same limit of 350 e-.
 
 The trim register is judged on its RTL and on its routed netlist, at no
 corner of its own. Its self-checking testbench finds 0 failed checks in
@@ -363,8 +363,8 @@ acts as a distributed line.
 
 ENC rises with the leakage's shot noise and with the loop's own noise at
 its output current. Between 25 and 150 nA, depending on the corner, the
-loop's second output path turns on and ENC rises steeply, to 3,999 to
-4,501 e- at 200 nA. The sweep is ``make enc-leakage`` on the commit named
+loop's second output path turns on and ENC rises steeply, to 4,004 to
+4,504 e- at 200 nA. The sweep is ``make enc-leakage`` on the commit named
 above (an estimate from ``.noise``, source mixed), and at 0 and 75 nA it
 gives the ``noise`` bench's figures. At the 1 uA end of the leakage range
 the noise is therefore far above the 350 e- that the specification states
@@ -470,7 +470,7 @@ branch under a nanoampere runs in PMOS devices, whose off current stays
 near 10 pA even on fast silicon at 85 C. Its crossover is about 50 Hz at
 the standing current and about 1 kHz at 1 uA (36 to 139 Hz and 753 to
 2150 Hz over the corners, from the model bench's AC runs in the sign-off
-run, on the schematic loop). Its range is 2.51 to 5.13 uA at the four
+run, on the schematic loop). Its range is 2.51 to 5.14 uA at the four
 corners (the model bench's DC sweep in the same run). On fast silicon at
 85 C, an operating point of the channel with 2.5 uA of leakage holds
 ``out`` within 2 mV of its level with none, at both supplies (a
@@ -489,8 +489,8 @@ extracted). A help path acts
 on the error behind a 30 us low-pass and is dead between about -15 and
 +100 mV, so a signal pulse does not engage it.
 
-The loop also sinks. A copy of the output device, 16 times its size and
-driven from the same gate, works against a bias of 17 nA (27 to 28 nA on
+The loop also sinks. A device on the output device's gate, with 16 times
+its width over length, works against a bias of 17 nA (27 to 28 nA on
 fast silicon at 85 C). Whatever part of the bias the copy does not carry is
 mirrored into an NMOS sink from ``in`` to ``vss``, so the sink conducts
 only while the output device carries less than a sixteenth of the bias,
@@ -500,12 +500,12 @@ shaping band. At the four sign-off corners the standing current through
 the reset chain keeps ``in`` 78 to 170 mV above ``vref``, the output device
 carries 8.5 to 19.6 nA and the sink only its off current, 0.06 nA or less.
 On fast silicon at 85 C, V(in) - vref falls to 26 mV at 1.08 V and to
--6.8 mV at 1.32 V. There the output device carries 5.3 and 1.6 nA and the
-sink 0.8 nA (its off current) and 5.8 nA (a development operating-point
+-6.8 mV at 1.32 V. There the output device carries 5.3 and 1.8 nA and the
+sink 0.8 nA (its off current) and 6.0 nA (a development operating-point
 deck, not part of CI, leakage loop from its schematic and the other blocks
 extracted). The loop holds the baseline on 0 and 1 uA at both supplies: the
-shift after the 1 uA step is 0.96 mV at 1.32 V and 0.97 mV at 1.08 V, and
-the ENC is 311.5 and 301.0 e- (``signoff run
+shift after the 1 uA step is 0.94 mV at 1.32 V and 0.97 mV at 1.08 V, and
+the ENC is 312.8 and 301.0 e- (``signoff run
 signoff/herlume_fast_hot.toml`` on the same commit). On fast silicon with
 worst-case passives, where V(in) - vref is -46 mV at 85 C and 1.08 V and
 -45 mV at 27 C and 1.32 V, both leakage steps settle within 5 ms, and the

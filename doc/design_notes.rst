@@ -1188,8 +1188,8 @@ folder of their own: operating-point and ``.noise`` decks of the channel
 built from the noise bench's deck, and the noise and leak benches, all
 with the blocks extracted and the loop from its schematic.
 
-- The loop now sinks. MSR, a copy of MOA 16 times its size on the same
-  gate, works against MSB, two 0.15/10 um NMOS in series from ``nref``
+- The loop now sinks. MSR, on MOA's gate with 16 times its width over
+  length, works against MSB, two 0.15/10 um NMOS in series from ``nref``
   (17 nA at typ, 27 to 28 nA on fast silicon at 85 C). The part of the bias
   that MSR does not carry flows through the PMOS diode MSD and its mirror
   MSM into the NMOS diode MSE, whose twin MSO sinks it from ``in``. The sink
@@ -1213,26 +1213,42 @@ with the blocks extracted and the loop from its schematic.
   (0.54 nA for two 0.3/10 um).
 - Kept: a 0.3/20 um sink pair. MSO's off current is 0.77 nA at ff, 85 C,
   1.08 V and 0.06 nA at slow_hot.
+- MSR of 16/2 um put 32 um2 of gate on ``vint``, and the overshoot after
+  the 1 uA step at ss, -40 C, 1.32 V with best-case passives rose from
+  19.92 to 19.99% (leak bench with ``reltol`` of 1e-4, against 20%); the
+  same 0.25 pF as a capacitor on ``vint`` of the old loop gives 19.96%.
+  MSR is now 8/1 um, a quarter of that gate, for 19.94%, and carries
+  about 13 times MOA's current at 1.32 V on fast hot silicon.
 
 On fast silicon at 85 C MOA now carries 5.3 nA at 1.08 V with the sink off,
-and 1.6 nA at 1.32 V with the sink at 5.8 nA. ``signoff run
-signoff/herlume_fast_hot.toml`` on commit "Replace the held-off bleed on in
-by a sink that the leakage loop steers, so the ENC on fast silicon at 85 C
-meets its row" gives 301.0 e- at 1.08 V and 311.5 e- at 1.32 V, a shift of
-0.97 and 0.96 mV after the 1 uA step, no overshoot, and a recovery of 0.96
-and 1.05 ms. Over 8 fixed-seed mismatch samples at 1.32 V the ENC is 306.6
-to 321.2 e- (318.7 to 350.9 e- with MBL in the same kind of run), and at both
-supplies the shift is 1.13 mV or less and the overshoot 4.9% or less. The
-sign-off run of the same commit gives ENC 288, 267, 237 and 307 e- at
+and 1.8 nA at 1.32 V with the sink at 6.0 nA. ``signoff run
+signoff/herlume_fast_hot.toml`` on commit "Halve the length of the sink's copy of the loop's output device, so its gate loads vint a quarter as much, and run the steps bench at reltol 1e-4" gives 301.0 e- at 1.08 V and 312.8 e- at 1.32 V, a shift of
+0.97 and 0.94 mV after the 1 uA step, no overshoot, and a recovery of 0.96
+and 1.04 ms. Over 8 fixed-seed mismatch samples at 1.32 V the ENC is 307.9
+to 322.1 e- (318.7 to 350.9 e- with MBL in the same kind of run), and at
+both supplies the shift is 1.13 mV or less and the overshoot 4.9% or less.
+The sign-off run of the same commit gives ENC 288, 267, 238 and 307 e- at
 typ, slow_hot, slow_cold and fast_cold (290, 274, 238 and 308), and
-``signoff run signoff/herlume_slow_bcs.toml`` 252 and 276 e-. In ``make
-crossings`` both leakage steps now settle at all six crossings.
+``signoff run signoff/herlume_slow_bcs.toml`` 253 and 277 e- as before.
+The leak bench runs at all 36 combinations of ss, tt and ff MOS, -40, 27
+and 85 C, 1.08 and 1.32 V and both passive corners, with an overshoot of
+19.92% or less, a shift of 2.3 mV or less and a recovery of 2.84 ms or
+less. With MBL it stopped with 'timestep too small' at the leakage step at
+ss, -40 C, 1.32 V, wcs and tt, -40 C, 1.08 V, bcs, and with the 16/2 um
+MSR at ss, -40 C, 1.32 V with either passive corner; with ``reltol`` of
+1e-4 the 16/2 um design ran at all 36. In ``make crossings`` both leakage
+steps now settle at all six crossings. There the steps bench at ss, 27 C,
+1.08 V, bcs read a non-capacitive feedback at code 7, whose ``.op`` had
+failed every stepping and fallen to a transient operating point. The
+steps bench now runs at ``reltol`` of 1e-4, which gives the same largest
+steps to four digits at the four sign-off corners and the other five
+crossings.
 
 Two figures moved the wrong way, both through the fixed preset current of
 the loop. At slow_hot MBL's 0.9 nA is gone, so MOA's standing current is
 8.5 nA instead of 9.4 nA and lies further under the preset: the start-up
-run ends 3.74 mV from ``vref`` instead of 3.00 mV and settles in 1.47 ms
-instead of 0.07 ms (2.52 mV instead of 2.30 mV at typ, 10.32 mV instead of
+run ends 3.74 mV from ``vref`` instead of 3.00 mV and settles in 1.48 ms
+instead of 0.07 ms (2.52 mV instead of 2.30 mV at typ, 10.28 mV instead of
 10.27 mV at slow_cold). At the fast, hot, low-supply crossing with
 best-case passives the preset gives 18.6 nA against the 5.3 nA now needed,
 and the start-up level is 11.0 mV instead of 5.5 mV.

@@ -366,7 +366,7 @@ names another run.
        off current: shift 165 mV at 1.32 V.
      - blocker
      - Sub-nanoampere branches in PMOS, and a sink on ``in`` (D11).
-       Shift 0.96 and 0.97 mV.
+       Shift 0.94 and 0.97 mV.
      - ``signoff/herlume_fast_hot.toml``
    * - D9
      - On slow cold MOS with best-case passives the upper clamp conducted

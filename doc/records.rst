@@ -8,10 +8,11 @@ Mismatch, 32 samples
 
 ``make mismatch32`` runs the channel, trim and INL benches at typ over 32
 fixed-seed mismatch samples (``signoff sim signoff/herlume.toml channel trim
-inl --corner typ --samples 32``). The run below is from commit "Replace the held-off bleed on in by a sink that the leakage loop steers, so the ENC on fast silicon at 85 C meets its row", with the core, feedback array, reset chain, reset bias and bias
+inl --corner typ --samples 32``). The run below is from commit "Halve the length of the sink's copy of the loop's output device, so its gate loads vint a quarter as much, and run the steps bench at reltol 1e-4", with the core, feedback array, reset chain, reset bias and bias
 extracted and the leakage loop from its schematic, as in
-``signoff/herlume.toml``. It took 8.1 min on 8 cores, and no operating
-point in it needed ngspice's transient fallback.
+``signoff/herlume.toml``. It took 10.6 min on 8 cores, part of it beside
+another run, and no operating point in it needed ngspice's transient
+fallback.
 
 .. list-table::
    :header-rows: 1
@@ -69,9 +70,9 @@ and reset benches at the six corners of ``benches/crossings.toml``. The MOS
 corner, supply, temperature and passive corner of each are in that file
 (ff, ss: MOS corner; bcs, wcs: resistors and capacitors together).
 ``make crossing-NAME`` runs one of them. The run below is from commit
-"Replace the held-off bleed on in by a sink that the leakage loop steers, so the ENC on fast silicon at 85 C meets its row", with the core, feedback array, reset chain, reset bias and bias
+"Halve the length of the sink's copy of the loop's output device, so its gate loads vint a quarter as much, and run the steps bench at reltol 1e-4", with the core, feedback array, reset chain, reset bias and bias
 extracted and the leakage loop from its schematic, as in
-``signoff/herlume.toml``. It took 3.0 min on 8 cores, and no operating
+``signoff/herlume.toml``. It took 3.4 min on 8 cores, and no operating
 point in it needed ngspice's transient fallback. "not settled" means the output
 was still more than 20 mV from its level before the step at the end of the
 5 ms window, so the bench gave no figure, and "out off vref" that the steps
@@ -109,9 +110,9 @@ bench refused an operating point with ``out`` more than 20 mV from ``vref``.
      - 4.38
      - 1, 0.12%
      - 1.77
-     - 1.49
-     - 3.97
-     - 3.76, **6.7**
+     - 1.47
+     - 3.89
+     - 3.70, **6.6**
      - 0.023 / 0.023
    * - ss, 27 C, 1.08 V, bcs
      - 8.69
@@ -133,8 +134,8 @@ bench refused an operating point with ``out`` more than 20 mV from ``vref``.
      - 1.76
      - 1.66
      - 1.35
-     - 3.71, 4.8
-     - 0.177 / 0.145
+     - 3.70, 4.8
+     - 0.178 / 0.145
    * - ff, 27 C, 1.32 V, wcs
      - 7.30
      - **0.430**
@@ -142,9 +143,9 @@ bench refused an operating point with ``out`` more than 20 mV from ``vref``.
      - 3.73
      - 2, 0.80%
      - 1.83
-     - 1.15
-     - 4.22
-     - 4.07, 3.3
+     - 1.14
+     - 4.04
+     - 3.93, 3.1
      - 0.037 / 0.026
    * - ff, -40 C, 1.32 V, wcs
      - 7.30
@@ -153,10 +154,10 @@ bench refused an operating point with ``out`` more than 20 mV from ``vref``.
      - 3.38
      - 2, 0.80%
      - 1.85
-     - 0.91
+     - 0.90
      - 4.73
      - 3.89, **11.2**
-     - 0.002 / 0.019
+     - 0.008 / 0.021
 
 Bold figures miss a limit of the specification or of the project's own rows.
 The misses are listed in ``signoff/pending`` under ``crossings``. Against
@@ -166,10 +167,12 @@ threshold follows a replica of in"), the loop now sinks from ``in`` where
 V(in) is near or below ``vref``, through a sink that a copy of its output
 device steers, in place of a held-off NMOS bleed. Both leakage steps now
 settle within 5 ms at all six crossings, and the steps bench finds ``out``
-on ``vref`` at all six. With ``out`` held on ``vref``, the baseline at
+on ``vref`` at all six. The steps bench now runs at ``reltol`` of 1e-4, because at
+1e-3 the operating point of code 7 at ss, 27 C, 1.08 V, bcs fell to a
+transient operating point with this design. With ``out`` held on ``vref``, the baseline at
 27 C, 1.32 V with worst-case passives is 0.430 V, which is ``vref`` there
 (0.385 V before, with ``out`` 45 mV below ``vref``). The start-up level is
-3.3 to 11.2 mV off ``vref`` (5.5 to 48.2 mV before). At fast MOS, 85 C,
+3.1 to 11.2 mV off ``vref`` (5.5 to 48.2 mV before). At fast MOS, 85 C,
 1.08 V, bcs it is 11.0 mV instead of 5.5 mV, because the fixed preset
 current (18.6 nA there) now lies further above the standing current of the
 output device (5.3 nA, 14.8 nA while the bleed sank 10.6 nA), and the loop
