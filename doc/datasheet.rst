@@ -493,7 +493,7 @@ The loop also sinks. A device on the output device's gate, with 16 times
 its width over length, works against a bias of 17 nA (27 to 28 nA on
 fast silicon at 85 C). Whatever part of the bias the copy does not carry is
 mirrored into an NMOS sink from ``in`` to ``vss``, so the sink conducts
-only while the output device carries less than a sixteenth of the bias,
+only while the output device carries less than about a sixteenth of the bias,
 and the loop's net current stays a monotonic function of its integrator.
 A 1 pF capacitor on the sink's gate keeps the mirror's noise out of the
 shaping band. At the four sign-off corners the standing current through

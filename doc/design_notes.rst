@@ -1193,10 +1193,10 @@ with the blocks extracted and the loop from its schematic.
   (17 nA at typ, 27 to 28 nA on fast silicon at 85 C). The part of the bias
   that MSR does not carry flows through the PMOS diode MSD and its mirror
   MSM into the NMOS diode MSE, whose twin MSO sinks it from ``in``. The sink
-  conducts only while MOA carries less than a sixteenth of the bias, about
-  1.7 nA on fast hot silicon, and a 1 pF cap_cmim on the mirror's gate keeps
-  the noise of MSR, MSB, MSD and MSM to 0.15% of the output noise power or
-  less. MBL is gone.
+  conducts only while MOA carries less than about a sixteenth of the bias,
+  about 2 nA on fast hot silicon, and a 1 pF cap_cmim on the mirror's gate
+  keeps the noise of MSR, MSB, MSD and MSM to 0.16% of the output noise
+  power or less. MBL is gone.
 - First attempt: the copy of MOA's current taken by an 8/2 um NMOS from the
   diode of MOR's replica, against a PMOS copy of ``ibc``. A 0.15/2 um PMOS
   carried 62 nA at typ and 110 nA at ff, 85 C, so the sink was on at every

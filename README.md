@@ -25,7 +25,7 @@ The channel runs from 1.08 to 1.32 V over -40 to 85 C. Every analog block is tra
 | `feedback_array` | `cells/feedback_array.sch`, `layout/feedback_array.py` | Base Cf of two 5.59 um cap_cmim, binary trim bits of 1, 2 and 4 units of 1.53 um (about 4.0 fF drawn) and a least significant bit of two 1.64 um units in series (2.0 fF), whose middle node rests on the junctions of a minimum PMOS to `vdd`, a long-channel transmission gate and a clamp under every unit, CL bank of 10 to 80 fF switched by the same code, code inverters |
 | `reset_fb` | `cells/reset_fb.sch`, `layout/reset_fb.py` | 11 triode NMOS units of W 0.15 um, L 10 um in series, each a separate instance, common gate `vgr` |
 | `reset_bias` | `cells/reset_bias.sch`, `layout/reset_bias.py` | Diode-connected replica of one unit with its source at `vref`, fed by `irst`, which a matched mirror takes back out of `vref`, and three 0.15/6.6 um PMOS pseudo-resistors to `vgr` |
-| `leak_comp` | `cells/leak_comp.sch` | OTA from `out` against `vref` with an NMOS split pair and a PMOS mirror, cap_cmim Miller integrator behind a PMOS second stage, two output paths into `in`, a sink from `in` through an NMOS mirror that a 16-fold copy of the output device steers, so that it conducts only while that device carries less than a sixteenth of a 17 nA bias, an upper clamp from `out` to `in` of two PMOS devices in series, one gated from `vref` plus a resistor drop and one from a replica of the input device's gate voltage, a lower clamp with its threshold from a replica, dead-band help behind a 30 us low-pass (its 5.8 mm rppd in 21 segments, the first 36 um) with 5 nA keeping the positive help's mirror diode defined, power-on preset from `preset_n`; no logic inside the loop |
+| `leak_comp` | `cells/leak_comp.sch` | OTA from `out` against `vref` with an NMOS split pair and a PMOS mirror, cap_cmim Miller integrator behind a PMOS second stage, two output paths into `in`, a sink from `in` through an NMOS mirror that a 16-fold copy of the output device steers, so that it conducts only while that device carries less than about a sixteenth of a 17 nA bias, an upper clamp from `out` to `in` of two PMOS devices in series, one gated from `vref` plus a resistor drop and one from a replica of the input device's gate voltage, a lower clamp with its threshold from a replica, dead-band help behind a 30 us low-pass (its 5.8 mm rppd in 21 segments, the first 36 um) with 5 nA keeping the positive help's mirror diode defined, power-on preset from `preset_n`; no logic inside the loop |
 | `bias` | `cells/bias.sch`, `layout/bias.py` | Mirrors from the 10 uA `iref`, cascode gate voltages, `vref` from rppd, `ibc` and `irst`, pseudo-resistor filters on every line, the `vbp` filter with NMOS and PMOS stacks side by side |
 | `trim_reg` | `rtl/trim_reg.sv` | 4-bit shift register (MSB first on rising `sck`), update latch transparent while `upd` is high, reset to code 8, `sdo` retimed on falling `sck` |
 
