@@ -489,8 +489,8 @@ extracted). A help path acts
 on the error behind a 30 us low-pass and is dead between about -15 and
 +100 mV, so a signal pulse does not engage it.
 
-The loop also sinks. A device on the output device's gate, with 16 times
-its width over length, works against a bias of 17 nA (27 to 28 nA on
+The loop also sinks. A copy of the output device on the same gate, with 16
+times its width over length, works against a bias of 17 nA (27 to 28 nA on
 fast silicon at 85 C). Whatever part of the bias the copy does not carry is
 mirrored into an NMOS sink from ``in`` to ``vss``, so the sink conducts
 only while the output device carries less than about a sixteenth of the bias,
@@ -506,7 +506,7 @@ deck, not part of CI, leakage loop from its schematic and the other blocks
 extracted). The loop holds the baseline on 0 and 1 uA at both supplies: the
 shift after the 1 uA step is 0.94 mV at 1.32 V and 0.97 mV at 1.08 V, and
 the ENC is 312.8 and 301.0 e- (``signoff run
-signoff/herlume_fast_hot.toml`` on the same commit). On fast silicon with
+signoff/herlume_fast_hot.toml`` on the same commit, source mixed). On fast silicon with
 worst-case passives, where V(in) - vref is -46 mV at 85 C and 1.08 V and
 -45 mV at 27 C and 1.32 V, both leakage steps settle within 5 ms, and the
 baseline there is ``vref``, 0.398 and 0.430 V, the second above the

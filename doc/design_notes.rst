@@ -1222,25 +1222,28 @@ with the blocks extracted and the loop from its schematic.
 
 On fast silicon at 85 C MOA now carries 5.3 nA at 1.08 V with the sink off,
 and 1.8 nA at 1.32 V with the sink at 6.0 nA. ``signoff run
-signoff/herlume_fast_hot.toml`` on commit "Halve the length of the sink's copy of the loop's output device, so its gate loads vint a quarter as much, and run the steps bench at reltol 1e-4" gives 301.0 e- at 1.08 V and 312.8 e- at 1.32 V, a shift of
-0.97 and 0.94 mV after the 1 uA step, no overshoot, and a recovery of 0.96
-and 1.04 ms. Over 8 fixed-seed mismatch samples at 1.32 V the ENC is 307.9
-to 322.1 e- (318.7 to 350.9 e- with MBL in the same kind of run), and at
-both supplies the shift is 1.13 mV or less and the overshoot 4.9% or less.
-The sign-off run of the same commit gives ENC 288, 267, 238 and 307 e- at
-typ, slow_hot, slow_cold and fast_cold (290, 274, 238 and 308), and
-``signoff run signoff/herlume_slow_bcs.toml`` 253 and 277 e- as before.
-The leak bench runs at all 36 combinations of ss, tt and ff MOS, -40, 27
-and 85 C, 1.08 and 1.32 V and both passive corners, with an overshoot of
-19.92% or less, a shift of 2.3 mV or less and a recovery of 2.84 ms or
-less. With MBL it stopped with 'timestep too small' at the leakage step at
-ss, -40 C, 1.32 V, wcs and tt, -40 C, 1.08 V, bcs, and with the 16/2 um
-MSR at ss, -40 C, 1.32 V with either passive corner; with ``reltol`` of
-1e-4 the 16/2 um design ran at all 36. In ``make crossings`` both leakage
-steps now settle at all six crossings. There the steps bench at ss, 27 C,
-1.08 V, bcs read a non-capacitive feedback at code 7, whose ``.op`` had
-failed every stepping and fallen to a transient operating point. The
-steps bench now runs at ``reltol`` of 1e-4, which gives the same largest
+signoff/herlume_fast_hot.toml`` on commit "Halve the length of the sink's
+copy of the loop's output device, so its gate loads vint a quarter as much,
+and run the steps bench at reltol 1e-4" (blocks extracted, leakage loop from
+its schematic, as for every figure of this section) gives 301.0 e- at 1.08 V
+and 312.8 e- at 1.32 V, a shift of 0.97 and 0.94 mV after the 1 uA step, no
+overshoot, and a recovery of 0.96 and 1.04 ms. Over 8 fixed-seed mismatch
+samples at 1.32 V the ENC is 307.9 to 322.1 e- (318.7 to 350.9 e- with MBL
+in the same kind of run), and at both supplies the shift is 1.13 mV or less
+and the overshoot 4.9% or less. The sign-off run of the same commit gives
+ENC 288, 267, 238 and 307 e- at typ, slow_hot, slow_cold and fast_cold (290,
+274, 238 and 308), and ``signoff run signoff/herlume_slow_bcs.toml`` 253 and
+277 e- as before. The leak bench runs at all 36 combinations of ss, tt and
+ff MOS, -40, 27 and 85 C, 1.08 and 1.32 V and both passive corners, with an
+overshoot of 19.92% or less, a shift of 2.3 mV or less and a recovery of
+2.84 ms or less. With MBL it stopped with 'timestep too small' at the
+leakage step at ss, -40 C, 1.32 V, wcs and tt, -40 C, 1.08 V, bcs, and with
+the 16/2 um MSR at ss, -40 C, 1.32 V with either passive corner; with
+``reltol`` of 1e-4 the 16/2 um design ran at all 36. In ``make crossings``
+both leakage steps now settle at all six crossings. There the steps bench at
+ss, 27 C, 1.08 V, bcs read a non-capacitive feedback at code 7, whose
+``.op`` had failed every stepping and fallen to a transient operating point.
+The steps bench now runs at ``reltol`` of 1e-4, which gives the same largest
 steps to four digits at the four sign-off corners and the other five
 crossings.
 

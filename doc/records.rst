@@ -167,19 +167,19 @@ threshold follows a replica of in"), the loop now sinks from ``in`` where
 V(in) is near or below ``vref``, through a sink that a copy of its output
 device steers, in place of a held-off NMOS bleed. Both leakage steps now
 settle within 5 ms at all six crossings, and the steps bench finds ``out``
-on ``vref`` at all six. The steps bench now runs at ``reltol`` of 1e-4, because at
-1e-3 the operating point of code 7 at ss, 27 C, 1.08 V, bcs fell to a
-transient operating point with this design. With ``out`` held on ``vref``, the baseline at
-27 C, 1.32 V with worst-case passives is 0.430 V, which is ``vref`` there
-(0.385 V before, with ``out`` 45 mV below ``vref``). The start-up level is
-3.1 to 11.2 mV off ``vref`` (5.5 to 48.2 mV before). At fast MOS, 85 C,
-1.08 V, bcs it is 11.0 mV instead of 5.5 mV, because the fixed preset
-current (18.6 nA there) now lies further above the standing current of the
-output device (5.3 nA, 14.8 nA while the bleed sank 10.6 nA), and the loop
-removes the difference slowly (the output device's current from a copy of
-the start-up deck that saves it, and an operating-point deck, both in a
-development run folder). The rise at the slowest crossing is 5.49 ns. It
-was 5.26 ns before the OTA's input pair was widened, which loads ``out``.
+on ``vref`` at all six. The steps bench now runs at ``reltol`` of 1e-4,
+because at 1e-3 the operating point of code 7 at ss, 27 C, 1.08 V, bcs fell
+to a transient operating point with this design. With ``out`` held on
+``vref``, the baseline at 27 C, 1.32 V with worst-case passives is 0.430 V,
+which is ``vref`` there (0.385 V before, with ``out`` 45 mV below ``vref``).
+The start-up level is 3.1 to 11.2 mV off ``vref`` (5.5 to 48.2 mV before).
+At fast MOS, 85 C, 1.08 V, bcs it is 11.0 mV instead of 5.5 mV, because the
+fixed preset current (18.6 nA there) now lies further above the standing
+current of the output device (5.3 nA, 14.8 nA while the bleed sank 10.6 nA),
+and the loop removes the difference slowly (the output device's current from
+a copy of the start-up deck that saves it, and an operating-point deck, both
+in a development run folder). The rise at the slowest crossing is 5.49 ns.
+It was 5.26 ns before the OTA's input pair was widened, which loads ``out``.
 The earlier run (commit "Feed the help mirror diodes of the leakage loop in
 the dead band, so the extracted channel finds its operating point by .op",
 core and loop from their schematics) had rises of 6.07 to 6.83 ns at the

@@ -57,29 +57,29 @@ The figures below come from `signoff run signoff/herlume.toml` on commit "Halve 
 | Baseline, no leakage | 0.30 to 0.40 V | 0.355 | 0.370 | 0.340 | 0.338 | `channel` |
 | V(in) - vref, no leakage | 50 mV or more | 77.9 | 87.6 | 169.9 | 77.9 | `channel` |
 | Rise time 10-90%, worse of codes 0 and 15 | 6 ns or less | 4.26 | 4.68 | 3.92 | 3.87 | `rise` |
-| ENC, CR-RC2 200 ns, estimate from .noise | | 350 e- or less | 288 | 267 | 238 | 307 | `noise` |
-| ENC with 75 nA leakage (stretch) | | 500 e- or less | **576** | **1180** | **2598** | **511** | `noise` |
+| ENC, CR-RC2 200 ns, estimate from .noise | 350 e- or less | 288 | 267 | 238 | 307 | `noise` |
+| ENC with 75 nA leakage (stretch) | 500 e- or less | **576** | **1180** | **2598** | **511** | `noise` |
 | Gain error after trim (code chosen) | 2% or less | 0.64 (7) | 0.34 (2) | 0.40 (4) | 0.69 (13) | `trim` |
 | Gain at code 8 before trim (stretch) | 7.04 to 8.96 mV/fC | 7.93 | 7.29 | 7.46 | 8.57 | `trim` |
 | Largest trim step, Im(1/Z) at 1 MHz | 2% or less | 1.81 | 1.80 | 1.92 | 1.82 | `steps` |
 | INL, code 0, 2 to 30 fC | 1% or less | 0.05 | 0.51 | 0.17 | 0.02 | `inl` |
 | Baseline shift after the 1 uA leakage step | 20 mV or less | 0.24 | 0.24 | 0.11 | 0.15 | `leak` |
-| Overshoot after the leakage step | | 20% or less | 0.0 | 0.0 | 15.5 | 4.6 | `leak` |
-| Recovery to 20 mV after the step | | 5 ms or less | 1.34 | 2.84 | 2.73 | 0.54 | `leak` |
+| Overshoot after the leakage step | 20% or less | 0.0 | 0.0 | 15.5 | 4.6 | `leak` |
+| Recovery to 20 mV after the step | 5 ms or less | 1.34 | 2.84 | 2.73 | 0.54 | `leak` |
 | Recovery to 20 mV after the step from 1 uA to zero | 5 ms or less | 2.36 | 2.00 | 1.34 | 2.17 | `fall` |
-| Undershoot after 30 fC on 1 uA | | 5 mV or less | **9.34** | **6.31** | **19.53** | **12.77** | `pulse` |
-| Pulse shape on 1 uA against none, 20 us | | 2% or less | **2.28** | **2.72** | **4.32** | **2.07** | `pulse` |
+| Undershoot after 30 fC on 1 uA | 5 mV or less | **9.34** | **6.31** | **19.53** | **12.77** | `pulse` |
+| Pulse shape on 1 uA against none, 20 us | 2% or less | **2.28** | **2.72** | **4.32** | **2.07** | `pulse` |
 | Phase margin, code 0 / code 15 | 55 deg or more | 90.8 / 89.1 | 90.7 / 89.0 | 90.1 / 88.5 | 91.8 / 90.1 | `loop` |
-| Start-up settling from zero to within 5 mV of the level at 6 ms (at slow_hot and slow_cold `out` is still moving toward its operating point then) | | 5 ms or less | 0.07 | 1.48 | 4.28 | 0.85 | `startup` |
-| Start-up level at 6 ms against vref | | 5 mV or less | 2.52 | 3.74 | **10.28** | 1.01 | `startup` |
+| Start-up settling from zero to within 5 mV of the level at 6 ms (at slow_hot and slow_cold `out` is still moving toward its operating point then) | 5 ms or less | 0.07 | 1.48 | 4.28 | 0.85 | `startup` |
+| Start-up level at 6 ms against vref | 5 mV or less | 2.52 | 3.74 | **10.28** | 1.01 | `startup` |
 | Supply power | 4 mW or less | 2.47 |  |  |  | `power` |
 | Model rise time against the transistors | 15% or less | 0.72 | 1.08 | 1.39 | 0.92 | `model` |
 | Return 8 us after 2 fC / 30 fC | 1% or less | 0.02 / 0.01 | 0.15 / 0.34 | 0.59 / 0.48 | 0.04 / 0.02 | `reset` |
-| Baseline 20 us after four 30 fC pulses at 1 uA | | 15 mV or less | 2.28 | 3.09 | 2.57 | 1.69 | `burst` |
+| Baseline 20 us after four 30 fC pulses at 1 uA | 15 mV or less | 2.28 | 3.09 | 2.57 | 1.69 | `burst` |
 
 Bold figures miss their limit. The stretch rows (rise time 3 ns, ENC at 75 nA, gain before trim) gate nothing, and the rise time of 3.87 to 4.68 ns misses the 3 ns stretch goal. Over the 8 fixed-seed mismatch samples at typ (`channel` and `trim` benches) the baseline is 0.345 to 0.395 V and the trimmed gain error 0.75% or less. The benches that start from `.op` with the leakage loop at work (`leak`, `fall`, `burst`, `pulse`) run with `reltol=3e-4`, because at slow_cold the `.op` of the channel does not converge at 1e-5, and with shunts of 1 TOhm on every node, without which the code load at 200 ns stopped them with 'timestep too small' at one corner or another (see the design notes). No deck of the run needs ngspice's transient fallback except the model bench's DC sweep of the loop block at slow_cold (`loop.log`), whose first point, with `out` held at 0 V, falls back to the transient operating point. `make mismatch32`, `make crossings` and `make extracted` give the longer records in `doc/records.rst`.
 
-The locked corners run fast MOS only at -40 C, where the leakage loop's devices leak least. `signoff run signoff/herlume_fast_hot.toml` runs the `leak` and `noise` benches on fast MOS at 85 C with best-case passives at both ends of the supply, in the same CI run. On the same commit as the table, the baseline shift after the 1 uA step is 0.94 mV at 1.32 V and 0.97 mV at 1.08 V (20 mV or less), with no overshoot and a recovery of 1.04 and 0.96 ms, and the ENC is 312.8 e- at 1.32 V and 301.0 e- at 1.08 V (350 e- or less). It ends in SIGNOFF PASS.
+The locked corners run fast MOS only at -40 C, where the leakage loop's devices leak least. `signoff run signoff/herlume_fast_hot.toml` runs the `leak` and `noise` benches on fast MOS at 85 C with best-case passives at both ends of the supply, in the same CI run. On the same commit as the table, with the same views (blocks extracted, leakage loop from its schematic), the baseline shift after the 1 uA step is 0.94 mV at 1.32 V and 0.97 mV at 1.08 V (20 mV or less), with no overshoot and a recovery of 1.04 and 0.96 ms, and the ENC is 312.8 e- at 1.32 V and 301.0 e- at 1.08 V (350 e- or less). It ends in SIGNOFF PASS.
 
 The locked corners also pair slow MOS only with worst-case passives. With best-case passives `vref` sits lower while `in` stays at the input device's gate voltage, up to 232 mV above `vref` at ss, -40 C, 1.08 V. `signoff run signoff/herlume_slow_bcs.toml` runs the `noise` bench there and at ss, 27 C, 1.08 V, both with best-case passives, against the specification's ENC. On the same commit as the table, with the same views (blocks extracted, leakage loop from its schematic), it gives 253 e- at -40 C and 277 e- at 27 C (350 e- or less) and ends in SIGNOFF PASS.
 
